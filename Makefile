@@ -1,0 +1,35 @@
+# Ondril build: layouts, netlists and sign-off. Every output goes under build/.
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIGS := signoff/primitives.toml
+
+.PHONY: all cells signoff test unit pending clean
+
+all: signoff
+
+# primitive sample cells, then their flat views for the geometry check
+cells:
+	mkdir -p build
+	rm -rf build/cells build/flat
+	$(MAGIC) < layout/cells.tcl > build/cells.log 2>&1 || { tail -n 20 build/cells.log; exit 1; }
+	$(MAGIC) < layout/flatten.tcl > build/flatten.log 2>&1 || { tail -n 20 build/flatten.log; exit 1; }
+
+# only a last line of SIGNOFF PASS is signed off; OPEN means every failure is pending
+signoff: cells
+	@for config in $(CONFIGS); do \
+		signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
+		tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+unit:
+	tclsh tests/all.tcl
+
+pending:
+	@echo "signoff/pending, items not met yet:"
+	@cat signoff/pending
+
+test: unit signoff pending
+
+clean:
+	rm -rf build

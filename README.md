@@ -1,0 +1,41 @@
+# Ondril
+
+Ondril is a library of matched-layout primitives drawn by Magic Tcl procedures on IHP SG13G2, and the trimmed precision op-amp for bridge-sensor readout that is built only from them. The kit's PCells draw one device at a time and know nothing of a matched pair, so our generators place the units, dummies, rings and straps themselves, and `check/geometry.tcl` measures centroid error, dummy ties and ring continuity from what Magic wrote. LVS alone cannot see a mirror whose fingers all sit on one side.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | draws every primitive sample cell and its netlist from source, flattens and extracts them, and runs `signoff run` on every configuration |
+| `make test` | runs our tcltest suite, then the same build and sign-off, then prints `signoff/pending` |
+
+Everything is written under `build/`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every item that failed is on `signoff/pending`, the list of what is not met yet.
+
+## Tools
+
+| tool | use |
+|---|---|
+| Magic 8.3 with the kit's tech file and device generators (`$PDK_ROOT/ihp-sg13g2/libs.tech/magic`) | layout generators, flattening and extraction |
+| netgen | LVS, called by `signoff` |
+| KLayout | the kit's DRC deck, called by `signoff` |
+| xschem | schematics and testbenches (amplifier, later) |
+| ngspice 45 with the kit's `.spiceinit` | simulation |
+| OpenVAF | the amplifier's Verilog-A model (later) |
+| tclsh 8.6 with tcltest and tcllib | checks, sizing and tests |
+| `signoff` | the project's sign-off (`signoff help`); its configurations are `signoff/*.toml` |
+
+`.ci/run` installs tcllib from Debian where tclsh cannot load it, and stops with a message naming any tool that is missing.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `layout/ondril.tcl` | shared procedures: units, painting, vias, port labels, kit unit devices, netlist and group files |
+| `layout/ring.tcl` | substrate (`psub`) and n-well guard rings |
+| `layout/pair.tcl` | common-centroid pair in one ABBA row with dummies and a ring |
+| `layout/cells.tcl` | build list of the sample cells that `signoff/primitives.toml` signs off |
+| `layout/flatten.tcl` | flat layout and flat extraction of every cell, for the geometry check |
+| `check/geometry.tcl` | centroid error, untied dummies and ring gaps, a command bench of `signoff` |
+| `signoff/` | configurations, the locked limits files and `pending` |
+| `tests/` | tcltest files, `cases/` (inputs we write), `faults/` (deliberate-bug patches), `misses` (failing cases that stay in) |
+| `doc/` | design notes and the design review table |
