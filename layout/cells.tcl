@@ -9,6 +9,9 @@ set cells {
     pair_p_4     pair {type p w 2.0 l 1.0 fingers 4 dummies 1 ring nwell ring_width 0.34}
     pair_p_3     pair {type p w 2.0 l 1.0 fingers 3 dummies 1 ring nwell ring_width 0.34}
     pair_p_1     pair {type p w 2.0 l 1.0 fingers 1 dummies 1 ring nwell ring_width 0.34}
+    pair_p_5     pair {type p w 2.0 l 1.0 fingers 5 dummies 1 ring nwell ring_width 0.34}
+    pair_n_1     pair {type n w 2.0 l 1.0 fingers 1 dummies 1 ring psub ring_width 0.34}
+    pair_n_3     pair {type n w 2.0 l 1.0 fingers 3 dummies 2 ring psub ring_width 0.34}
     pair_n_5     pair {type n w 2.0 l 1.0 fingers 5 dummies 1 ring psub ring_width 0.34}
     pair_p_w2345 pair {type p w 2.345 l 1.0 fingers 3 dummies 1 ring nwell ring_width 0.34}
     ring_psub    ring {kind psub width 0.34 net VSS device sg13_hv_nmos w 2.0 l 1.0}

@@ -1,0 +1,156 @@
+Design review
+=============
+
+This is our own table of the faults found in the plan and in its changes, with the fix for each and the test or run that covers it. The first ten rows are the findings of the review of the architecture. The rows headed S are the cases of the second review of the plan, which was made by reading the plan and the specification. The rows headed B were found while the primitives were built, and the rows headed C are the findings of the review of our changes to the plan (plan_changes.md).
+
+A part that is not built yet is named in the last column, and its test has not run yet. Those items stay on ``signoff/pending`` until the part lands.
+
+Review of the architecture
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 7 22 17
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - gm1 was overstated
+     - sg13_hv_pmos tops out near 24 /V of gm/ID at 27 C and 17 /V at 125 C. At ss, wcs, 125 C the pair gives 0.12 to 0.13 mS, so with Cc of 10 pF the crossing is 1.7 to 1.9 MHz against the 2 MHz row.
+     - high
+     - Tail and Cc sized from the gm/ID tables at ss, wcs, 125 C with MIM at wcs, for a 2.3 MHz crossing. Phase margin checked at ff, bcs, -40 C.
+     - Sizing script and its gm1 test against the table, loop bench over corners. Not built yet (gm/ID tables, sizing, amplifier).
+   * - 2
+     - Top sources smaller than the tail let an npn13G2 pass 1.5 V
+     - With 8 uA top sources and a 12 uA tail, a 1 V follower step cuts off one summing branch and its folding node climbs to 2.2 to 2.7 V.
+     - high
+     - Each top source carries the whole tail plus the class-AB bias (2 x 17 uA against 14 uA). The output quiescent current is flat.
+     - Sizing budget check, step and swing benches (``step.vce_max_v``, ``swing.vce_max_v``). Not built yet (sizing, amplifier).
+   * - 3
+     - The supply bench counted load current
+     - A follower at 3.0 V sources 67.5 uA into the load, so I(VDD) read 155 uA at tt although the amplifier's own current meets 150 uA.
+     - high
+     - ``supply.idd_ua`` is the current into VDD less the current OUT sources into the load.
+     - Supply bench with a hand check of the subtraction. Not built yet (amplifier benches).
+   * - 4
+     - The trim search could not tell the DAC's polarity
+     - A search that keeps a bit whenever the offset has not changed sign found code 37 and +30 uV with the steering swapped.
+     - high
+     - The search keeps a bit only while the offset has the sign the bit is meant to cancel, as an on-chip comparator would.
+     - Search tests on rising and falling offset tables, fault ``trim_polarity_inverted``. Not built yet (trim DAC, calibration bench).
+   * - 5
+     - The model's trimmed offset flipped on code boundaries
+     - With its own search, a 2 % LSB error moved the model one code from the amplifier's choice, about 94 uV apart against the 50 uV row.
+     - high
+     - The model is given the sample's raw offset and the amplifier's code, and the offsets are compared at that code.
+     - Model rows at tt with 40 samples, a case 0.05 LSB from a boundary. Not built yet (Verilog-A model).
+   * - 6
+     - The residual after the search could exceed 250 uV
+     - A PTAT DAC current grows the step to 138 uV at ss, wcs, 125 C. With 0.9 LSB of non-linearity a sample at -255 uV on code 31 and +7 uV on code 32 kept code 31.
+     - medium
+     - Flat DAC current (step near 100 uV, under 120 uV), DNL under 0.5 LSB, codes c and c+1 compared after the search.
+     - Search test on that table, trim row at ss, 125 C. Not built yet (trim DAC, calibration bench).
+   * - 7
+     - Odd finger counts cannot be centred in two rows
+     - With k odd, no grid of whole fingers is point-symmetric. Three fingers a side in two rows leave a y error near 1.3 um.
+     - medium
+     - Every odd count is split into two halves of equal width in one ABBA row. See also B1 for the rounding.
+     - ``tests/generators.test`` draws 1, 3 and 5 fingers a side of both types and w 2.345 um and checks zero centroid error. ``signoff/primitives.toml`` signs off pair_p_1, pair_p_3, pair_n_5 and pair_p_w2345 in DRC and LVS.
+   * - 8
+     - The ring flood fill could not run in tclsh
+     - A 5 nm raster of a 60 um box is 1.4e8 cells, about 7 minutes and 10 GB in tclsh.
+     - medium
+     - The fill runs on a compressed grid, one cell per interval between distinct shape edges.
+     - ``tests/geometry.test`` fills a 100 um ring, closed and with a 0.3 um gap, and asserts the grid's cell count. Faults ``pair_ring_gap`` (primitives, run by ``signoff``) and ``guard_ring_gap`` (amplifier, not built yet).
+   * - 9
+     - The PMOS pair left saturation near VSS when hot
+     - With the well on the sources, Vsg at 125 C is 0.36 to 0.41 V, so with drains at 0.5 V the pair leaves saturation below 0.23 to 0.28 V of common mode.
+     - low
+     - The pair's n-well is tied to VDD. The pair generator brings the well out as its own port B for this.
+     - Common-mode sweep at ff, 125 C with a point at 0.1 V. Not built yet (``cmrange`` bench).
+   * - 10
+     - The 2 uVpp low-frequency stretch bound did not fit the area row
+     - 2 uVpp needs about 48,000 um2 of gate per device, more than the 0.08 mm2 area row.
+     - low
+     - The stretch bound is 5 uVpp, about 8,000 um2 a device. Both stay stretch rows.
+     - Noise and area figures from ``signoff`` against the hand estimate. Not built yet (amplifier).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 7 22 17
+
+   * - #
+     - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - No bench powers the amplifier up
+     - The PTAT core has a stable zero-current state. An operating point can land on the live solution with a start-up branch too weak at ss, -40 C, and power-up can charge the folding nodes towards 2 V before the npn13G2 mirror has base drive.
+     - high
+     - Change A1: fast and slow VDD ramps from 0 V in the step bench, counted in ``step.vce_max_v``, and a bench failure when the follower has not settled.
+     - Step bench. Not built yet (amplifier), rule kept in the reason of ``opamp:spec:vce_steps``.
+   * - S2
+     - A full-range falling step can overstress a folding-node npn13G2
+     - At 3.0 V the PMOS pair is off with its common source near 3 V. A step to 0.3 V discharges about 5 pC through one folding node, which the 10 uA npn13G2 needs 0.5 us to remove.
+     - high
+     - Change A2: 0.3 V to 3.0 V steps in both directions in the step bench, worst Vce reported, a clamp if needed.
+     - Step bench. Not built yet (amplifier), rule kept in the reason of ``opamp:spec:vce_steps``.
+   * - S3
+     - No bench fixes the TRIM high level
+     - A DAC with plain 3.3 V inputs passes every row when the bench drives TRIM to VDD, but reads every 1.2 V high as low. Inputs skewed to read 1.2 V draw static current, 158 uA at code 63.
+     - high
+     - Change A3: TRIM highs at 1.08 V in every bench, supply current worst over codes 0, 32 and 63, a level-sensing input stage in the block table and budget.
+     - Supply and trim benches. Not built yet (trim DAC), rule kept in the reasons of ``opamp:spec:idd`` and ``opamp:spec:vos_trimmed``.
+   * - S4
+     - CMRR is simulated without mismatch
+     - The single trim nulls the PMOS pair. An NMOS pair left at 0.5 mV over a 0.3 V handover gives 1.7 mV/V, 55 dB against 75 dB, while the nominal bench reports well above 75 dB.
+     - medium
+     - Change A4: trimmed fixed-seed mismatch samples in the CMRR bench, worst over the sweep.
+     - CMRR bench. Not built yet (amplifier), rule kept in the reason of ``opamp:spec:cmrr``.
+   * - S5
+     - The centroid by gate area lets resistor, capacitor and npn13G2 groups escape
+     - Two resistors of three segments each, ABABAB, have centroids half a pitch either side of the centre, and a gate-area checker skips them and reports 0.
+     - medium
+     - Change P2: centroid over each kind's active area, a group with no area fails, an even segment count per resistor in a point-symmetric order.
+     - ``tests/geometry.test`` checks that a group with no devices fails. The resistor, capacitor and npn13G2 groups are not built yet (rppd, cap_cmim and npn13G2 arrays).
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 7 22 17
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B1
+     - Halves on the 5 nm grid are drawn 5 nm wide on each side
+     - pair_p_w2345 asked for halves of 1.175 um (2.345 um rounded to 10 nm). The kit's generator centres each gate and drew 1.18 um. LVS passed, because 0.4 % is inside its tolerance.
+     - medium
+     - Change P1: w rounded to 20 nm for an odd count and to 10 nm otherwise, and the generator reads back the drawn gate and stops on any difference.
+     - ``tests/layout.test`` (odd-width-rounding), the read-back in ``ondril::unit_device`` on every build.
+   * - B2
+     - A 0.3 um high-voltage ring breaks TGO.f
+     - Every ring of 0.3 um gave 0.84 um of ThickGateOx in the kit's DRC deck under ``signoff``, against 0.86 um.
+     - medium
+     - Change P3: rings are at least 0.32 um wide, 0.34 um by default.
+     - ``tests/layout.test`` (ring-width-just-under, ring-width-at-limit), DRC of every sample cell under ``signoff``.
+   * - B3
+     - A ring with no device cannot be compared by LVS
+     - ``signoff`` refused ring_psub and ring_nwell with "the schematic holds no device".
+     - low
+     - Change P4: each ring sample cell encloses one unit device.
+     - LVS of ring_psub and ring_nwell under ``signoff``.
