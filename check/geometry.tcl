@@ -36,6 +36,9 @@ proc geometry::read_text {path what} {
     }
     set text [read $in]
     close $in
+    if {[string trim $text] eq ""} {
+        fail "$what $path is empty"
+    }
     return $text
 }
 

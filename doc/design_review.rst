@@ -154,3 +154,67 @@ Found while building
      - low
      - Change P4: each ring sample cell encloses one unit device.
      - LVS of ring_psub and ring_nwell under ``signoff``.
+
+Review of the changes
+---------------------
+
+The changes P1 to P5 and A1 to A4 were given to a reviewer who had no part in them, with the specification, the plan and the generators as drawn. It ran single-block ngspice decks, Magic and netgen in a folder of its own. It found no fault in P2 as a definition, nor in P3, P4, A2 or A3. For P1 it swept 4,870 unit devices of both types over w from 0.30 to 2.60 um and l from 0.45 to 3.0 um on the 10 nm grid, and every gate was drawn exactly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 7 22 17
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - A fast VDD ramp starts a PTAT core that has no start-up branch
+     - A bare 1:8 npn13G2 core with no start-up device sits dead at the operating point, yet started on every 10 us and 10 ms ramp at tt, ss and ff and three temperatures. With a 1 nA sink on its core node it stayed dead on the slow ramp only.
+     - high
+     - A1: a worst-case leakage sink on the collapse node during the ramps, start-up judged on the slow ramp by the core current as well as by the follower.
+     - Fault ``ptat_startup_removed`` against ``spec:vce_steps``. Not built yet (PTAT bias, step bench), rule kept in the reason of ``opamp:spec:vce_steps``.
+   * - C2
+     - A second trim searched at mid-supply never moves
+     - At 1.65 V the NMOS pair has no tail current, so its code has no effect there and a search ends at code 0 or 63. At 3.0 V that DAC then adds about 3.1 mV, 58.8 dB of CMRR.
+     - medium
+     - A4: the PMOS trim is searched at 1.65 V and the NMOS trim at 3.0 V in the same run, and a second search that ends at an end code fails the sample.
+     - Search test on a table with no sensitivity, CMRR bench at tt with 40 samples. Not built yet (trim DAC, CMRR bench).
+   * - C3
+     - The CMRR figure depends on the sweep points
+     - A 200 uV step between the trimmed pairs over a 0.1 V handover reads 82.6 dB from the 0.3 V and 3.0 V end points and 54.0 dB from adjacent 10 mV points.
+     - medium
+     - A4: the bench defines the figure once with its sweep points, and the datasheet quotes that definition. The 75 dB limit stays.
+     - Test of the figure on a synthetic offset table at two sweep steps. Not built yet (CMRR bench).
+   * - C4
+     - Assignment by net name pulls other devices into the amplifier's groups
+     - The pair's drains are the folding nodes, which also carry the NMOS cascode sources. A 20 um2 cascode 50 um from the centre of an 8,000 um2 side moves that group's centroid by 0.125 um, and the output devices belong to no group at all.
+     - medium
+     - P5: inside the amplifier the groups come from each primitive instance's own devices, from a hierarchical extraction.
+     - An amplifier case with a cascode on DA that must report the pair cell's own centroid. Not built yet (amplifier layout).
+   * - C5
+     - Series resistor segments, capacitor units and npn13G2 units have no diffusion terminal
+     - Two rppd resistors of four series segments in ABBAABBA order leave the middle segments on internal nodes only, so half of a correct array would belong to no group and the check would fail.
+     - low
+     - P5: resistors by the series chain from their end net, capacitors by their top plate, npn13G2 by their collector.
+     - Geometry cases for a 2 x 4 segment array and a 1:8 npn13G2 array. Not built yet (rppd, cap_cmim and npn13G2 arrays).
+   * - C6
+     - A ring band with no tap would report zero gaps
+     - Read as written, P5 counts the pieces of an open ring, and a band whose tap was erased, drawn of the other kind or declared in the wrong place breaks into no pieces, so 0 gaps met the limit.
+     - medium
+     - P5: an open ring counts at least one gap, and only taps of the declared kind count.
+     - ``tests/geometry.test`` (geometry-ring-missing, geometry-ring-wrong-kind).
+   * - C7
+     - Rounding is invisible to every check
+     - A request of 2.345 um with three fingers is built and netlisted as 2.34 um, so LVS compares the rounded size with itself. netgen also matches the cell against 2.345 um and 2.35 um (0.43 % off) within its tolerance.
+     - low
+     - P1: a rounded request is written into the cell's netlist and the build log. The sizing script writes sizes on the generator's grids, and a build check compares each primitive netlist with the sizes file exactly.
+     - ``tests/layout.test`` (rounding-recorded). The sizes-file comparison is not built yet (sizing script).
+   * - C8
+     - The generator's .mag reader halved a file without a magscale line
+     - Magic saves a .mag without magscale when every coordinate lies on 10 nm, as for pair_p_w2345. ``ondril::mag_rects`` then read the n-well as 15.82 um wide instead of 31.64 um. The unit devices it reads today all carry the line.
+     - low
+     - The reader takes a missing magscale as 10 nm units.
+     - ``tests/layout.test`` (mag-units-no-magscale, mag-units-magscale).

@@ -100,7 +100,8 @@ proc ondril::port {name layer x1 y1 x2 y2 index} {
 
 # Read the rectangles of a saved .mag, as a dict of layer to boxes in internal units
 proc ondril::mag_rects {path} {
-    set scale 1
+    # Magic leaves the magscale line out when every coordinate is on 10 nm
+    set scale 2
     set rects [dict create]
     set layer ""
     set in [open $path]

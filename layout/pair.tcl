@@ -48,6 +48,9 @@ proc ondril::pair::check {params} {
     if {$unit_w < 0.3} {
         error "ondril::pair: unit width $unit_w um is under 0.3 um"
     }
+    if {$w != [dict get $params w] || $l != [dict get $params l]} {
+        dict set params rounded "w [dict get $params w] l [dict get $params l] um requested, drawn as w $w l $l um"
+    }
     dict set params w $w
     dict set params l $l
     dict set params unit_w $unit_w
@@ -167,6 +170,10 @@ proc ondril::pair::draw {name params} {
     set dummy_model [format "%s w=%su l=%su ng=1 m=1" $device $unit_w $l]
     for {set d 1} {$d <= 2 * $dummies} {incr d} {
         lappend lines "XD$d B B B B $dummy_model"
+    }
+    if {[info exists rounded]} {
+        puts "ondril: $name $rounded"
+        set lines [linsert $lines 0 "* $rounded"]
     }
     ondril::write_spice $name "DA DB GA GB S B" $lines
 

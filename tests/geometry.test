@@ -320,6 +320,12 @@ test geometry-ring-inside {a tap inside the inner box does not plug a gap} -body
 
 # Rings of generated cells
 
+test geometry-ring-wrong-kind {a ring declared psub around n-type taps has no tap of its kind} -body {
+    set dir [variant wrong_kind {pair_p_4.groups {{ring nwell} {ring psub}}}]
+    set result [lindex [geometry::measure_cells $dir [file join $dir signoff_netlist_example.spice] pair_p_4] 0]
+    dict get $result ring_gaps
+} -result 1
+
 test geometry-ring-cells {the larger gap count of two cells is reported in both orders} -body {
     set dir [file join $scratch ring_cells]
     write_ring_cell $dir one_gap 1
@@ -362,6 +368,18 @@ test geometry-bad-ext-end {an extraction cut inside its last line fails} -body {
     spit $path [string range [slurp $path] 0 end-20]
     figures $dir [file join $dir signoff_netlist_example.spice] pair_p_4
 } -returnCodes error -match glob -result {*pair_p_4_flat.ext: does not end with a newline*}
+
+test geometry-bad-ext-empty {an empty extraction fails} -body {
+    set dir [variant empty_ext {}]
+    spit [file join $dir pair_p_4_flat.ext] ""
+    figures $dir [file join $dir signoff_netlist_example.spice] pair_p_4
+} -returnCodes error -match glob -result {flat extraction */pair_p_4_flat.ext is empty}
+
+test geometry-bad-mag-empty {an empty layout fails} -body {
+    set dir [variant empty_mag {}]
+    spit [file join $dir pair_p_4_flat.mag] ""
+    figures $dir [file join $dir signoff_netlist_example.spice] pair_p_4
+} -returnCodes error -match glob -result {flat layout */pair_p_4_flat.mag is empty}
 
 test geometry-bad-device-type {a device other than msubckt fails as unsupported} -body {
     check_variant mosfet {pair_p_4_flat.ext {{device msubckt sg13_hv_pmos 68} {device mosfet sg13_hv_pmos 68}}}

@@ -52,6 +52,10 @@ test odd-width-rounding {2.345 um with an odd count rounds to 20 nm, halves on 1
     list [dict get $params w] [dict get $params unit_w]
 } -result {2.34 1.17}
 
+test rounding-recorded {a rounded request is recorded for the netlist and the log} -body {
+    list [dict get [ondril::pair::check {fingers 3 w 2.345}] rounded] [dict exists [ondril::pair::check {fingers 3 w 2.34}] rounded]
+} -result {{w 2.345 l 1.0 um requested, drawn as w 2.34 l 1.0 um} 0}
+
 test even-width-rounding {2.345 um with an even count rounds to 10 nm} -body {
     dict get [ondril::pair::check {fingers 4 w 2.345}] w
 } -result 2.35
@@ -95,5 +99,15 @@ test ring-width-at-limit {a 0.32 um ring band is taken} -body {
 test ring-kind {an unknown ring kind is refused} -body {
     ondril::ring::check {kind deep}
 } -returnCodes error -match glob -result {*kind must be psub or nwell*}
+
+test mag-units-no-magscale {a .mag without magscale is read in 10 nm units} -body {
+    set path [makeFile "magic\ntech ihp-sg13g2\ntimestamp 1\n<< metal1 >>\nrect 0 0 20 30\n<< end >>" plain.mag]
+    ondril::mag_rects $path
+} -result {metal1 {{0 0 40 60}}}
+
+test mag-units-magscale {a .mag with magscale 1 2 is read in 5 nm units} -body {
+    set path [makeFile "magic\ntech ihp-sg13g2\nmagscale 1 2\ntimestamp 1\n<< metal1 >>\nrect 0 0 20 30\n<< end >>" half.mag]
+    ondril::mag_rects $path
+} -result {metal1 {{0 0 20 30}}}
 
 cleanupTests

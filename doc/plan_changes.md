@@ -6,11 +6,11 @@ The plan of record is the architecture document and its design review. The chang
 
 | # | change | reason |
 |---|---|---|
-| P1 | An odd finger count is split into two halves of equal width as planned, but the requested w is rounded to 20 nm, not 10 nm, so each half is a multiple of 10 nm. An even count rounds w to 10 nm, and l is always rounded to 10 nm. The generator also reads back the gate that the kit drew and stops if it is not exactly the w and l asked for. | The kit's Magic generator centres each gate on its origin, so a half-width on the 5 nm grid is drawn 5 nm wider on each side. A request of 2.345 um gave halves of 1.175 um in the plan, and the kit drew 1.18 um. LVS still passed (0.4 % is inside its 1 %), so only a read-back can see it. |
+| P1 | An odd finger count is split into two halves of equal width as planned, but the requested w is rounded to 20 nm, not 10 nm, so each half is a multiple of 10 nm. An even count rounds w to 10 nm, and l is always rounded to 10 nm. A rounded request is written into the cell's netlist and the build log. The generator also reads back the gate that the kit drew and stops if it is not exactly the w and l asked for. The sizing script will write every w and l on these grids, and a build check will compare each primitive netlist with the sizes file exactly. | The kit's Magic generator centres each gate on its origin, so a half-width on the 5 nm grid is drawn 5 nm wider on each side. A request of 2.345 um gave halves of 1.175 um in the plan, and the kit drew 1.18 um. LVS still passed (0.4 % is inside its 1 %), so only a read-back can see it. Rounding itself is invisible to LVS too (review finding C7), which is why the sizes must already lie on the grid. |
 | P2 | The centroid of a matched group is taken over the active area of each device kind: the gate for a MOS device, the body for a resistor, the plate for a capacitor, the emitter for an npn13G2. A group with no devices or no area fails the check instead of reporting zero. Resistor arrays use an even number of segments per resistor in a point-symmetric order. | A centroid by gate area alone would skip resistor, capacitor and npn13G2 groups and report 0 (second review, case 5). Only the MOS part is built so far. The resistor and capacitor parts come with their generators. |
 | P3 | A guard ring's tap band is at least 0.32 um wide (default 0.34 um). | Magic grows the thick-oxide marker 0.27 um around high-voltage diffusion, so a 0.3 um band gives 0.84 um of marker against the 0.86 um of TGO.f. The kit's DRC deck under `signoff` reported it on every ring. |
 | P4 | The sample cells `ring_psub` and `ring_nwell` each enclose one unit device (sg13_hv_nmos and sg13_hv_pmos) whose bulk is the ring's net. | A cell with no device cannot be compared by LVS (`signoff` refuses a schematic that holds no device), and a ring guards a device in every real use. |
-| P5 | In the geometry check a device belongs to a matched group when one of its diffusion terminals is on the group's drain net, and it is a dummy when both are on the rail. A device that is neither fails the check. A ring is the tap diffusion inside the band that the generator declares. It is closed when a flood fill from outside cannot reach the enclosed box, and otherwise its gap count is the number of pieces that the band breaks into. | The plan names the figures but not how a device is assigned or how gaps are counted. |
+| P5 | In the geometry check a device belongs to a matched group when one of its diffusion terminals is on the group's drain net, and it is a dummy when both are on the rail. A device that is neither fails the check. A ring is the tap diffusion of the declared kind inside the band that the generator declares. It is closed when a flood fill from outside cannot reach the enclosed box. Otherwise its gap count is the number of pieces that the band breaks into, and at least 1, so a band with no tap of its kind counts as a gap. Inside the amplifier the groups of a primitive are taken from that primitive instance's own devices, from a hierarchical extraction, before the drain-net rule is applied. Resistor segments will be assigned by the series chain from their end net, capacitor units by their top plate and npn13G2 units by their collector. | The plan names the figures but not how a device is assigned or how gaps are counted. Net names alone would pull the NMOS cascodes on the folding nodes into the input pair's groups (review finding C4), and series segments have no diffusion terminal (C5). |
 
 ## Amplifier benches
 
@@ -18,7 +18,7 @@ These rules come from the second review of the plan. The benches are not built y
 
 | # | change | reason |
 |---|---|---|
-| A1 | The step bench also ramps VDD from 0 V with every node discharged, once fast (10 us) and once slow (10 ms), at all nine conditions. Its Vce figure includes the ramps, and the bench fails when the follower has not settled by the end of the ramp. | The PTAT core has a stable zero-current state, and an operating point can land on the live solution even when the start-up branch is too weak. The tail can also charge the folding nodes before the npn13G2 mirror has base drive (second review, case 1). |
+| A1 | The step bench also ramps VDD from 0 V with every node discharged, once fast (10 us) and once slow (10 ms), at all nine conditions. A worst-case leakage sink is placed on the PTAT core's collapse node during the ramps. Start-up is judged on the slow ramp by the core current at its end as well as by the follower settling, and the bench fails on either. Its Vce figure includes the ramps. A fault `ptat_startup_removed` takes the start-up branch out and must fail `spec:vce_steps`. | The PTAT core has a stable zero-current state, and an operating point can land on the live solution even when the start-up branch is too weak. The tail can also charge the folding nodes before the npn13G2 mirror has base drive (second review, case 1). A fast ramp alone starts even a core with no start-up branch (review finding C1). |
 | A2 | The step bench includes 0.3 V to 3.0 V steps with 10 ns edges in both directions, through the pair handover, and reports the worst Vce over them. A folding-node clamp is added if a step passes 1.5 V. | The PMOS pair's common source must discharge through one folding node on a falling full-range step, which a 1 V step around mid-supply never shows (second review, case 2). |
-| A3 | Every bench drives TRIM highs at 1.08 V, the lowest level of the 1.2 V supply (1.2 V less 10 %), and lows at 0 V. The supply current is the worst over codes 0, 32 and 63. The trim inputs get a level-sensing input stage, which is in the block table and the current budget. | A DAC whose inputs only read 3.3 V logic passes every row when the bench drives TRIM to VDD, and an input stage skewed to read 1.2 V draws static current at code 63 (second review, case 3). |
-| A4 | The CMRR bench runs 40 fixed-seed mismatch samples, trims each with the binary search at mid-supply, then sweeps the common mode through the handover and reports the worst. Where the NMOS pair's own offset still breaks 75 dB, the NMOS pair gets a trim of its own or the row stays printed as unmet under the pending rules. | The single trim nulls the PMOS pair only, and a nominal bench has no offset step between the pairs to see (second review, case 4). |
+| A3 | Every bench drives TRIM highs at 1.08 V, the lowest level of the 1.2 V supply (1.2 V less 10 %), and lows at 0 V. The supply current is the worst over codes 0, 32 and 63. The trim inputs get a level-sensing input stage, which is in the block table and the current budget. One case of the supply bench drives TRIM at 3.3 V to show that the inputs tolerate it. | A DAC whose inputs only read 3.3 V logic passes every row when the bench drives TRIM to VDD, and an input stage skewed to read 1.2 V draws static current at code 63 (second review, case 3). |
+| A4 | The CMRR bench runs 40 fixed-seed mismatch samples. Each is trimmed with the binary search of the PMOS trim at 1.65 V and, where the NMOS pair has a trim of its own, with a second search at 3.0 V in the same run. A second search that ends at code 0 or 63 fails the sample. The bench then sweeps the common mode through the handover. The figure is defined once in the bench, with its sweep points, and the datasheet quotes that definition. Where the NMOS pair's own offset still breaks 75 dB, the row stays printed as unmet under the pending rules. | The single trim nulls the PMOS pair only, and a nominal bench has no offset step between the pairs to see (second review, case 4). At 1.65 V the NMOS pair carries no tail, so a second trim searched there never moves (review finding C2), and the same offset step reads 83 dB or 54 dB depending on the sweep points (C3). |
