@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all cells signoff test unit pending clean
+.PHONY: all cells signoff test unit pending clean tables tables-check
 
 all: signoff
 
@@ -29,7 +29,15 @@ pending:
 	@echo "signoff/pending, items not met yet:"
 	@cat signoff/pending
 
-test: unit signoff pending
+test: unit tables-check signoff pending
 
 clean:
 	rm -rf build
+
+# gm/ID tables: regenerated into build/ and compared with the committed ones
+tables:
+	tclsh tech/sweep.tcl -out tech/gmid -work build/sweep
+
+tables-check:
+	tclsh tech/sweep.tcl -out build/gmid -work build/sweep
+	diff -r tech/gmid build/gmid > build/gmid.diff || { head -n 20 build/gmid.diff; echo "tech/gmid differs from a fresh sweep"; exit 1; }
