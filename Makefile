@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all cells signoff test unit pending clean tables tables-check
+.PHONY: all cells signoff test unit pending clean tables tables-check sizes sizes-check
 
 all: signoff
 
@@ -29,7 +29,7 @@ pending:
 	@echo "signoff/pending, items not met yet:"
 	@cat signoff/pending
 
-test: unit tables-check signoff pending
+test: unit tables-check sizes-check signoff pending
 
 clean:
 	rm -rf build
@@ -41,3 +41,13 @@ tables:
 tables-check:
 	tclsh tech/sweep.tcl -out build/gmid -work build/sweep
 	diff -r tech/gmid build/gmid > build/gmid.diff || { head -n 20 build/gmid.diff; echo "tech/gmid differs from a fresh sweep"; exit 1; }
+
+# sizes and predictions from the committed tables, compared with the committed ones
+sizes:
+	tclsh sizing/opamp.tcl -sizes sizing/opamp_sizes.tcl -doc doc/sizing.md
+
+sizes-check:
+	mkdir -p build/sizing
+	tclsh sizing/opamp.tcl -sizes build/sizing/opamp_sizes.tcl -doc build/sizing/sizing.md
+	diff sizing/opamp_sizes.tcl build/sizing/opamp_sizes.tcl
+	diff doc/sizing.md build/sizing/sizing.md

@@ -158,6 +158,9 @@ proc gmid::along {curve key value what} {
             set x0 [gmid::apply $transform [dict get $previous $key]]
             if {$x0 <= $target && $target <= $x && $x > $x0} {
                 set t [expr {($target - $x0) / ($x - $x0)}]
+                if {$key eq "id_wl_a" && [dict exists $point vgs_v]} {
+                    set t [gmid::hermite $previous $point $x0 $x $target]
+                }
                 set result [dict create]
                 dict for {column v} $point {
                     dict set result $column [expr {[dict get $previous $column] + $t * ($v - [dict get $previous $column])}]
@@ -171,6 +174,25 @@ proc gmid::along {curve key value what} {
     set first [dict get [lindex $curve 0] $key]
     set last [dict get [lindex $curve end] $key]
     error "gmid: $what lies outside the table's range $first to $last"
+}
+
+# Vgs at a current between two rows, as the fraction of the Vgs step. A cubic in
+# log(I) with the rows' own slopes (dVgs/dlog(I) = 1/(gm/ID)) follows moderate
+# inversion, where a straight line in log(I) was 6 % off in current on a 50 mV grid.
+proc gmid::hermite {a b u0 u1 u} {
+    set h [expr {$u1 - $u0}]
+    set s [expr {($u - $u0) / $h}]
+    set v0 [dict get $a vgs_v]
+    set v1 [dict get $b vgs_v]
+    if {$v1 == $v0} { return $s }
+    set m0 [expr {$h / [dict get $a gm_id_per_v]}]
+    set m1 [expr {$h / [dict get $b gm_id_per_v]}]
+    set h00 [expr {2 * $s ** 3 - 3 * $s ** 2 + 1}]
+    set h10 [expr {$s ** 3 - 2 * $s ** 2 + $s}]
+    set h01 [expr {-2 * $s ** 3 + 3 * $s ** 2}]
+    set h11 [expr {$s ** 3 - $s ** 2}]
+    set vgs [expr {$h00 * $v0 + $h10 * $m0 + $h01 * $v1 + $h11 * $m1}]
+    return [expr {($vgs - $v0) / ($v1 - $v0)}]
 }
 
 proc gmid::apply {transform x} {

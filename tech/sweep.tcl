@@ -277,7 +277,7 @@ proc sweep::mos_rows {device folder} {
                     set en_1 [expr {sqrt(abs($sid) + abs($sfl)) / $gm}]
                     set en_10k [expr {sqrt(abs($sid) + abs($sfl) / 1e4) / $gm}]
                     lappend table [list $l $vds $vsb [sweep::number $vgs] [sweep::number $ids] \
-                        [sweep::number [expr {$gm / $ids}]] [sweep::number [expr {$ids / ($width / $l)}]] \
+                        [sweep::number [expr {$gm / $ids}]] [sweep::number [expr {$ids * $l / double($width)}]] \
                         [sweep::number $gm_gds] [sweep::number $ft] [sweep::number [expr {abs($vdss)}]] \
                         [sweep::number [expr {abs($cgg) / $width}]] [sweep::number $en_1] [sweep::number $en_10k]]
                 }
