@@ -23,13 +23,13 @@ Review of the architecture
      - sg13_hv_pmos tops out near 24 /V of gm/ID at 27 C and 17 /V at 125 C. At ss, wcs, 125 C the pair gives 0.12 to 0.13 mS, so with Cc of 10 pF the crossing is 1.7 to 1.9 MHz against the 2 MHz row.
      - high
      - Tail and Cc sized from the gm/ID tables at ss, wcs, 125 C with MIM at wcs, for a 2.3 MHz crossing. Phase margin checked at ff, bcs, -40 C.
-     - Sizing script and its gm1 test against the table, loop bench over corners. Not built yet (gm/ID tables, sizing, amplifier).
+     - ``sizing/opamp.tcl`` sizes Cc from gm1 at ss, wcs, 125 C and stops under a 2.3 MHz crossing there (``tests/sizing.test``: check-crossing-under, check-crossing-over). gm1 of the sized pair from the table against an AC run of the pair (pair-gm1-ac) and the sized device at its current against ngspice (sized-device-op). The loop bench over corners is not built yet (amplifier).
    * - 2
      - Top sources smaller than the tail let an npn13G2 pass 1.5 V
      - With 8 uA top sources and a 12 uA tail, a 1 V follower step cuts off one summing branch and its folding node climbs to 2.2 to 2.7 V.
      - high
      - Each top source carries the whole tail plus the class-AB bias (2 x 17 uA against 14 uA). The output quiescent current is flat.
-     - Sizing budget check, step and swing benches (``step.vce_max_v``, ``swing.vce_max_v``). Not built yet (sizing, amplifier).
+     - ``sizing/opamp.tcl`` stops when a top source is below the tail plus the class-AB bias at any condition (``tests/sizing.test``: check-top-source) and predicts the folding-node Vce while slewing (``doc/sizing.md``). The step and swing benches are not built yet (amplifier).
    * - 3
      - The supply bench counted load current
      - A follower at 3.0 V sources 67.5 uA into the load, so I(VDD) read 155 uA at tt although the amplifier's own current meets 150 uA.
@@ -53,7 +53,7 @@ Review of the architecture
      - A PTAT DAC current grows the step to 138 uV at ss, wcs, 125 C. With 0.9 LSB of non-linearity a sample at -255 uV on code 31 and +7 uV on code 32 kept code 31.
      - medium
      - Flat DAC current (step near 100 uV, under 120 uV), DNL under 0.5 LSB, codes c and c+1 compared after the search.
-     - Search test on that table, trim row at ss, 125 C. Not built yet (trim DAC, calibration bench).
+     - ``sizing/opamp.tcl`` makes the DAC current flat and stops on a step over 120 uV or a range under 3 mV anywhere (``tests/sizing.test``: check-trim-step, check-trim-range). Its predicted step is 105 to 107 uV over the nine conditions (``doc/sizing.md``). The search test and the trim row are not built yet (trim DAC, calibration bench).
    * - 7
      - Odd finger counts cannot be centred in two rows
      - With k odd, no grid of whole fingers is point-symmetric. Three fingers a side in two rows leave a y error near 1.3 um.
@@ -71,7 +71,7 @@ Review of the architecture
      - With the well on the sources, Vsg at 125 C is 0.36 to 0.41 V, so with drains at 0.5 V the pair leaves saturation below 0.23 to 0.28 V of common mode.
      - low
      - The pair's n-well is tied to VDD. The pair generator brings the well out as its own port B for this.
-     - Common-mode sweep at ff, 125 C with a point at 0.1 V. Not built yet (``cmrange`` bench).
+     - ``doc/sizing.md`` predicts the pair's Vsd margin at 0.1 V of common mode with the well on VDD at every condition, smallest at ff, 125 C (0.69 V). The common-mode sweep bench is not built yet (``cmrange``).
    * - 10
      - The 2 uVpp low-frequency stretch bound did not fit the area row
      - 2 uVpp needs about 48,000 um2 of gate per device, more than the 0.08 mm2 area row.
