@@ -38,7 +38,7 @@ proc gmid::load {path columns} {
             error "gmid: $path:$number: [llength $fields] fields, expected [llength $columns]"
         }
         foreach field $fields column $columns {
-            if {$column ne "corner" && ![string is double -strict $field]} {
+            if {$column ne "corner" && (![string is double -strict $field] || [regexp -nocase {nan|inf} $field])} {
                 error "gmid: $path:$number: $column '$field' is not a number"
             }
         }

@@ -24,7 +24,7 @@ namespace eval sweep {
     for {set exponent -8.0} {$exponent <= -3.99} {set exponent [expr {$exponent + 0.25}]} {
         lappend ic_points [expr {pow(10.0, $exponent)}]
     }
-    variable mos_vectors {ids gm gds cgg vdss sid sfl}
+    variable mos_vectors {ids gm gds cgg vdss sid sfl lp_ef}
     variable npn_vectors {ic ib gm go cbe cbex cbc cbcx}
     variable runs 0
 }
@@ -169,6 +169,7 @@ proc sweep::run {decks workdir jobs} {
         while {$running < $jobs && [llength $queue]} {
             set folder [lindex $queue 0]
             set queue [lrange $queue 1 end]
+            set ::sweep::output($folder) ""
             set pipe [open "|sh -c {cd \"$folder\" && ngspice -b deck.sp > run.log 2>&1; echo exit=\$?}" r]
             fconfigure $pipe -blocking 0
             fileevent $pipe readable [list sweep::collect $pipe $folder]
@@ -248,6 +249,7 @@ proc sweep::mos_rows {device folder} {
     variable vgs_step
     variable vgs_max
     set pi 3.141592653589793
+    set limit [expr {1.602176634e-19 / (1.380649e-23 * ([sweep::deck_temp $folder] + 273.15))}]
     set count [llength $mos_vectors]
     set devices [expr {[llength [dict get $lengths $device]] * [llength $vsb_list]}]
     set points [expr {int(round($vgs_max / $vgs_step))}]
@@ -263,19 +265,19 @@ proc sweep::mos_rows {device folder} {
             foreach l [dict get $lengths $device] {
                 foreach vsb $vsb_list {
                     lassign [lrange $row [expr {1 + $index * $count}] [expr {$index * $count + $count}]] \
-                        ids gm gds cgg vdss sid sfl
+                        ids gm gds cgg vdss sid sfl ef
                     incr index
-                    set ids [expr {abs($ids)}]
-                    set gm [expr {abs($gm)}]
+                    # Deep below threshold with the bulk reverse-biased, junction leakage
+                    # outweighs the channel and ids or gm change sign. Such points, and any
+                    # past the thermal limit of gm/ID, are left out of the table.
+                    if {$ids <= 0 || $gm <= 0 || $gm / $ids > 1.02 * $limit} continue
                     set gds [expr {abs($gds)}]
-                    if {$ids <= 0 || $gm <= 0} {
-                        error "sweep: $device at $folder has no current at Vgs $vgs, l $l"
-                    }
                     set gm_gds [expr {$gds > 0 ? $gm / $gds : 1e12}]
                     set ft [expr {$gm / (2 * $pi * abs($cgg))}]
-                    # input-referred noise from the model's channel and 1/f densities (ef = 1)
+                    # input-referred noise from PSP's channel density and its flicker
+                    # density at 1 Hz, which falls as 1/f^ef (ef is 1.152 for sg13_hv_pmos)
                     set en_1 [expr {sqrt(abs($sid) + abs($sfl)) / $gm}]
-                    set en_10k [expr {sqrt(abs($sid) + abs($sfl) / 1e4) / $gm}]
+                    set en_10k [expr {sqrt(abs($sid) + abs($sfl) / pow(1e4, $ef)) / $gm}]
                     lappend table [list $l $vds $vsb [sweep::number $vgs] [sweep::number $ids] \
                         [sweep::number [expr {$gm / $ids}]] [sweep::number [expr {$ids * $l / double($width)}]] \
                         [sweep::number $gm_gds] [sweep::number $ft] [sweep::number [expr {abs($vdss)}]] \
@@ -285,6 +287,13 @@ proc sweep::mos_rows {device folder} {
         }
     }
     return [lsort -command sweep::order $table]
+}
+
+proc sweep::deck_temp {folder} {
+    if {![regexp -line {^\.temp (\S+)$} [sweep::slurp [file join $folder deck.sp]] -> temp]} {
+        error "sweep: no .temp line in $folder/deck.sp"
+    }
+    return $temp
 }
 
 proc sweep::order {a b} {
