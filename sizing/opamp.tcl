@@ -574,7 +574,7 @@ proc sizing::write_doc {path predictions area} {
     puts $out "- Currents follow a PTAT core of one npn13G2 against eight over rppd, and a flat current mixed from that PTAT current and a Vbe over rppd current so that it is equal at -40 C and 125 C at tt."
     puts $out "- The phase margin takes the loop crossing as gm1 / 2 pi Cc and adds the output pole, the nulling zero, the pole of the nulling resistor with the output gates, and the folding-node pole. The zero sits near the output pole by design, so the margin leans on that cancellation until the loop bench confirms it."
     puts $out "- The folding-node capacitance takes 0.7 fF per um of input-pair width for overlap and junction, an estimate until the extraction gives the real value."
-    puts $out "- Noise adds the pair, the degenerated npn13G2 mirror (shot noise and the emitter resistor) and the top sources. Table noise is PSP's channel and 1/f densities at the bias, and the 0.1 to 10 Hz figure integrates them and multiplies by 6.6."
+    puts $out "- Noise adds the pair, the degenerated npn13G2 mirror (shot noise and the emitter resistor) and the top sources. Table noise is PSP's channel and 1/f densities at the bias, and the 0.1 to 10 Hz figure integrates them with a 1/f slope and multiplies by 6.6."
     puts $out "- The npn13G2 table starts at a Vce of 0.5 V, so the mirror's gm and output resistance are read there although its Vce at rest is lower."
     puts $out "- The swing takes the output device in triode with its gate driven to 0.3 V from the far rail."
     puts $out ""
