@@ -188,11 +188,11 @@ proc sizing::size {references} {
     dict set sizes base_helper [dict create generator mirror type n l 1 ratio 1 \
         w [sizing::width_for sg13_hv_nmos 1 0.8 0.5 1e-6 12]]
 
-    # output stage, flat quiescent current
+    # output stage, flat quiescent current; a lower gm/ID gives each output gate
+    # room for the cascode stack that drives it
     set quiescent [sizing::branch output]
     dict set sizes output_p [dict create generator mirror type p l 0.5 ratio 1 \
         w [sizing::width_for sg13_hv_pmos 0.5 1.65 0 $quiescent 9]]
-    # a lower gm/ID gives each output gate room for the cascode stack that drives it
     dict set sizes output_n [dict create generator mirror type n l 0.5 ratio 1 \
         w [sizing::width_for sg13_hv_nmos 0.5 1.65 0 $quiescent 9]]
     dict set sizes class_ab_p [dict create generator pair type p l 1 fingers 1 dummies 1 ring nwell \

@@ -116,15 +116,20 @@ proc gmid::mos {device corner temp l vds vsb key value} {
         if {$weight == 0} continue
         set point [gmid::along [gmid::curve $device $corner $temp $l $dvds $dvsb] $key $value \
                        "$device $key $value at $corner, $temp C, l $l, |Vds| $dvds, |Vsb| $dvsb"]
-        if {$result eq ""} {
-            dict for {column v} $point { dict set result $column [expr {$weight * $v}] }
-        } else {
-            dict for {column v} $point { dict set result $column [expr {[dict get $result $column] + $weight * $v}] }
-        }
+        set result [gmid::blend $result $point $weight]
     }
     dict set result vds_v $vds
     dict set result vsb_v $vsb
     return $result
+}
+
+# Adds a weighted operating point into a sum of them
+proc gmid::blend {sum point weight} {
+    dict for {column value} $point {
+        set base [expr {[dict exists $sum $column] ? [dict get $sum $column] : 0.0}]
+        dict set sum $column [expr {$base + $weight * $value}]
+    }
+    return $sum
 }
 
 proc gmid::along {curve key value what} {
@@ -218,11 +223,7 @@ proc gmid::npn {corner temp vce ic} {
             }
         }
         set point [gmid::along_ic $curve $ic "npn13G2 Ic $ic A at $corner, $temp C, Vce $v"]
-        if {$result eq ""} {
-            dict for {column x} $point { dict set result $column [expr {$weight * $x}] }
-        } else {
-            dict for {column x} $point { dict set result $column [expr {[dict get $result $column] + $weight * $x}] }
-        }
+        set result [gmid::blend $result $point $weight]
     }
     dict set result vce_v $vce
     dict set result ic_a $ic
