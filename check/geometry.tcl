@@ -1,4 +1,4 @@
-# Centroid, dummy and guard-ring figures of primitive cells, from Magic's flat layout and extraction
+# Centroid, dummy, ratio and guard-ring figures of primitive cells, from Magic's flat layout and extraction
 
 namespace eval geometry {
     variable kit ihp-sg13g2
@@ -503,7 +503,7 @@ proc geometry::read_box {text where} {
 proc geometry::read_groups {path cell} {
     variable gate_layer
     set text [read_text $path "group declaration"]
-    set decl [dict create cell "" model "" groups {} dummies {} rings {}]
+    set decl [dict create cell "" model "" groups {} dummies {} rings {} ratios {}]
     set nets {}
     set number 0
     foreach line [split $text \n] {
@@ -568,6 +568,24 @@ proc geometry::read_groups {path cell} {
                 lappend nets $net
                 dict lappend decl dummies $net
             }
+            ratio {
+                if {$count != 3} {
+                    fail "$where: malformed ratio line, expected 'ratio GROUP GROUP N'"
+                }
+                lassign [lrange $words 1 end] over under ratio
+                if {![regexp {^[1-9][0-9]*$} $ratio]} {
+                    fail "$where: ratio $ratio is not a positive whole number"
+                }
+                if {$over eq $under} {
+                    fail "$where: ratio of group $over to itself"
+                }
+                foreach other [dict get $decl ratios] {
+                    if {[dict get $other over] eq $over && [dict get $other under] eq $under} {
+                        fail "$where: ratio of $over to $under is declared twice"
+                    }
+                }
+                dict lappend decl ratios [dict create over $over under $under ratio $ratio where $where]
+            }
             ring {
                 set pattern {^ring\s+(\S+)\s+net\s+(\S+)\s+outer\s+\{([^{}]*)\}\s+inner\s+\{([^{}]*)\}$}
                 if {![regexp $pattern $line -> kind net outer inner]} {
@@ -595,6 +613,16 @@ proc geometry::read_groups {path cell} {
     }
     if {![dict size [dict get $decl groups]]} {
         fail "$path: no matched group declared"
+    }
+
+    # a ratio may come before the groups it names
+    foreach ratio [dict get $decl ratios] {
+        foreach key {over under} {
+            set name [dict get $ratio $key]
+            if {![dict exists $decl groups $name]} {
+                fail "[dict get $ratio where]: ratio names group $name, which is not declared"
+            }
+        }
     }
     return $decl
 }
@@ -1117,6 +1145,15 @@ proc geometry::measure_cell {dir cell netlist} {
         }
     }
 
+    # unit ratios, the worst by magnitude when a cell declares several
+    set ratio_err ""
+    foreach ratio [dict get $decl ratios] {
+        set over [llength [dict get $members [dict get $ratio over]]]
+        set under [llength [dict get $members [dict get $ratio under]]]
+        set error [expr {double($over) / $under - [dict get $ratio ratio]}]
+        set ratio_err [larger $ratio_err $error]
+    }
+
     # rings
     set scale [dict get $layout scale]
     set rects [dict get $layout rects]
@@ -1137,7 +1174,7 @@ proc geometry::measure_cell {dir cell netlist} {
 
     return [dict create cell $cell groups [dict size [dict get $decl groups]] \
         worst_group $worst_group centroid_err_um $worst dummies $dummies \
-        untied_dummies $untied rings [llength [dict get $decl rings]] \
+        untied_dummies $untied ratio_err $ratio_err rings [llength [dict get $decl rings]] \
         ring_gaps $gaps ring_grid_cells $cells]
 }
 
@@ -1153,23 +1190,47 @@ proc geometry::measure_cells {dir netlist cells} {
     return $results
 }
 
+# Signed error of larger magnitude, "" standing for none. On equal magnitudes the
+# positive one is kept, so that the order of the cells never changes the figure.
+proc geometry::larger {kept error} {
+    if {$error eq ""} {
+        return $kept
+    }
+    if {$kept eq "" || abs($error) > abs($kept) || (abs($error) == abs($kept) && $error > $kept)} {
+        return $error
+    }
+    return $kept
+}
+
+# ratio_err is "" when no cell declares a ratio
 proc geometry::worst {results} {
     set figures [dict create centroid_err_um 0.0 untied_dummies 0 ring_gaps 0]
+    set ratio_err ""
     foreach result $results {
         dict for {name value} $figures {
             dict set figures $name [expr {max($value, [dict get $result $name])}]
         }
+        set ratio_err [larger $ratio_err [dict get $result ratio_err]]
     }
+    dict set figures ratio_err $ratio_err
     return $figures
 }
 
+proc geometry::format_ratio {error} {
+    if {$error eq ""} {
+        return -
+    }
+    return [format %.4f $error]
+}
+
 proc geometry::write_report {path results} {
-    set columns {cell groups worst_group centroid_err_um dummies untied_dummies rings ring_gaps ring_grid_cells}
+    set columns {cell groups worst_group centroid_err_um dummies untied_dummies ratio_err rings ring_gaps ring_grid_cells}
     file mkdir [file dirname $path]
     set out [open $path w]
     puts $out [join $columns \t]
     foreach result $results {
         dict set result centroid_err_um [format %.4f [dict get $result centroid_err_um]]
+        dict set result ratio_err [format_ratio [dict get $result ratio_err]]
         puts $out [join [lmap column $columns {dict get $result $column}] \t]
     }
     close $out
@@ -1208,6 +1269,10 @@ proc geometry::main {argv} {
     set figures [worst $results]
     puts [format "centroid_err_um = %.4f" [dict get $figures centroid_err_um]]
     puts "untied_dummies = [dict get $figures untied_dummies]"
+    # A run with no mirror prints no ratio line, so the figure is never a made-up zero.
+    if {[dict get $figures ratio_err] ne ""} {
+        puts "ratio_err = [format_ratio [dict get $figures ratio_err]]"
+    }
     puts "ring_gaps = [dict get $figures ring_gaps]"
 }
 

@@ -69,6 +69,8 @@ set roles {
     U {GA B B B}
     V {B S B B}
     X {GA B DB DA}
+    R {DR B S DR}
+    O {DR B S DO}
 }
 
 # One unit of a generated cell, its gate l wide and w tall, in 5 nm layout units
@@ -97,11 +99,11 @@ set pair_records {
 
 # Writes the flat layout, extraction, declarations and subckt of a generated cell.
 # Taps are hvnsubdiff rects in layout units.
-proc write_cell {dir cell units records {taps {}}} {
+proc write_cell {dir cell units records {taps {}} {ports "DA DB GA GB S B"}} {
     file mkdir $dir
     set mag [list magic "tech ihp-sg13g2" "magscale 1 2" "timestamp 1" "<< hvpmos >>"]
     set ext [list "timestamp 1" "version 8.3" "tech ihp-sg13g2" "style ngspice()" "scale 1000 1 0.5"]
-    set spice [list "* generated cell $cell" ".subckt $cell DA DB GA GB S B"]
+    set spice [list "* generated cell $cell" ".subckt $cell $ports"]
     set index 0
     foreach unit $units {
         lassign $unit x y l w gate sub d1 d2
@@ -153,6 +155,23 @@ proc ring_taps {gaps} {
         set top [list [list $o1 $i2 9000 $o2] [list 9060 $i2 $o2 $o2]]
     }
     return [list {*}$bottom {*}$top [list $o1 $i1 $i1 $i2] [list $i2 $i1 $o2 $i2]]
+}
+
+set mirror_records {
+    "device sg13_hv_pmos"
+    "group REF drain DR"
+    "group OUT drain DO"
+    "dummy B"
+}
+
+# Mirror row of outputs split evenly about the reference units, a dummy at each end
+proc mirror_pattern {outputs references} {
+    set side [string repeat O [expr {$outputs / 2}]]
+    return D$side[string repeat R $references]${side}D
+}
+
+proc write_mirror {dir cell pattern ratio {shifts {}}} {
+    write_cell $dir $cell [row $pattern $shifts] [list {*}$::mirror_records "ratio OUT REF $ratio"] {} "DR DO S B"
 }
 
 set ring_record "ring nwell net B outer {-5.000 -5.000 95.000 95.000} inner {-4.400 -4.400 94.400 94.400}"
@@ -286,6 +305,104 @@ test geometry-dummy-order {the larger count of two cells is reported in both ord
         dict get [figures $dir [netlist $dir $cells] $cells] untied_dummies
     }
 } -result {2 2}
+
+# Ratios
+
+test geometry-ratio-every {1:1 to 1:8 in symmetric rows give no ratio or centroid error} -body {
+    set dir [file join $scratch ratio_every]
+    set cells {}
+    foreach ratio {1 2 3 4 5 6 7 8} {
+        set references [expr {$ratio % 2 ? 2 : 1}]
+        write_mirror $dir mirror_$ratio [mirror_pattern [expr {$references * $ratio}] $references] $ratio
+        lappend cells mirror_$ratio
+    }
+    set results [geometry::measure_cells $dir [netlist $dir $cells] $cells]
+    set rows [lmap result $results {
+        list [dict get $result cell] [geometry::format_ratio [dict get $result ratio_err]] \
+            [format %.4f [dict get $result centroid_err_um]]
+    }]
+    list $rows [geometry::format_ratio [dict get [geometry::worst $results] ratio_err]]
+} -result {{{mirror_1 0.0000 0.0000} {mirror_2 0.0000 0.0000} {mirror_3 0.0000 0.0000} {mirror_4 0.0000 0.0000} {mirror_5 0.0000 0.0000} {mirror_6 0.0000 0.0000} {mirror_7 0.0000 0.0000} {mirror_8 0.0000 0.0000}} 0.0000}
+
+test geometry-ratio-odd-reference {three reference units are counted as three} -body {
+    set dir [file join $scratch ratio_odd]
+    write_mirror $dir half DOOORRROOOD 2
+    write_mirror $dir third DOOORRROOOD 3
+    lmap cell {half third} {
+        set result [lindex [geometry::measure_cells $dir [netlist $dir $cell] $cell] 0]
+        list [geometry::format_ratio [dict get $result ratio_err]] [format %.4f [dict get $result centroid_err_um]]
+    }
+} -result {{0.0000 0.0000} {-1.0000 0.0000}}
+
+# Moving the last output of DOOROOD by s units moves OUT's centroid by s/4 and the
+# array's by s/5, so REF is s/5 units off, 1 nm per unit of shift.
+test geometry-ratio-output-moved {one output moved 11 units to one side is 11 nm off centre, with the ratio still met} -body {
+    set dir [file join $scratch ratio_moved]
+    write_mirror $dir moved DOOROOD 4 {5 11}
+    set result [lindex [geometry::measure_cells $dir [netlist $dir moved] moved] 0]
+    set error [dict get $result centroid_err_um]
+    list [dict get $result worst_group] [expr {$error > 0.01}] [format %.4f $error] \
+        [geometry::format_ratio [dict get $result ratio_err]]
+} -result {REF 1 0.0110 0.0000}
+
+test geometry-ratio-cells {the ratio error of larger magnitude is reported with its sign in both orders} -body {
+    set dir [file join $scratch ratio_cells]
+    write_mirror $dir short DOOROOD 6
+    write_mirror $dir long DOOOROOOD 5
+    lmap cells {{short long} {long short}} {
+        geometry::format_ratio [dict get [figures $dir [netlist $dir $cells] $cells] ratio_err]
+    }
+} -result {-2.0000 -2.0000}
+
+test geometry-ratio-tie {equal magnitudes of both signs give the same figure in both orders} -body {
+    set dir [file join $scratch ratio_tie]
+    write_mirror $dir under DOOROOD 5
+    write_mirror $dir over DOOROOD 3
+    lmap cells {{under over} {over under}} {
+        geometry::format_ratio [dict get [figures $dir [netlist $dir $cells] $cells] ratio_err]
+    }
+} -result {1.0000 1.0000}
+
+test geometry-ratio-none {cells without a ratio record give no ratio figure} -body {
+    dict get [figures $cases $sample_netlist pair_p_4] ratio_err
+} -result {}
+
+test geometry-ratio-unknown-group {a ratio naming an undeclared group fails with its line} -body {
+    set dir [file join $scratch ratio_unknown]
+    write_cell $dir unknown [row DOOROOD] [list {*}$mirror_records "ratio OUT REFS 4"] {} "DR DO S B"
+    figures $dir [netlist $dir unknown] unknown
+} -returnCodes error -match glob -result {*unknown.groups:6: ratio names group REFS, which is not declared}
+
+test geometry-ratio-malformed {malformed ratio records fail with their line} -body {
+    set dir [file join $scratch ratio_malformed]
+    set messages {}
+    foreach record {
+        "ratio OUT REF 0"
+        "ratio OUT REF -4"
+        "ratio OUT REF 4.0"
+        "ratio OUT REF four"
+        "ratio OUT REF"
+        "ratio OUT REF 4 2"
+        "ratio OUT OUT 4"
+    } {
+        write_cell $dir bad [row DOOROOD] [list {*}$mirror_records $record] {} "DR DO S B"
+        catch {figures $dir [netlist $dir bad] bad} message
+        regsub {^.*bad\.groups:} $message {} message
+        lappend messages $message
+    }
+    write_cell $dir bad [row DOOROOD] [list {*}$mirror_records "ratio OUT REF 4" "ratio OUT REF 4"] {} "DR DO S B"
+    catch {figures $dir [netlist $dir bad] bad} message
+    regsub {^.*bad\.groups:} $message {} message
+    lappend messages $message
+    join $messages \n
+} -result {6: ratio 0 is not a positive whole number
+6: ratio -4 is not a positive whole number
+6: ratio 4.0 is not a positive whole number
+6: ratio four is not a positive whole number
+6: malformed ratio line, expected 'ratio GROUP GROUP N'
+6: malformed ratio line, expected 'ratio GROUP GROUP N'
+6: ratio of group OUT to itself
+7: ratio of OUT to REF is declared twice}
 
 # Rings, on the grid alone (um)
 
@@ -490,8 +607,8 @@ test geometry-main-sample {the sample through the command line} -body {
     set rows [split [string trim [slurp $report]] \n]
     list $status $out $errors [llength $rows] [lindex $rows 0] [lrange [split [lindex $rows 1] \t] 0 end-1]
 } -result [list 0 "centroid_err_um = 0.0000\nuntied_dummies = 0\nring_gaps = 0" "" 2 \
-    "cell\tgroups\tworst_group\tcentroid_err_um\tdummies\tuntied_dummies\trings\tring_gaps\tring_grid_cells" \
-    {pair_p_4 2 A 0.0000 2 0 1 0}]
+    "cell\tgroups\tworst_group\tcentroid_err_um\tdummies\tuntied_dummies\tratio_err\trings\tring_gaps\tring_grid_cells" \
+    {pair_p_4 2 A 0.0000 2 0 - 1 0}]
 
 test geometry-main-ring {ring gaps through the command line} -body {
     set dir [file join $scratch main_ring]
@@ -499,6 +616,16 @@ test geometry-main-ring {ring gaps through the command line} -body {
     lassign [run_main -netlist [netlist $dir gapped] -dir $dir -report [file join $dir report.tsv] gapped] status out
     list $status [lindex [split $out \n] 2]
 } -result {0 {ring_gaps = 1}}
+
+test geometry-main-ratio {a mirror beside a pair prints the signed ratio line, and the pair's report row has none} -body {
+    set dir [file join $scratch main_ratio]
+    write_mirror $dir mirror DOOROOD 6
+    write_cell $dir pair [row DABBAD] $pair_records
+    set report [file join $dir report.tsv]
+    lassign [run_main -netlist [netlist $dir {mirror pair}] -dir $dir -report $report mirror pair] status out errors
+    set rows [lrange [split [string trim [slurp $report]] \n] 1 end]
+    list $status $out $errors [lmap row $rows {lindex [split $row \t] 6}]
+} -result [list 0 "centroid_err_um = 0.0000\nuntied_dummies = 0\nratio_err = -2.0000\nring_gaps = 0" "" {-2.0000 -}]
 
 test geometry-main-bad {a bad input exits non-zero with its message} -body {
     set dir [variant main_bad {pair_p_4_flat.mag {{tech ihp-sg13g2} {tech nokit}}}]
