@@ -2,20 +2,30 @@
 
 # Magic reads this script on standard input, so paths are from the project root
 set here layout
-foreach part {ondril ring pair} {
+foreach part {ondril ring pair mirror} {
     source [file join $here $part.tcl]
 }
 set cells {
-    pair_p_4     pair {type p w 2.0 l 1.0 fingers 4 dummies 1 ring nwell ring_width 0.34}
-    pair_p_3     pair {type p w 2.0 l 1.0 fingers 3 dummies 1 ring nwell ring_width 0.34}
-    pair_p_1     pair {type p w 2.0 l 1.0 fingers 1 dummies 1 ring nwell ring_width 0.34}
-    pair_p_5     pair {type p w 2.0 l 1.0 fingers 5 dummies 1 ring nwell ring_width 0.34}
-    pair_n_1     pair {type n w 2.0 l 1.0 fingers 1 dummies 1 ring psub ring_width 0.34}
-    pair_n_3     pair {type n w 2.0 l 1.0 fingers 3 dummies 2 ring psub ring_width 0.34}
-    pair_n_5     pair {type n w 2.0 l 1.0 fingers 5 dummies 1 ring psub ring_width 0.34}
-    pair_p_w2345 pair {type p w 2.345 l 1.0 fingers 3 dummies 1 ring nwell ring_width 0.34}
-    ring_psub    ring {kind psub width 0.34 net VSS device sg13_hv_nmos w 2.0 l 1.0}
-    ring_nwell   ring {kind nwell width 0.34 net NW device sg13_hv_pmos w 2.0 l 1.0}
+    pair_p_4      pair   {type p w 2.0 l 1.0 fingers 4 dummies 1 ring nwell ring_width 0.34}
+    pair_p_3      pair   {type p w 2.0 l 1.0 fingers 3 dummies 1 ring nwell ring_width 0.34}
+    pair_p_1      pair   {type p w 2.0 l 1.0 fingers 1 dummies 1 ring nwell ring_width 0.34}
+    pair_p_5      pair   {type p w 2.0 l 1.0 fingers 5 dummies 1 ring nwell ring_width 0.34}
+    pair_n_1      pair   {type n w 2.0 l 1.0 fingers 1 dummies 1 ring psub ring_width 0.34}
+    pair_n_3      pair   {type n w 2.0 l 1.0 fingers 3 dummies 2 ring psub ring_width 0.34}
+    pair_n_5      pair   {type n w 2.0 l 1.0 fingers 5 dummies 1 ring psub ring_width 0.34}
+    pair_p_w2345  pair   {type p w 2.345 l 1.0 fingers 3 dummies 1 ring nwell ring_width 0.34}
+    mirror_n_1to1 mirror {type n w 2.0 l 1.0 ratio 1 dummies 1 ring psub ring_width 0.34}
+    mirror_n_1to2 mirror {type n w 2.0 l 1.0 ratio 2 dummies 1 ring psub ring_width 0.34}
+    mirror_n_1to3 mirror {type n w 2.0 l 1.0 ratio 3 dummies 1 ring psub ring_width 0.34}
+    mirror_n_1to4 mirror {type n w 2.0 l 1.0 ratio 4 dummies 1 ring psub ring_width 0.34}
+    mirror_n_1to5 mirror {type n w 2.0 l 1.0 ratio 5 dummies 1 ring psub ring_width 0.34}
+    mirror_n_1to6 mirror {type n w 2.0 l 1.0 ratio 6 dummies 1 ring psub ring_width 0.34}
+    mirror_n_1to7 mirror {type n w 2.0 l 1.0 ratio 7 dummies 1 ring psub ring_width 0.34}
+    mirror_n_1to8 mirror {type n w 2.0 l 1.0 ratio 8 dummies 1 ring psub ring_width 0.34}
+    mirror_p_1to3 mirror {type p w 2.0 l 1.0 ratio 3 dummies 1 ring nwell ring_width 0.34}
+    mirror_p_1to8 mirror {type p w 2.0 l 1.0 ratio 8 dummies 1 ring nwell ring_width 0.34}
+    ring_psub     ring   {kind psub width 0.34 net VSS device sg13_hv_nmos w 2.0 l 1.0}
+    ring_nwell    ring   {kind nwell width 0.34 net NW device sg13_hv_pmos w 2.0 l 1.0}
 }
 if {[info exists ::env(ONDRIL_CELLS)]} {
     set wanted $::env(ONDRIL_CELLS)
@@ -30,6 +40,7 @@ set failed [catch {
         if {$name ni $wanted} continue
         switch -- $generator {
             pair { ondril::pair::draw $name $params }
+            mirror { ondril::mirror::draw $name $params }
             ring { ondril::ring::cell $name $params }
         }
         puts "ondril: drew $name"

@@ -36,9 +36,10 @@ Everything is written under `build/`. Only a last line of `SIGNOFF PASS` from `s
 | `layout/ondril.tcl` | shared procedures: units, painting, vias, port labels, kit unit devices, netlist and group files |
 | `layout/ring.tcl` | substrate (`psub`) and n-well guard rings |
 | `layout/pair.tcl` | common-centroid pair in one ABBA row with dummies and a ring |
+| `layout/mirror.tcl` | interdigitated 1:N current mirror in one row, reference units at the centre, with dummies and a ring |
 | `layout/cells.tcl` | build list of the sample cells that `signoff/primitives.toml` signs off |
 | `layout/flatten.tcl` | flat layout and flat extraction of every cell, for the geometry check |
-| `check/geometry.tcl` | centroid error, untied dummies and ring gaps, a command bench of `signoff` |
+| `check/geometry.tcl` | centroid error, untied dummies, mirror ratio error and ring gaps, a command bench of `signoff` |
 | `signoff/` | configurations, the locked limits files and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs we write), `faults/` (deliberate-bug patches), `misses` (failing cases that stay in) |
 | `doc/` | design notes and the design review table |
