@@ -1145,12 +1145,13 @@ proc geometry::measure_cell {dir cell netlist} {
         }
     }
 
-    # unit ratios, the worst by magnitude when a cell declares several
+    # Unit ratios, the worst when a cell declares several. The figure is the size of
+    # the error, so a mirror short of output units cannot meet a max of 0 by being negative.
     set ratio_err ""
     foreach ratio [dict get $decl ratios] {
         set over [llength [dict get $members [dict get $ratio over]]]
         set under [llength [dict get $members [dict get $ratio under]]]
-        set error [expr {double($over) / $under - [dict get $ratio ratio]}]
+        set error [expr {abs(double($over) / $under - [dict get $ratio ratio])}]
         set ratio_err [larger $ratio_err $error]
     }
 

@@ -332,7 +332,7 @@ test geometry-ratio-odd-reference {three reference units are counted as three} -
         set result [lindex [geometry::measure_cells $dir [netlist $dir $cell] $cell] 0]
         list [geometry::format_ratio [dict get $result ratio_err]] [format %.4f [dict get $result centroid_err_um]]
     }
-} -result {{0.0000 0.0000} {-1.0000 0.0000}}
+} -result {{0.0000 0.0000} {1.0000 0.0000}}
 
 # Moving the last output of DOOROOD by s units moves OUT's centroid by s/4 and the
 # array's by s/5, so REF is s/5 units off, 1 nm per unit of shift.
@@ -345,14 +345,14 @@ test geometry-ratio-output-moved {one output moved 11 units to one side is 11 nm
         [geometry::format_ratio [dict get $result ratio_err]]
 } -result {REF 1 0.0110 0.0000}
 
-test geometry-ratio-cells {the ratio error of larger magnitude is reported with its sign in both orders} -body {
+test geometry-ratio-cells {the larger ratio error is reported in both orders, as a magnitude} -body {
     set dir [file join $scratch ratio_cells]
     write_mirror $dir short DOOROOD 6
     write_mirror $dir long DOOOROOOD 5
     lmap cells {{short long} {long short}} {
         geometry::format_ratio [dict get [figures $dir [netlist $dir $cells] $cells] ratio_err]
     }
-} -result {-2.0000 -2.0000}
+} -result {2.0000 2.0000}
 
 test geometry-ratio-tie {equal magnitudes of both signs give the same figure in both orders} -body {
     set dir [file join $scratch ratio_tie]
@@ -617,7 +617,7 @@ test geometry-main-ring {ring gaps through the command line} -body {
     list $status [lindex [split $out \n] 2]
 } -result {0 {ring_gaps = 1}}
 
-test geometry-main-ratio {a mirror beside a pair prints the signed ratio line, and the pair's report row has none} -body {
+test geometry-main-ratio {a mirror short of output units prints a positive ratio line, and the pair's report row has none} -body {
     set dir [file join $scratch main_ratio]
     write_mirror $dir mirror DOOROOD 6
     write_cell $dir pair [row DABBAD] $pair_records
@@ -625,7 +625,7 @@ test geometry-main-ratio {a mirror beside a pair prints the signed ratio line, a
     lassign [run_main -netlist [netlist $dir {mirror pair}] -dir $dir -report $report mirror pair] status out errors
     set rows [lrange [split [string trim [slurp $report]] \n] 1 end]
     list $status $out $errors [lmap row $rows {lindex [split $row \t] 6}]
-} -result [list 0 "centroid_err_um = 0.0000\nuntied_dummies = 0\nratio_err = -2.0000\nring_gaps = 0" "" {-2.0000 -}]
+} -result [list 0 "centroid_err_um = 0.0000\nuntied_dummies = 0\nratio_err = 2.0000\nring_gaps = 0" "" {2.0000 -}]
 
 test geometry-main-bad {a bad input exits non-zero with its message} -body {
     set dir [variant main_bad {pair_p_4_flat.mag {{tech ihp-sg13g2} {tech nokit}}}]
