@@ -37,4 +37,14 @@ test fault-ring-gap-lvs-blind {pair_ring_gap keeps the ring one net and is count
     list $lvs [dict get $figures centroid_err_um] [dict get $figures ring_gaps]
 } -result {1 0.0000 1}
 
+test fault-mirror-ratio-short {mirror_ratio_short keeps LVS clean and is seen as a ratio error of 2} -body {
+    set work [project_copy]
+    project_patch $work mirror_ratio_short
+    project_cells $work mirror_n_1to4
+    set lvs [project_lvs $work mirror_n_1to4]
+    set figures [project_geometry $work mirror_n_1to4]
+    file delete -force $work
+    list $lvs [dict get $figures ratio_err] [dict get $figures centroid_err_um]
+} -result {1 2.0000 0.0000}
+
 cleanupTests
