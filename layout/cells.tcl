@@ -2,7 +2,7 @@
 
 # Magic reads this script on standard input, so paths are from the project root
 set here layout
-foreach part {ondril ring pair mirror} {
+foreach part {ondril ring pair mirror cmim_array} {
     source [file join $here $part.tcl]
 }
 set cells {
@@ -26,6 +26,8 @@ set cells {
     mirror_p_1to8 mirror {type p w 2.0 l 1.0 ratio 8 dummies 1 ring nwell ring_width 0.34}
     ring_psub     ring   {kind psub width 0.34 net VSS device sg13_hv_nmos w 2.0 l 1.0}
     ring_nwell    ring   {kind nwell width 0.34 net NW device sg13_hv_pmos w 2.0 l 1.0}
+    cmim_pair     cmim   {size 5.0 units {1 1} dummies 1}
+    cmim_1to3     cmim   {size 5.0 units {1 3} dummies 1}
 }
 if {[info exists ::env(ONDRIL_CELLS)]} {
     set wanted $::env(ONDRIL_CELLS)
@@ -42,6 +44,7 @@ set failed [catch {
             pair { ondril::pair::draw $name $params }
             mirror { ondril::mirror::draw $name $params }
             ring { ondril::ring::cell $name $params }
+            cmim { ondril::cmim::draw $name $params }
         }
         puts "ondril: drew $name"
     }
