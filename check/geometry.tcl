@@ -2,11 +2,21 @@
 
 namespace eval geometry {
     variable kit ihp-sg13g2
+    # active-area layers of every device model: the gate of a MOS device, the
+    # plate of a cap_cmim (its inner square is drawn as mimcapcontact)
     variable gate_layer {
         sg13_hv_pmos hvpmos
         sg13_hv_nmos hvnmos
         sg13_lv_pmos pmos
         sg13_lv_nmos nmos
+        cap_cmim {mimcap mimcapcontact}
+    }
+    variable group_terminal {
+        sg13_hv_pmos drain
+        sg13_hv_nmos drain
+        sg13_lv_pmos drain
+        sg13_lv_nmos drain
+        cap_cmim top
     }
     variable tap_layers {
         nwell {nsubdiff ntapdiff hvnsubdiff hvntapdiff
@@ -282,8 +292,9 @@ proc geometry::read_device {tokens where} {
     }
     set type [lindex $tokens 1]
     set model [lindex $tokens 2]
-    if {$type ne "msubckt"} {
-        fail "$where: device type '$type' ($model) is not supported in this version, only msubckt MOS devices"
+    set expected [expr {$model eq "cap_cmim" ? "csubckt" : "msubckt"}]
+    if {$type ne $expected} {
+        fail "$where: device type '$type' ($model) is not supported in this version, only msubckt MOS devices and csubckt cap_cmim"
     }
     if {![dict exists $gate_layer $model]} {
         fail "$where: device model '$model' is not supported in this version, only [join [dict keys $gate_layer] {, }]"
@@ -312,12 +323,15 @@ proc geometry::read_device {tokens where} {
         }
     }
 
-    # substrate, then gate, source and drain, each with a length and attributes
-    if {[llength $rest] < 10} {
-        fail "$where: device line cut short, it needs a substrate, a gate and two diffusion terminals"
+    # substrate, then gate, source and drain, each with a length and attributes; a
+    # cap_cmim has no substrate ("None"), its top plate where the gate is and one
+    # bottom-plate terminal, which stands for both diffusions here
+    set terminals [expr {$model eq "cap_cmim" ? 7 : 10}]
+    if {[llength $rest] < $terminals} {
+        fail "$where: device line cut short, it needs a substrate, a gate and [expr {$terminals == 7 ? "a bottom plate" : "two diffusion terminals"}]"
     }
-    if {[llength $rest] > 10} {
-        fail "$where: device with more than two diffusion terminals, not supported in this version"
+    if {[llength $rest] > $terminals} {
+        fail "$where: device with more terminals than $model has, not supported in this version"
     }
     set nets [list [unquote [lindex $rest 0] $where "substrate net"]]
     foreach {net length attrs} [lrange $rest 1 end] {
@@ -327,6 +341,9 @@ proc geometry::read_device {tokens where} {
         }
     }
     lassign $nets sub gate d1 d2
+    if {$terminals == 7} {
+        set d2 $d1
+    }
     lassign $marker x y
     return [dict create where $where model $model x $x y $y \
         l [dict get $params l] w [dict get $params w] sub $sub gate $gate d1 $d1 d2 $d2]
@@ -533,7 +550,7 @@ proc geometry::read_groups {path cell} {
                 }
                 set model [lindex $words 1]
                 if {![dict exists $gate_layer $model]} {
-                    fail "$where: device $model is not a MOS model of the kit"
+                    fail "$where: device $model is not a model this check knows ([join [dict keys $gate_layer] {, }])"
                 }
                 dict set decl model $model
             }
@@ -543,8 +560,8 @@ proc geometry::read_groups {path cell} {
                 }
             }
             group {
-                if {$count != 3 || [lindex $words 2] ne "drain"} {
-                    fail "$where: malformed group line, expected 'group NAME drain NET'"
+                if {$count != 3 || [lindex $words 2] ni {drain top}} {
+                    fail "$where: malformed group line, expected 'group NAME drain NET' or 'group NAME top NET'"
                 }
                 set name [lindex $words 1]
                 set net [lindex $words 3]
@@ -555,7 +572,7 @@ proc geometry::read_groups {path cell} {
                     fail "$where: net $net is declared twice"
                 }
                 lappend nets $net
-                dict set decl groups $name [dict create net $net where $where]
+                dict set decl groups $name [dict create net $net terminal [lindex $words 2] where $where]
             }
             dummy {
                 if {$count != 1} {
@@ -739,10 +756,16 @@ proc geometry::netlist_devices {path cell} {
         set model [lindex $words $split-1]
         set nodes [lrange $words 1 $split-2]
         if {![dict exists $gate_layer $model]} {
-            fail "$where: device model $model is not a MOS model of the kit, not supported in this version"
+            fail "$where: device model $model is not supported in this version ([join [dict keys $gate_layer] {, }])"
         }
-        if {[llength $nodes] != 4} {
-            fail "$where: $model device needs four nodes (d g s b)"
+        set needed [expr {$model eq "cap_cmim" ? 2 : 4}]
+        if {[llength $nodes] != $needed} {
+            fail "$where: $model device needs $needed nodes ([expr {$needed == 2 ? "top and bottom plate" : "d g s b"}])"
+        }
+        if {$model eq "cap_cmim"} {
+            # the extraction's form: top plate as the gate, no substrate, bottom as both ends
+            lassign $nodes top bottom
+            set nodes [list $bottom $top $bottom None]
         }
         set params [dict create m 1]
         foreach param [lrange $words $split end] {
@@ -882,7 +905,12 @@ proc geometry::gate_regions {devices layout lscale} {
         set where [dict get $device where]
         set layer [dict get $gate_layer [dict get $device model]]
         if {![dict exists $regions $layer]} {
-            set boxes [expr {[dict exists $rects $layer] ? [dict get $rects $layer] : {}}]
+            set boxes {}
+            foreach part $layer {
+                if {[dict exists $rects $part]} {
+                    lappend boxes {*}[dict get $rects $part]
+                }
+            }
             dict set regions $layer [dict create boxes $boxes parts [components $boxes] moments {}]
         }
         set region [dict get $regions $layer]
@@ -1073,9 +1101,10 @@ proc geometry::measure_cell {dir cell netlist} {
     set devices [gate_regions $devices $layout $lscale]
 
     # sort devices into groups and dummies
+    variable group_terminal
     set nets [dict create]
     dict for {name group} [dict get $decl groups] {
-        dict set nets [net_root $parents [dict get $group net]] $name
+        dict set nets [dict get $group terminal]:[net_root $parents [dict get $group net]] $name
     }
     set dummy_nets [lmap net [dict get $decl dummies] {net_root $parents $net}]
     set members [dict create]
@@ -1087,17 +1116,20 @@ proc geometry::measure_cell {dir cell netlist} {
         if {$declared ne "" && $model ne $declared} {
             fail "$where: device $model in a cell declared as $declared"
         }
-        set matched [lsort -unique [concat \
-            [expr {[dict exists $nets $d1] ? [dict get $nets $d1] : {}}] \
-            [expr {[dict exists $nets $d2] ? [dict get $nets $d2] : {}}]]]
+        set terminal [dict get $group_terminal $model]
+        set candidates [expr {$terminal eq "top" ? [list $gate] : [list $d1 $d2]}]
+        set matched [lsort -unique [lmap net $candidates {
+            expr {[dict exists $nets $terminal:$net] ? [dict get $nets $terminal:$net] : [continue]}
+        }]]
         if {[llength $matched] > 1} {
-            fail "$where: device is on the drain nets of groups [join $matched { and }]"
+            fail "$where: device is on the $terminal nets of groups [join $matched { and }]"
         }
         if {[llength $matched] == 1} {
             dict lappend members $matched $device
         } elseif {$d1 eq $d2 && $d1 in $dummy_nets} {
+            # a cap_cmim has no substrate terminal to tie
             incr dummies
-            if {$gate ne $d1 || $sub ne $d1} {
+            if {$gate ne $d1 || ($sub ne "None" && $sub ne $d1)} {
                 incr untied
             }
         } else {

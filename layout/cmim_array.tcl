@@ -373,6 +373,13 @@ proc ondril::cmim::draw {name params} {
     if {$dummies} {
         lappend records "dummy BOT"
     }
+    # a whole-number ratio of two capacitors is counted by the geometry check
+    if {[llength $counts] == 2} {
+        lassign $counts first second
+        if {$second % $first == 0} {
+            lappend records "ratio C[lindex $roles 1] C[lindex $roles 0] [expr {$second / $first}]"
+        }
+    }
     ondril::write_groups $name $records
     return [lmap role $roles {string cat C $role}]
 }

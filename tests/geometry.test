@@ -459,6 +459,27 @@ test geometry-ring-closed-cell {a generated closed ring has no gap} -body {
     list [dict get $result rings] [dict get $result ring_gaps] [expr {[dict get $result ring_grid_cells] < 100}]
 } -result {1 0 1}
 
+test geometry-cmim-sample {a 1:3 cap_cmim array: plates centred, ratio met, dummies tied} -body {
+    set dir [file join $cases cmim]
+    set result [lindex [geometry::measure_cells $dir [file join $dir cmim_1to3.spice] cmim_1to3] 0]
+    list [format %.4f [dict get $result centroid_err_um]] [geometry::format_ratio [dict get $result ratio_err]] \
+        [dict get $result dummies] [dict get $result untied_dummies]
+} -result {0.0000 0.0000 16 0}
+
+test geometry-cmim-top-moved {a unit whose top plate moved to the other capacitor shifts both centroids and the ratio} -body {
+    set dir [file join $scratch cmim_moved]
+    file mkdir $dir
+    foreach path [glob -directory [file join $cases cmim] *] { file copy -force $path $dir }
+    foreach file {cmim_1to3_flat.ext cmim_1to3.spice} old {{"None" "TA" 920 0 "BOT"} {X20 TA BOT}} new {{"None" "TB" 920 0 "BOT"} {X20 TB BOT}} {
+        set text [slurp [file join $dir $file]]
+        set at [string first $old $text]
+        if {$at < 0} { error "'$old' is not in $file" }
+        spit [file join $dir $file] [string replace $text $at [expr {$at + [string length $old] - 1}] $new]
+    }
+    set result [lindex [geometry::measure_cells $dir [file join $dir cmim_1to3.spice] cmim_1to3] 0]
+    list [expr {[dict get $result centroid_err_um] > 0.01}] [geometry::format_ratio [dict get $result ratio_err]]
+} -result {1 4.0000}
+
 # Bad inputs
 
 test geometry-bad-missing {a missing extraction fails} -body {
