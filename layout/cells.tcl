@@ -2,7 +2,7 @@
 
 # Magic reads this script on standard input, so paths are from the project root
 set here layout
-foreach part {ondril ring pair mirror cmim_array} {
+foreach part {ondril ring pair mirror cmim_array rppd_array} {
     source [file join $here $part.tcl]
 }
 set cells {
@@ -28,6 +28,8 @@ set cells {
     ring_nwell    ring   {kind nwell width 0.34 net NW device sg13_hv_pmos w 2.0 l 1.0}
     cmim_pair     cmim   {size 5.0 units {1 1} dummies 1}
     cmim_1to3     cmim   {size 5.0 units {1 3} dummies 1}
+    rppd_pair     rppd   {w 1.0 l 4.0 segments 4 resistors 2 dummies 1 ring_width 0.34}
+    rppd_ladder   rppd   {w 1.0 l 3.0 segments 4 resistors 4 dummies 1 ring_width 0.34}
 }
 if {[info exists ::env(ONDRIL_CELLS)]} {
     set wanted $::env(ONDRIL_CELLS)
@@ -45,6 +47,7 @@ set failed [catch {
             mirror { ondril::mirror::draw $name $params }
             ring { ondril::ring::cell $name $params }
             cmim { ondril::cmim::draw $name $params }
+            rppd { ondril::rppd::draw $name $params }
         }
         puts "ondril: drew $name"
     }
