@@ -10,6 +10,7 @@ namespace eval geometry {
         sg13_lv_pmos pmos
         sg13_lv_nmos nmos
         cap_cmim {mimcap mimcapcontact}
+        rppd ppolyres
     }
     variable group_terminal {
         sg13_hv_pmos drain
@@ -17,6 +18,7 @@ namespace eval geometry {
         sg13_lv_pmos drain
         sg13_lv_nmos drain
         cap_cmim top
+        rppd resistor
     }
     variable tap_layers {
         nwell {nsubdiff ntapdiff hvnsubdiff hvntapdiff
@@ -30,6 +32,7 @@ namespace eval geometry {
     variable max_grid_cells 4000000
     variable types {}
     variable netlists {}
+    variable subckt_ports {}
 }
 
 # errors of the inputs, told apart from faults of this script in main
@@ -292,9 +295,9 @@ proc geometry::read_device {tokens where} {
     }
     set type [lindex $tokens 1]
     set model [lindex $tokens 2]
-    set expected [expr {$model eq "cap_cmim" ? "csubckt" : "msubckt"}]
+    set expected [expr {[dict exists {cap_cmim csubckt rppd rsubckt} $model] ? [dict get {cap_cmim csubckt rppd rsubckt} $model] : "msubckt"}]
     if {$type ne $expected} {
-        fail "$where: device type '$type' ($model) is not supported in this version, only msubckt MOS devices and csubckt cap_cmim"
+        fail "$where: device type '$type' ($model) is not supported in this version, only msubckt MOS devices, csubckt cap_cmim and rsubckt rppd"
     }
     if {![dict exists $gate_layer $model]} {
         fail "$where: device model '$model' is not supported in this version, only [join [dict keys $gate_layer] {, }]"
@@ -363,6 +366,7 @@ proc geometry::read_ext {path} {
     set classes ""
     set parents [dict create]
     set devices {}
+    set ports {}
     set number 0
     foreach line [split [string range $text 0 end-1] \n] {
         incr number
@@ -420,7 +424,7 @@ proc geometry::read_ext {path} {
                 if {$count != 7} {
                     fail "$where: malformed port line"
                 }
-                unquote [lindex $fields 0] $where "port name"
+                lappend ports [unquote [lindex $fields 0] $where "port name"]
                 need_ints [lrange $fields 1 5] $where "port fields"
             }
             node - substrate {
@@ -499,7 +503,7 @@ proc geometry::read_ext {path} {
         }
         lappend named $device
     }
-    return [dict create lscale $lscale devices $named parents $parents]
+    return [dict create lscale $lscale devices $named parents $parents ports $ports]
 }
 
 # Declarations of the generator
@@ -560,11 +564,13 @@ proc geometry::read_groups {path cell} {
                 }
             }
             group {
-                if {$count != 3 || [lindex $words 2] ni {drain top}} {
-                    fail "$where: malformed group line, expected 'group NAME drain NET' or 'group NAME top NET'"
+                set terminal [lindex $words 2]
+                if {!($count == 3 && $terminal in {drain top}) && !($count == 4 && $terminal eq "resistor")} {
+                    fail "$where: malformed group line, expected 'group NAME drain|top NET' or 'group NAME resistor END END'"
                 }
                 set name [lindex $words 1]
                 set net [lindex $words 3]
+                set far [expr {$count == 4 ? [lindex $words 4] : ""}]
                 if {[dict exists $decl groups $name]} {
                     fail "$where: group $name is declared twice"
                 }
@@ -572,7 +578,7 @@ proc geometry::read_groups {path cell} {
                     fail "$where: net $net is declared twice"
                 }
                 lappend nets $net
-                dict set decl groups $name [dict create net $net terminal [lindex $words 2] where $where]
+                dict set decl groups $name [dict create net $net far $far terminal $terminal where $where]
             }
             dummy {
                 if {$count != 1} {
@@ -648,6 +654,7 @@ proc geometry::read_groups {path cell} {
 
 # Returns a dict of subckt name to its {line text} statements
 proc geometry::read_netlist {path} {
+    variable subckt_ports
     variable netlists
     if {[dict exists $netlists $path]} {
         return [dict get $netlists $path]
@@ -689,6 +696,7 @@ proc geometry::read_netlist {path} {
                 fail "$path:$number: subckt $open is defined twice"
             }
             dict set subckts $open {}
+            dict set subckt_ports $path $open [lrange $words 2 end]
         } elseif {$keyword eq ".ends"} {
             if {$open eq ""} {
                 fail "$path:$number: .ends outside a subckt"
@@ -732,8 +740,13 @@ proc geometry::describe_key {key} {
 }
 
 # Multiset of the kit MOS devices of a subckt, as a dict of key to count
+proc geometry::port_or_inner {net ports} {
+    return [expr {$net in $ports ? $net : "(inner)"}]
+}
+
 proc geometry::netlist_devices {path cell} {
     variable gate_layer
+    variable subckt_ports
     set subckts [read_netlist $path]
     if {![dict exists $subckts $cell]} {
         fail "netlist $path has no subckt $cell"
@@ -758,14 +771,20 @@ proc geometry::netlist_devices {path cell} {
         if {![dict exists $gate_layer $model]} {
             fail "$where: device model $model is not supported in this version ([join [dict keys $gate_layer] {, }])"
         }
-        set needed [expr {$model eq "cap_cmim" ? 2 : 4}]
+        set needed [expr {$model eq "cap_cmim" ? 2 : $model eq "rppd" ? 3 : 4}]
         if {[llength $nodes] != $needed} {
-            fail "$where: $model device needs $needed nodes ([expr {$needed == 2 ? "top and bottom plate" : "d g s b"}])"
+            set names [expr {$needed == 2 ? "top and bottom plate" : $needed == 3 ? "two ends and the substrate" : "d g s b"}]
+            fail "$where: $model device needs $needed nodes ($names)"
         }
         if {$model eq "cap_cmim"} {
             # the extraction's form: top plate as the gate, no substrate, bottom as both ends
             lassign $nodes top bottom
             set nodes [list $bottom $top $bottom None]
+        } elseif {$model eq "rppd"} {
+            # the nodes between series segments have no common name, only the ports count
+            set ports [dict get $subckt_ports $path $cell]
+            lassign $nodes end1 end2 bulk
+            set nodes [list [port_or_inner $end1 $ports] "" [port_or_inner $end2 $ports] $bulk]
         }
         set params [dict create m 1]
         foreach param [lrange $words $split end] {
@@ -795,7 +814,7 @@ proc geometry::netlist_devices {path cell} {
     return $counts
 }
 
-proc geometry::compare_netlist {cell devices lscale extpath netlist} {
+proc geometry::compare_netlist {cell devices lscale extpath netlist ports} {
     set found [netlist_devices $netlist $cell]
     set measured [dict create]
     foreach device $devices {
@@ -804,6 +823,11 @@ proc geometry::compare_netlist {cell devices lscale extpath netlist} {
             lappend size [expr {round([dict get $device $key] * $lscale * 10.0)}]
         }
         lassign [lmap key {model gate sub d1 d2} {dict get $device $key}] model gate sub d1 d2
+        if {$model eq "rppd"} {
+            set gate ""
+            set d1 [port_or_inner $d1 $ports]
+            set d2 [port_or_inner $d2 $ports]
+        }
         dict incr measured [device_key $model $gate $sub $d1 $d2 {*}$size]
     }
     foreach key [lsort -unique [concat [dict keys $measured] [dict keys $found]]] {
@@ -1097,7 +1121,7 @@ proc geometry::measure_cell {dir cell netlist} {
     set parents [dict get $extraction parents]
     set devices [dict get $extraction devices]
 
-    compare_netlist $cell $devices $lscale $extpath $netlist
+    compare_netlist $cell $devices $lscale $extpath $netlist [dict get $extraction ports]
     set devices [gate_regions $devices $layout $lscale]
 
     # sort devices into groups and dummies
@@ -1108,14 +1132,43 @@ proc geometry::measure_cell {dir cell netlist} {
     }
     set dummy_nets [lmap net [dict get $decl dummies] {net_root $parents $net}]
     set members [dict create]
+
+    # a resistor is the chain of segments from one declared end to the other
+    set chained [dict create]
+    dict for {name group} [dict get $decl groups] {
+        if {[dict get $group terminal] ne "resistor"} continue
+        set net [net_root $parents [dict get $group net]]
+        set far [net_root $parents [dict get $group far]]
+        while {$net ne $far} {
+            set next ""
+            foreach device $devices index [lsearch -all $devices *] {
+                if {[dict exists $chained $index] || [dict get $device model] ne "rppd"} continue
+                if {[dict get $device d1] eq $net} {
+                    set next [dict get $device d2]
+                } elseif {[dict get $device d2] eq $net} {
+                    set next [dict get $device d1]
+                } else {
+                    continue
+                }
+                dict set chained $index $name
+                dict lappend members $name $device
+                break
+            }
+            if {$next eq "" || $next in $dummy_nets} {
+                fail "[dict get $group where]: resistor $name does not run from [dict get $group net] to [dict get $group far] in $extpath"
+            }
+            set net $next
+        }
+    }
     set dummies 0
     set untied 0
     set declared [dict get $decl model]
-    foreach device $devices {
+    foreach device $devices index [lsearch -all $devices *] {
         lassign [lmap key {where model gate sub d1 d2} {dict get $device $key}] where model gate sub d1 d2
         if {$declared ne "" && $model ne $declared} {
             fail "$where: device $model in a cell declared as $declared"
         }
+        if {[dict exists $chained $index]} continue
         set terminal [dict get $group_terminal $model]
         set candidates [expr {$terminal eq "top" ? [list $gate] : [list $d1 $d2]}]
         set matched [lsort -unique [lmap net $candidates {
@@ -1127,9 +1180,9 @@ proc geometry::measure_cell {dir cell netlist} {
         if {[llength $matched] == 1} {
             dict lappend members $matched $device
         } elseif {$d1 eq $d2 && $d1 in $dummy_nets} {
-            # a cap_cmim has no substrate terminal to tie
+            # a cap_cmim has no substrate terminal to tie, and an rppd's gate is its body
             incr dummies
-            if {$gate ne $d1 || ($sub ne "None" && $sub ne $d1)} {
+            if {($model ne "rppd" && $gate ne $d1) || ($sub ne "None" && $sub ne $d1)} {
                 incr untied
             }
         } else {

@@ -480,6 +480,32 @@ test geometry-cmim-top-moved {a unit whose top plate moved to the other capacito
     list [expr {[dict get $result centroid_err_um] > 0.01}] [geometry::format_ratio [dict get $result ratio_err]]
 } -result {1 4.0000}
 
+test geometry-rppd-sample {two interleaved rppd resistors of four segments are both centred, dummies tied} -body {
+    set dir [file join $cases rppd]
+    set result [lindex [geometry::measure_cells $dir [file join $dir rppd_pair.spice] rppd_pair] 0]
+    list [format %.4f [dict get $result centroid_err_um]] [dict get $result dummies] [dict get $result untied_dummies] [dict get $result ring_gaps]
+} -result {0.0000 2 0 0}
+
+test geometry-rppd-wrong-end {a resistor declared to end on another resistor's end fails} -body {
+    set dir [file join $scratch rppd_end]
+    file mkdir $dir
+    foreach path [glob -directory [file join $cases rppd] *] { file copy -force $path $dir }
+    set path [file join $dir rppd_pair.groups]
+    spit $path [string map {"group R1 resistor R1A R1B" "group R1 resistor R1A R2B"} [slurp $path]]
+    geometry::measure_cells $dir [file join $dir rppd_pair.spice] rppd_pair
+} -returnCodes error -match glob -result {*resistor R1 does not run from R1A to R2B*}
+
+test geometry-rppd-netlist-length {one segment's length changed in the netlist fails the comparison} -body {
+    set dir [file join $scratch rppd_length]
+    file mkdir $dir
+    foreach path [glob -directory [file join $cases rppd] *] { file copy -force $path $dir }
+    set path [file join $dir rppd_pair.spice]
+    set text [slurp $path]
+    set at [string first "SUB rppd l=4u" $text]
+    spit $path [string replace $text $at [expr {$at + 12}] "SUB rppd l=5u"]
+    geometry::measure_cells $dir $path rppd_pair
+} -returnCodes error -match glob -result {*cell rppd_pair:*rppd*}
+
 # Bad inputs
 
 test geometry-bad-missing {a missing extraction fails} -body {
