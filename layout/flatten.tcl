@@ -1,4 +1,4 @@
-# Flattens and extracts every drawn cell for check/geometry.tcl, run by Magic from the project root
+# Flattens and extracts every drawn cell for check/geometry.tcl and check/rules.tcl, run by Magic from the project root
 
 set cellsdir [file normalize build/cells]
 set flatdir [file normalize build/flat]

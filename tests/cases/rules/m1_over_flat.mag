@@ -1,0 +1,8 @@
+magic
+tech ihp-sg13g2
+magscale 1 10
+timestamp 1
+<< metal1 >>
+rect 0 0 1100 310
+rect 0 531 1100 731
+<< end >>

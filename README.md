@@ -40,8 +40,9 @@ Everything is written under `build/`. Only a last line of `SIGNOFF PASS` from `s
 | `layout/cmim_array.tcl` | common-centroid array of cap_cmim units for one or two capacitors, with a ring of dummy units |
 | `layout/rppd_array.tcl` | matched rppd resistors, interleaved series segments in one row with dummies, Metal1 straps and a substrate ring |
 | `layout/cells.tcl` | build list of the sample cells that `signoff/primitives.toml` signs off |
-| `layout/flatten.tcl` | flat layout and flat extraction of every cell, for the geometry check |
-| `check/geometry.tcl` | centroid error, untied dummies, mirror ratio error and ring gaps, a command bench of `signoff` |
+| `layout/flatten.tcl` | flat layout and flat extraction of every cell, for the geometry and rule checks |
+| `check/geometry.tcl` | centroid error, untied dummies, ratio error and ring gaps, a command bench of `signoff` |
+| `check/rules.tcl` | margins to LU.b and the wide-metal spacing rules, a command bench of `signoff` (the kit's DRC deck stays the verdict) |
 | `signoff/` | configurations, the locked limits files and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs we write), `faults/` (deliberate-bug patches), `misses` (failing cases that stay in) |
 | `doc/` | design notes and the design review table |
