@@ -312,13 +312,14 @@ test rules-main-samples {every sample cell through the command line, against sig
     }
     set netlist [file join $work build extracted cells.spice]
     spit $netlist [join [lmap cell $cells {slurp [file join $work build extracted $cell.spice]}] ""]
-    lassign [run_main -netlist $netlist -dir [file join $work build flat] \
-                 -report [file join $work build reports rules.tsv] {*}$cells] status out errors
+    set report [file join $work build reports rules.tsv]
+    lassign [run_main -netlist $netlist -dir [file join $work build flat] -report $report {*}$cells] status out errors
+    set rows [expr {[llength [split [string trim [slurp $report]] \n]] - 1}]
     file delete -force $work
     regexp {lu_b_max_um = (\S+)} $out -> lu_b
     regexp {wide_space_margin_um = (\S+)} $out -> margin
-    list $status $errors [llength $cells] [expr {$lu_b > 0 && $lu_b < 20}] [expr {$margin >= 0}]
-} -result {0 {} 10 1 1}
+    list $status $errors [expr {$rows == [llength $cells]}] [expr {$lu_b > 0 && $lu_b < 20}] [expr {$margin >= 0}]
+} -result {0 {} 1 1 1}
 
 file delete -force $scratch
 cleanupTests
