@@ -2,7 +2,7 @@
 
 # Magic reads this script on standard input, so paths are from the project root
 set here layout
-foreach part {ondril ring pair mirror cmim_array rppd_array} {
+foreach part {ondril ring pair mirror cmim_array rppd_array npn_array} {
     source [file join $here $part.tcl]
 }
 set cells {
@@ -30,6 +30,16 @@ set cells {
     cmim_1to3     cmim   {size 5.0 units {1 3} dummies 1}
     rppd_pair     rppd   {w 1.0 l 4.0 segments 4 resistors 2 dummies 1 ring_width 0.34}
     rppd_ladder   rppd   {w 1.0 l 3.0 segments 4 resistors 4 dummies 1 ring_width 0.34}
+    npn_ptat_1to8 npn    {
+        rows 3 columns 3 assign AAAABAAAA
+        devices {A {name Q8 collector C8 base B emitter E8} B {name Q1 collector C1 base B emitter E1}}
+        ratio {{Q8 Q1 8}} substrate SUB ring_width 0.34
+    }
+    npn_pair_2x2  npn    {
+        rows 2 columns 2 assign ABBA
+        devices {A {name A collector CA base B emitter E} B {name B collector CB base B emitter E}}
+        substrate SUB ring_width 0.34
+    }
 }
 if {[info exists ::env(ONDRIL_CELLS)]} {
     set wanted $::env(ONDRIL_CELLS)
@@ -48,6 +58,7 @@ set failed [catch {
             ring { ondril::ring::cell $name $params }
             cmim { ondril::cmim::draw $name $params }
             rppd { ondril::rppd::draw $name $params }
+            npn { ondril::npn::draw $name $params }
         }
         puts "ondril: drew $name"
     }

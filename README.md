@@ -39,6 +39,7 @@ Everything is written under `build/`. Only a last line of `SIGNOFF PASS` from `s
 | `layout/mirror.tcl` | interdigitated 1:N current mirror in one row, reference units at the centre, with dummies and a ring |
 | `layout/cmim_array.tcl` | common-centroid array of cap_cmim units for one or two capacitors, with a ring of dummy units |
 | `layout/rppd_array.tcl` | matched rppd resistors, interleaved series segments in one row with dummies, Metal1 straps and a substrate ring |
+| `layout/npn_array.tcl` | arrays of the kit's npn13G2 cell on one emitter grid, with side buses and a substrate ring |
 | `layout/cells.tcl` | build list of the sample cells that `signoff/primitives.toml` signs off |
 | `layout/flatten.tcl` | flat layout and flat extraction of every cell, for the geometry and rule checks |
 | `check/geometry.tcl` | centroid error, untied dummies, ratio error and ring gaps, a command bench of `signoff` |
