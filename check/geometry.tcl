@@ -11,6 +11,12 @@ namespace eval geometry {
         sg13_lv_nmos nmos
         cap_cmim {mimcap mimcapcontact}
         rppd ppolyres
+        npn13g2 gemitterc
+    }
+    # The extraction marks an npn13G2 at a corner of its base, so its emitter is
+    # found inside the base piece that holds the marker.
+    variable marker_layer {
+        npn13g2 pbase
     }
     variable group_terminal {
         sg13_hv_pmos drain
@@ -19,6 +25,7 @@ namespace eval geometry {
         sg13_lv_nmos drain
         cap_cmim top
         rppd resistor
+        npn13g2 collector
     }
     variable tap_layers {
         nwell {nsubdiff ntapdiff hvnsubdiff hvntapdiff
@@ -170,6 +177,7 @@ proc geometry::read_mag {path} {
     set scale {1 1}
     set tech ""
     set rects [dict create]
+    set tris [dict create]
     set section ""
     set ended 0
     set number 0
@@ -251,8 +259,16 @@ proc geometry::read_mag {path} {
                 }
             }
             default {
+                # Diagonal corners (the kit's npn13G2 base and emitter) are kept apart
+                # and fail only where a check measures that layer.
                 if {$keyword eq "tri"} {
-                    fail "$where: non-Manhattan '$section' shape, not supported"
+                    set box [lrange $words 1 4]
+                    if {[llength $words] != 6 || [lindex $words 5] ni {ne nw se sw}} {
+                        fail "$where: cannot read '$line' in the $section section"
+                    }
+                    need_ints $box $where "tri coordinates"
+                    dict lappend tris $section "$where"
+                    continue
                 }
                 if {$keyword ne "rect" || [llength $words] != 5} {
                     fail "$where: cannot read '$line' in the $section section"
@@ -276,7 +292,16 @@ proc geometry::read_mag {path} {
     if {$tech eq ""} {
         fail "$path: no tech line"
     }
-    return [dict create scale $scale rects $rects]
+    return [dict create scale $scale rects $rects tris $tris]
+}
+
+# Fails where a measured layer holds a diagonal shape
+proc geometry::manhattan {layout layers what} {
+    foreach layer $layers {
+        if {[dict exists $layout tris $layer]} {
+            fail "[lindex [dict get $layout tris $layer] 0]: non-Manhattan $layer shape in the $what, not supported"
+        }
+    }
 }
 
 # Flat extraction
@@ -316,6 +341,14 @@ proc geometry::read_device {tokens where} {
             fail "$where: cannot read device parameter '$param'"
         }
         dict set params $key $value
+    }
+    # Magic names the npn13G2 emitter sides l1 and w1, and swaps them
+    if {$model eq "npn13g2"} {
+        foreach key {l w} {
+            if {[dict exists $params ${key}1]} {
+                dict set params $key [dict get $params ${key}1]
+            }
+        }
     }
     foreach key {l w} {
         if {![dict exists $params $key]} {
@@ -552,7 +585,7 @@ proc geometry::read_groups {path cell} {
                 if {$count != 1} {
                     fail "$where: malformed device line"
                 }
-                set model [lindex $words 1]
+                set model [string tolower [lindex $words 1]]
                 if {![dict exists $gate_layer $model]} {
                     fail "$where: device $model is not a model this check knows ([join [dict keys $gate_layer] {, }])"
                 }
@@ -565,8 +598,8 @@ proc geometry::read_groups {path cell} {
             }
             group {
                 set terminal [lindex $words 2]
-                if {!($count == 3 && $terminal in {drain top}) && !($count == 4 && $terminal eq "resistor")} {
-                    fail "$where: malformed group line, expected 'group NAME drain|top NET' or 'group NAME resistor END END'"
+                if {!($count == 3 && $terminal in {drain top collector}) && !($count == 4 && $terminal eq "resistor")} {
+                    fail "$where: malformed group line, expected 'group NAME drain|top|collector NET' or 'group NAME resistor END END'"
                 }
                 set name [lindex $words 1]
                 set net [lindex $words 3]
@@ -771,6 +804,7 @@ proc geometry::netlist_devices {path cell} {
         if {![dict exists $gate_layer $model]} {
             fail "$where: device model $model is not supported in this version ([join [dict keys $gate_layer] {, }])"
         }
+        set model [string tolower $model]
         set needed [expr {$model eq "cap_cmim" ? 2 : $model eq "rppd" ? 3 : 4}]
         if {[llength $nodes] != $needed} {
             set names [expr {$needed == 2 ? "top and bottom plate" : $needed == 3 ? "two ends and the substrate" : "d g s b"}]
@@ -780,6 +814,10 @@ proc geometry::netlist_devices {path cell} {
             # the extraction's form: top plate as the gate, no substrate, bottom as both ends
             lassign $nodes top bottom
             set nodes [list $bottom $top $bottom None]
+        } elseif {$model eq "npn13g2"} {
+            # Magic leaves the emitter unconnected and signoff mends it, so it is not compared
+            lassign $nodes collector base emitter bulk
+            set nodes [list (emitter) $base $collector $bulk]
         } elseif {$model eq "rppd"} {
             # the nodes between series segments have no common name, only the ports count
             set ports [dict get $subckt_ports $path $cell]
@@ -795,6 +833,11 @@ proc geometry::netlist_devices {path cell} {
         }
         set size {}
         foreach key {w l} {
+            if {$model eq "npn13g2"} {
+                # the kit's npn13G2 is sized by Nx, and Magic's extraction gives only its emitter
+                lappend size 0
+                continue
+            }
             if {![dict exists $params $key]} {
                 fail "$where: device has no $key="
             }
@@ -827,6 +870,9 @@ proc geometry::compare_netlist {cell devices lscale extpath netlist ports} {
             set gate ""
             set d1 [port_or_inner $d1 $ports]
             set d2 [port_or_inner $d2 $ports]
+        } elseif {$model eq "npn13g2"} {
+            set d1 (emitter)
+            set size {0 0}
         }
         dict incr measured [device_key $model $gate $sub $d1 $d2 {*}$size]
     }
@@ -920,6 +966,7 @@ proc geometry::to_layout {value scale} {
 # Adds area_um2, cx and cy (um) to every device
 proc geometry::gate_regions {devices layout lscale} {
     variable gate_layer
+    variable marker_layer
     lassign [dict get $layout scale] N D
     set um [expr {double($N) / ($D * 100)}]
     set rects [dict get $layout rects]
@@ -927,21 +974,27 @@ proc geometry::gate_regions {devices layout lscale} {
     set result {}
     foreach device $devices {
         set where [dict get $device where]
-        set layer [dict get $gate_layer [dict get $device model]]
-        if {![dict exists $regions $layer]} {
+        set model [dict get $device model]
+        set layer [dict get $gate_layer $model]
+        set marker [expr {[dict exists $marker_layer $model] ? [dict get $marker_layer $model] : $layer}]
+        foreach name [list $layer $marker] {
+            if {[dict exists $regions $name]} continue
+            if {$name eq $layer} {
+                manhattan $layout $name "active area of $model"
+            }
             set boxes {}
-            foreach part $layer {
+            foreach part $name {
                 if {[dict exists $rects $part]} {
                     lappend boxes {*}[dict get $rects $part]
                 }
             }
-            dict set regions $layer [dict create boxes $boxes parts [components $boxes] moments {}]
+            dict set regions $name [dict create boxes $boxes parts [components $boxes] moments {}]
         }
-        set region [dict get $regions $layer]
 
-        # The marker is the lower-left corner of a gate tile, so the test is half-open.
+        # The marker is the lower-left corner of a tile, so the test is half-open.
         set mx [to_layout [expr {[dict get $device x] * $lscale / 100.0}] [dict get $layout scale]]
         set my [to_layout [expr {[dict get $device y] * $lscale / 100.0}] [dict get $layout scale]]
+        set region [dict get $regions $marker]
         set part ""
         foreach box [dict get $region boxes] id [dict get $region parts] {
             lassign $box x1 y1 x2 y2
@@ -951,24 +1004,35 @@ proc geometry::gate_regions {devices layout lscale} {
             }
         }
         if {$part eq ""} {
-            fail "$where: device marker at [dict get $device x] [dict get $device y] lies in no $layer rectangle of the layout"
+            fail "$where: device marker at [dict get $device x] [dict get $device y] lies in no $marker rectangle of the layout"
         }
-        if {![dict exists $region moments $part]} {
-            set members {}
-            foreach box [dict get $region boxes] id [dict get $region parts] {
-                if {$id == $part} {
-                    lappend members $box
+        set members {}
+        foreach box [dict get $region boxes] id [dict get $region parts] {
+            if {$id == $part} {
+                lappend members $box
+            }
+        }
+        if {$marker ne $layer} {
+            # the active area is what lies inside the marker piece's bounds
+            lassign [bbox $members] bx1 by1 bx2 by2
+            set inside {}
+            foreach box [dict get $regions $layer boxes] {
+                lassign $box x1 y1 x2 y2
+                if {$x1 >= $bx1 && $y1 >= $by1 && $x2 <= $bx2 && $y2 <= $by2} {
+                    lappend inside $box
                 }
             }
-            dict set region moments $part [union_moments $members]
-            dict set regions $layer $region
+            if {![llength $inside]} {
+                fail "$where: no $layer inside the $marker piece that holds the device marker"
+            }
+            set members $inside
         }
-        lassign [dict get $region moments $part] area sx sy
+        lassign [union_moments $members] area sx sy
 
         set area_um2 [expr {$area * $um * $um}]
         set lw [expr {[dict get $device l] * [dict get $device w] * ($lscale / 100.0) ** 2}]
         if {abs($area_um2 - $lw) > 0.01 * $lw} {
-            fail [format "%s: gate region area %.6f um2 does not match l*w %.6f um2" $where $area_um2 $lw]
+            fail [format "%s: active area %.6f um2 does not match l*w %.6f um2" $where $area_um2 $lw]
         }
         dict set device area_um2 $area_um2
         dict set device cx [expr {$sx / $area * $um}]
@@ -976,6 +1040,18 @@ proc geometry::gate_regions {devices layout lscale} {
         lappend result $device
     }
     return $result
+}
+
+proc geometry::bbox {boxes} {
+    lassign [lindex $boxes 0] x1 y1 x2 y2
+    foreach box $boxes {
+        lassign $box a b c d
+        set x1 [expr {min($x1, $a)}]
+        set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]
+        set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
 }
 
 # Guard rings
@@ -1165,12 +1241,12 @@ proc geometry::measure_cell {dir cell netlist} {
     set declared [dict get $decl model]
     foreach device $devices index [lsearch -all $devices *] {
         lassign [lmap key {where model gate sub d1 d2} {dict get $device $key}] where model gate sub d1 d2
-        if {$declared ne "" && $model ne $declared} {
+        if {$declared ne "" && [string tolower $model] ne $declared} {
             fail "$where: device $model in a cell declared as $declared"
         }
         if {[dict exists $chained $index]} continue
         set terminal [dict get $group_terminal $model]
-        set candidates [expr {$terminal eq "top" ? [list $gate] : [list $d1 $d2]}]
+        set candidates [dict get [dict create top [list $gate] collector [list $d2] drain [list $d1 $d2] resistor {}] $terminal]
         set matched [lsort -unique [lmap net $candidates {
             expr {[dict exists $nets $terminal:$net] ? [dict get $nets $terminal:$net] : [continue]}
         }]]

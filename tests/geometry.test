@@ -506,6 +506,28 @@ test geometry-rppd-netlist-length {one segment's length changed in the netlist f
     geometry::measure_cells $dir $path rppd_pair
 } -returnCodes error -match glob -result {*cell rppd_pair:*rppd*}
 
+test geometry-npn-sample {the 1:8 npn13G2 PTAT array: Q1 in the centre, ratio met} -body {
+    set dir [file join $cases npn]
+    set result [lindex [geometry::measure_cells $dir [file join $dir npn_ptat_1to8.spice] npn_ptat_1to8] 0]
+    list [format %.4f [dict get $result centroid_err_um]] [geometry::format_ratio [dict get $result ratio_err]] [dict get $result ring_gaps]
+} -result {0.0000 0.0000 0}
+
+test geometry-npn-corner {Q1 moved to a corner, by hand 9.5715 um off the array centre} -body {
+    # Units sit on a 6.56 by 6.97 um emitter grid, so a corner is hypot(6.56, 6.97)
+    # = sqrt(43.0336 + 48.5809) = 9.57155 um from the centre, and the array centre
+    # does not move because every unit stays in a group.
+    set dir [file join $scratch npn_corner]
+    file mkdir $dir
+    foreach path [glob -directory [file join $cases npn] *] { file copy -force $path $dir }
+    set path [file join $dir npn_ptat_1to8_flat.ext]
+    set text [slurp $path]
+    set text [string map {{2421 -494 2422 -493 w1=180 l1=14 "SUB" "B" 0 0 "a_2617_n90#" 0 2520,388 "C8"} {2421 -494 2422 -493 w1=180 l1=14 "SUB" "B" 0 0 "a_2617_n90#" 0 2520,388 "C1"}} $text]
+    set text [string map {{1109 900 1110 901 w1=180 l1=14 "SUB" "B" 0 0 "a_1305_1304#" 0 2520,388 "C1"} {1109 900 1110 901 w1=180 l1=14 "SUB" "B" 0 0 "a_1305_1304#" 0 2520,388 "C8"}} $text]
+    spit $path $text
+    set result [lindex [geometry::measure_cells $dir [file join $dir npn_ptat_1to8.spice] npn_ptat_1to8] 0]
+    list [dict get $result worst_group] [format %.4f [dict get $result centroid_err_um]] [geometry::format_ratio [dict get $result ratio_err]]
+} -result {Q1 9.5715 0.0000}
+
 # Bad inputs
 
 test geometry-bad-missing {a missing extraction fails} -body {
@@ -620,7 +642,7 @@ test geometry-bad-area {a gate whose area is not l*w fails} -body {
         signoff_netlist_example.spice {{X0 B B B B sg13_hv_pmos ad=0.68p pd=4.68u as=23.9384p ps=0.17112m w=2u}
                                        {X0 B B B B sg13_hv_pmos ad=0.68p pd=4.68u as=23.9384p ps=0.17112m w=2.1u}}
     }
-} -returnCodes error -match glob -result {*pair_p_4_flat.ext:75: gate region area 2.000000 um2 does not match l*w 2.100000 um2}
+} -returnCodes error -match glob -result {*pair_p_4_flat.ext:75: active area 2.000000 um2 does not match l*w 2.100000 um2}
 
 test geometry-bad-netlist-w {a netlist with one w changed fails} -body {
     check_variant netlist_w {signoff_netlist_example.spice {{X4 DA GA S B sg13_hv_pmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u}
