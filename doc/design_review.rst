@@ -121,7 +121,7 @@ Second review of the plan
      - Two resistors of three segments each, ABABAB, have centroids half a pitch either side of the centre, and a gate-area checker skips them and reports 0.
      - medium
      - Change P2: centroid over each kind's active area, a group with no area fails, an even segment count per resistor in a point-symmetric order.
-     - ``tests/geometry.test`` checks that a group with no devices fails. The resistor, capacitor and npn13G2 groups are not built yet (rppd, cap_cmim and npn13G2 arrays).
+     - ``tests/geometry.test``: a group with no devices fails, and real rppd, cap_cmim and npn13G2 sample arrays report their body, plate and emitter centroids (geometry-rppd-sample, geometry-cmim-sample, geometry-npn-sample). A cap unit moved to the other capacitor and an npn13G2 Q1 moved to a corner fail (geometry-cmim-top-moved, geometry-npn-corner). Every array sample cell is measured by the geometry bench under ``signoff``.
 
 Found while building
 --------------------
@@ -199,7 +199,7 @@ The changes P1 to P5 and A1 to A4 were given to a reviewer who had no part in th
      - Two rppd resistors of four series segments in ABBAABBA order leave the middle segments on internal nodes only, so half of a correct array would belong to no group and the check would fail.
      - low
      - P5: resistors by the series chain from their end net, capacitors by their top plate, npn13G2 by their collector.
-     - Geometry cases for a 2 x 4 segment array and a 1:8 npn13G2 array. Not built yet (rppd, cap_cmim and npn13G2 arrays).
+     - ``tests/geometry.test``: geometry-rppd-sample (two resistors of four series segments), geometry-rppd-wrong-end (a resistor declared to the wrong end fails), geometry-npn-sample and geometry-npn-corner (a 1:8 npn13G2 array).
    * - C6
      - A ring band with no tap would report zero gaps
      - Read as written, P5 counts the pieces of an open ring, and a band whose tap was erased, drawn of the other kind or declared in the wrong place breaks into no pieces, so 0 gaps met the limit.

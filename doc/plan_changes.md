@@ -7,10 +7,10 @@ The plan of record is the architecture document and its design review. The chang
 | # | change | reason |
 |---|---|---|
 | P1 | An odd finger count is split into two halves of equal width as planned, but the requested w is rounded to 20 nm, not 10 nm, so each half is a multiple of 10 nm. An even count rounds w to 10 nm, and l is always rounded to 10 nm. A rounded request is written into the cell's netlist and the build log. The generator also reads back the gate that the kit drew and stops if it is not exactly the w and l asked for. The sizing script will write every w and l on these grids, and a build check will compare each primitive netlist with the sizes file exactly. | The kit's Magic generator centres each gate on its origin, so a half-width on the 5 nm grid is drawn 5 nm wider on each side. A request of 2.345 um gave halves of 1.175 um in the plan, and the kit drew 1.18 um. LVS still passed (0.4 % is inside its 1 %), so only a read-back can see it. Rounding itself is invisible to LVS too (review finding C7), which is why the sizes must already lie on the grid. |
-| P2 | The centroid of a matched group is taken over the active area of each device kind: the gate for a MOS device, the body for a resistor, the plate for a capacitor, the emitter for an npn13G2. A group with no devices or no area fails the check instead of reporting zero. Resistor arrays use an even number of segments per resistor in a point-symmetric order. | A centroid by gate area alone would skip resistor, capacitor and npn13G2 groups and report 0 (second review, case 5). Only the MOS part is built so far. The resistor and capacitor parts come with their generators. |
+| P2 | The centroid of a matched group is taken over the active area of each device kind: the gate for a MOS device, the body for a resistor, the plate for a capacitor, the emitter for an npn13G2. A group with no devices or no area fails the check instead of reporting zero. Resistor arrays use an even number of segments per resistor in a point-symmetric order. In the flat layout these areas are the gate layer, `ppolyres`, `mimcap` with `mimcapcontact`, and `gemitterc` found inside the `pbase` piece that holds the extraction's marker. | A centroid by gate area alone would skip resistor, capacitor and npn13G2 groups and report 0 (second review, case 5). |
 | P3 | A guard ring's tap band is at least 0.32 um wide (default 0.34 um). | Magic grows the thick-oxide marker 0.27 um around high-voltage diffusion, so a 0.3 um band gives 0.84 um of marker against the 0.86 um of TGO.f. The kit's DRC deck under `signoff` reported it on every ring. |
 | P4 | The sample cells `ring_psub` and `ring_nwell` each enclose one unit device (sg13_hv_nmos and sg13_hv_pmos) whose bulk is the ring's net. | A cell with no device cannot be compared by LVS (`signoff` refuses a schematic that holds no device), and a ring guards a device in every real use. |
-| P5 | In the geometry check a device belongs to a matched group when one of its diffusion terminals is on the group's drain net, and it is a dummy when both are on the rail. A device that is neither fails the check. A ring is the tap diffusion of the declared kind inside the band that the generator declares. It is closed when a flood fill from outside cannot reach the enclosed box. Otherwise its gap count is the number of pieces that the band breaks into, and at least 1, so a band with no tap of its kind counts as a gap. Inside the amplifier the groups of a primitive are taken from that primitive instance's own devices, from a hierarchical extraction, before the drain-net rule is applied. Resistor segments will be assigned by the series chain from their end net, capacitor units by their top plate and npn13G2 units by their collector. | The plan names the figures but not how a device is assigned or how gaps are counted. Net names alone would pull the NMOS cascodes on the folding nodes into the input pair's groups (review finding C4), and series segments have no diffusion terminal (C5). |
+| P5 | In the geometry check a device belongs to a matched group when one of its diffusion terminals is on the group's drain net, and it is a dummy when both are on the rail. A device that is neither fails the check. A ring is the tap diffusion of the declared kind inside the band that the generator declares. It is closed when a flood fill from outside cannot reach the enclosed box. Otherwise its gap count is the number of pieces that the band breaks into, and at least 1, so a band with no tap of its kind counts as a gap. Inside the amplifier the groups of a primitive are taken from that primitive instance's own devices, from a hierarchical extraction, before the drain-net rule is applied. Resistor segments are assigned by the series chain between their two declared ends, capacitor units by their top plate and npn13G2 units by their collector. Magic leaves the npn13G2 emitter unconnected in its own extraction, so the emitter is left out when the check compares its devices with the signed-off netlist, and the nodes between rppd segments are compared as unnamed. | The plan names the figures but not how a device is assigned or how gaps are counted. Net names alone would pull the NMOS cascodes on the folding nodes into the input pair's groups (review finding C4), and series segments have no diffusion terminal (C5). |
 | P6 | The ratioed mirror takes no count of reference units. Every unit is drawn at the requested w. An even N puts one reference unit in the middle of N outputs (`OOROO` for 1:4), and an odd N puts two reference units in the middle of 2N outputs (`OOORROOO` for 1:3). The cell's .groups file declares `ratio OUT REF N`, and the geometry check reports `ratio_err`, the size of the difference between the counted OUT units over the counted REF units and N. A run in which no cell declares a ratio prints no `ratio_err` line at all. | A row that is symmetric about a single reference unit needs an even output count, so the reference count follows from N and a separate parameter could only add cases that cannot be centred. A zero printed for a run without a mirror would pass the ratio row with nothing measured. A signed figure would let a mirror that is short of output units meet the row's max of 0 by being negative, because `signoff` takes our own figures as printed. |
 | P7 | The cap_cmim array draws one or two capacitors from a list of unit counts. When both counts are odd, both are doubled (1:1 is drawn as 2:2 and 1:3 as 2:6), and the build log says so. The active units fill an R by C grid with no spare cell, every capacitor's units in point-symmetric pairs and an odd count's last unit in the centre. The dummy units' top plates are tied to the common bottom plate (BOT) through TopVia1 beside each dummy. The sample cells `cmim_pair` and `cmim_1to3` have no substrate ring. | Only one capacitor can hold the centre unit, so two odd counts can never share the array centre. Each channel between columns carries one TopMetal1 track per capacitor, A units reaching left and B units right, so no track crosses another. A third capacitor would need a second routing layer over the plates. Both plates are on Metal5 and TopMetal1 with no active device under them, so a ring would guard nothing. |
 
