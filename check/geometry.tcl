@@ -1209,31 +1209,38 @@ proc geometry::measure_cell {dir cell netlist} {
     set dummy_nets [lmap net [dict get $decl dummies] {net_root $parents $net}]
     set members [dict create]
 
-    # a resistor is the chain of segments from one declared end to the other
+    # A resistor is the one chain of segments between its declared ends. Inner nodes
+    # may not be another resistor's end or a dummy net, so resistors that share an
+    # end (a bridge, a pair on one rail) are still told apart.
     set chained [dict create]
+    set ends {}
+    dict for {name group} [dict get $decl groups] {
+        if {[dict get $group terminal] eq "resistor"} {
+            lappend ends [net_root $parents [dict get $group net]] [net_root $parents [dict get $group far]]
+        }
+    }
+    set segments {}
+    foreach device $devices index [lsearch -all $devices *] {
+        if {[dict get $device model] eq "rppd"} {
+            lappend segments [list $index [dict get $device d1] [dict get $device d2]]
+        }
+    }
     dict for {name group} [dict get $decl groups] {
         if {[dict get $group terminal] ne "resistor"} continue
-        set net [net_root $parents [dict get $group net]]
+        set start [net_root $parents [dict get $group net]]
         set far [net_root $parents [dict get $group far]]
-        while {$net ne $far} {
-            set next ""
-            foreach device $devices index [lsearch -all $devices *] {
-                if {[dict exists $chained $index] || [dict get $device model] ne "rppd"} continue
-                if {[dict get $device d1] eq $net} {
-                    set next [dict get $device d2]
-                } elseif {[dict get $device d2] eq $net} {
-                    set next [dict get $device d1]
-                } else {
-                    continue
-                }
-                dict set chained $index $name
-                dict lappend members $name $device
-                break
-            }
-            if {$next eq "" || $next in $dummy_nets} {
-                fail "[dict get $group where]: resistor $name does not run from [dict get $group net] to [dict get $group far] in $extpath"
-            }
-            set net $next
+        set blocked [concat $ends $dummy_nets]
+        set paths [chains $segments [dict keys $chained] $start $far $blocked {} {}]
+        set span "[dict get $group net] to [dict get $group far]"
+        if {![llength $paths]} {
+            fail "[dict get $group where]: resistor $name does not run from $span in $extpath"
+        }
+        if {[llength $paths] > 1} {
+            fail "[dict get $group where]: resistor $name has more than one chain from $span in $extpath"
+        }
+        foreach index [lindex $paths 0] {
+            dict set chained $index $name
+            dict lappend members $name [lindex $devices $index]
         }
     }
     set dummies 0
@@ -1338,6 +1345,30 @@ proc geometry::measure_cell {dir cell netlist} {
         worst_group $worst_group centroid_err_um $worst dummies $dummies \
         untied_dummies $untied ratio_err $ratio_err rings [llength [dict get $decl rings]] \
         ring_gaps $gaps ring_grid_cells $cells]
+}
+
+# Chains of unclaimed segments from net to far, as lists of device indices; the
+# search stops at two, which is already one too many
+proc geometry::chains {segments claimed net far blocked used found} {
+    foreach segment $segments {
+        lassign $segment index a b
+        if {$index in $claimed || $index in $used} continue
+        if {$a eq $net} {
+            set next $b
+        } elseif {$b eq $net} {
+            set next $a
+        } else {
+            continue
+        }
+        set path [concat $used [list $index]]
+        if {$next eq $far} {
+            lappend found $path
+        } elseif {$next ni $blocked} {
+            set found [chains $segments $claimed $next $far [concat $blocked [list $net]] $path $found]
+        }
+        if {[llength $found] > 1} break
+    }
+    return $found
 }
 
 # All cells

@@ -486,6 +486,48 @@ test geometry-rppd-sample {two interleaved rppd resistors of four segments are b
     list [format %.4f [dict get $result centroid_err_um]] [dict get $result dummies] [dict get $result untied_dummies] [dict get $result ring_gaps]
 } -result {0.0000 2 0 0}
 
+# rppd_pair copy with the first text of each edit replaced
+proc rppd_variant {name edits} {
+    set dir [file join $::scratch $name]
+    file mkdir $dir
+    foreach path [glob -directory [file join $::cases rppd] *] { file copy -force $path $dir }
+    foreach {file old new} $edits {
+        set path [file join $dir $file]
+        set text [slurp $path]
+        set at [string first $old $text]
+        if {$at < 0} { error "'$old' is not in $file" }
+        spit $path [string replace $text $at [expr {$at + [string length $old] - 1}] $new]
+    }
+    return $dir
+}
+
+foreach order {{R1A R1B} {R1B R1A}} {
+    test geometry-rppd-shared-end-[join $order -] "two resistors joined at their A ends are told apart, R1 declared [join $order { to }]" -body {
+        set dir [rppd_variant shared_[join $order _] [list \
+            rppd_pair_flat.ext {cap "R2B" "R2A"} "equiv \"R1A\" \"R2A\"\ncap \"R2B\" \"R2A\"" \
+            rppd_pair.spice {X7 net_2_46_2 R2A} {X7 net_2_46_2 R1A} \
+            rppd_pair.groups {group R1 resistor R1A R1B} "group R1 resistor $order"]]
+        set result [lindex [geometry::measure_cells $dir [file join $dir rppd_pair.spice] rppd_pair] 0]
+        format %.4f [dict get $result centroid_err_um]
+    } -result 0.0000
+}
+
+test geometry-rppd-end-on-rail {a resistor whose far end is the dummy rail still traces} -body {
+    set dir [rppd_variant end_on_rail [list \
+        rppd_pair_flat.ext {cap "R2B" "R2A"} "equiv \"SUB\" \"R2B\"\ncap \"R2B\" \"R2A\"" \
+        rppd_pair.spice {X6 net_8_38_2 R2B} {X6 net_8_38_2 SUB}]]
+    set result [lindex [geometry::measure_cells $dir [file join $dir rppd_pair.spice] rppd_pair] 0]
+    format %.4f [dict get $result centroid_err_um]
+} -result 0.0000
+
+test geometry-rppd-two-chains {two resistors in parallel between the same ends cannot be told apart and fail} -body {
+    set dir [rppd_variant parallel [list \
+        rppd_pair_flat.ext {cap "R2B" "R2A"} "equiv \"R1A\" \"R2A\"\nequiv \"R1B\" \"R2B\"\ncap \"R2B\" \"R2A\"" \
+        rppd_pair.spice {X7 net_2_46_2 R2A} {X7 net_2_46_2 R1A} \
+        rppd_pair.spice {X6 net_8_38_2 R2B} {X6 net_8_38_2 R1B}]]
+    geometry::measure_cells $dir [file join $dir rppd_pair.spice] rppd_pair
+} -returnCodes error -match glob -result {*resistor R1 has more than one chain from R1A to R1B*}
+
 test geometry-rppd-wrong-end {a resistor declared to end on another resistor's end fails} -body {
     set dir [file join $scratch rppd_end]
     file mkdir $dir
