@@ -626,12 +626,13 @@ proc geometry::read_groups {path cell} {
             }
             ratio {
                 if {$count != 3} {
-                    fail "$where: malformed ratio line, expected 'ratio GROUP GROUP N'"
+                    fail "$where: malformed ratio line, expected 'ratio GROUP GROUP N' or 'ratio GROUP GROUP P/Q'"
                 }
                 lassign [lrange $words 1 end] over under ratio
-                if {![regexp {^[1-9][0-9]*$} $ratio]} {
-                    fail "$where: ratio $ratio is not a positive whole number"
+                if {![regexp {^([1-9][0-9]*)(?:/([1-9][0-9]*))?$} $ratio -> numerator denominator]} {
+                    fail "$where: ratio $ratio is not a positive whole number or fraction"
                 }
+                set ratio [expr {double($numerator) / ($denominator eq "" ? 1 : $denominator)}]
                 if {$over eq $under} {
                     fail "$where: ratio of group $over to itself"
                 }

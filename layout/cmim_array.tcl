@@ -72,6 +72,23 @@ proc ondril::cmim::check {params} {
 
 # Active units on an R by C grid, R the largest divisor of the total that is no
 # more than its square root. Returns a list of rows, bottom row first.
+# The geometry check counts the units of two capacitors against their ratio
+proc ondril::cmim::ratio_record {counts roles} {
+    if {[llength $counts] != 2} {
+        return {}
+    }
+    lassign $counts first second
+    set divisor [ondril::cmim::gcd $first $second]
+    return [list "ratio C[lindex $roles 1] C[lindex $roles 0] [expr {$second / $divisor}]/[expr {$first / $divisor}]"]
+}
+
+proc ondril::cmim::gcd {a b} {
+    while {$b} {
+        lassign [list $b [expr {$a % $b}]] a b
+    }
+    return $a
+}
+
 proc ondril::cmim::core {counts roles} {
     set total [tcl::mathop::+ {*}$counts]
     set rows 1
@@ -373,13 +390,7 @@ proc ondril::cmim::draw {name params} {
     if {$dummies} {
         lappend records "dummy BOT"
     }
-    # a whole-number ratio of two capacitors is counted by the geometry check
-    if {[llength $counts] == 2} {
-        lassign $counts first second
-        if {$second % $first == 0} {
-            lappend records "ratio C[lindex $roles 1] C[lindex $roles 0] [expr {$second / $first}]"
-        }
-    }
+    lappend records {*}[ondril::cmim::ratio_record $counts $roles]
     ondril::write_groups $name $records
     return [lmap role $roles {string cat C $role}]
 }

@@ -186,4 +186,9 @@ test no-dummies {without the ring no unit is a dummy} -body {
     ondril::cmim::pattern [grid_of {units {1 2} dummies 0}]
 } -result BAB
 
+test ratio-record {every two-capacitor array declares its reduced ratio, one capacitor none} -body {
+    list [ondril::cmim::ratio_record {2 6} {A B}] [ondril::cmim::ratio_record {6 2} {A B}] \
+         [ondril::cmim::ratio_record {2 3} {A B}] [ondril::cmim::ratio_record {4} {A}]
+} -result {{{ratio CB CA 3/1}} {{ratio CB CA 1/3}} {{ratio CB CA 3/2}} {}}
+
 cleanupTests

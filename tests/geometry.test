@@ -373,6 +373,15 @@ test geometry-ratio-unknown-group {a ratio naming an undeclared group fails with
     figures $dir [netlist $dir unknown] unknown
 } -returnCodes error -match glob -result {*unknown.groups:6: ratio names group REFS, which is not declared}
 
+test geometry-ratio-fraction {a 3/2 ratio is met by 3 units over 2 and missed by 4 over 2} -body {
+    set dir [file join $scratch ratio_fraction]
+    set cells {}
+    foreach {name pattern} {met DOROROD missed DOOORROOOD} {
+        write_cell $dir $name [row $pattern] [list {*}$mirror_records "ratio OUT REF 3/2"] {} "DR DO S B"
+    }
+    lmap cell {met missed} {geometry::format_ratio [dict get [figures $dir [netlist $dir $cell] $cell] ratio_err]}
+} -result {0.0000 1.5000}
+
 test geometry-ratio-malformed {malformed ratio records fail with their line} -body {
     set dir [file join $scratch ratio_malformed]
     set messages {}
@@ -395,12 +404,12 @@ test geometry-ratio-malformed {malformed ratio records fail with their line} -bo
     regsub {^.*bad\.groups:} $message {} message
     lappend messages $message
     join $messages \n
-} -result {6: ratio 0 is not a positive whole number
-6: ratio -4 is not a positive whole number
-6: ratio 4.0 is not a positive whole number
-6: ratio four is not a positive whole number
-6: malformed ratio line, expected 'ratio GROUP GROUP N'
-6: malformed ratio line, expected 'ratio GROUP GROUP N'
+} -result {6: ratio 0 is not a positive whole number or fraction
+6: ratio -4 is not a positive whole number or fraction
+6: ratio 4.0 is not a positive whole number or fraction
+6: ratio four is not a positive whole number or fraction
+6: malformed ratio line, expected 'ratio GROUP GROUP N' or 'ratio GROUP GROUP P/Q'
+6: malformed ratio line, expected 'ratio GROUP GROUP N' or 'ratio GROUP GROUP P/Q'
 6: ratio of group OUT to itself
 7: ratio of OUT to REF is declared twice}
 
