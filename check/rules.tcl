@@ -4,8 +4,8 @@ source [file join [file dirname [file normalize [info script]]] geometry.tcl]
 
 namespace eval rules {
     # Every layer with wide-metal rules, its alias in the tech file, then name,
-    # width, parallel run and spacing (um) of each rule. The first rule of a layer
-    # is the one a narrow line would meet if it were wide.
+    # width, parallel run and spacing (um) of each rule. The run of the first rule
+    # of a layer is also the run over which its nearest facing pair is looked for.
     variable wide_rules {
         Metal1    allm1 {M1.e 0.3 1.0 0.22   M1.f 10.0 10.0 0.6}
         Metal2    allm2 {M2.e 0.39 1.0 0.24  M2.f 10.0 10.0 0.6}
@@ -13,6 +13,17 @@ namespace eval rules {
         Metal4    allm4 {M4.e 0.39 1.0 0.24  M4.f 10.0 10.0 0.6}
         Metal5    allm5 {M5.e 0.39 1.0 0.24  M5.f 10.0 10.0 0.6}
         TopMetal2 allm7 {TM2.bR 5.0 50.0 5.0}
+    }
+    # Ordinary spacing of the same layers, name and spacing (um), from M1.b to
+    # M5.b and TM2.b in the kit's ihp-sg13g2-drc.tech. TopMetal1 has no wide rule
+    # (its spacing is TM1.b, 1.64 um), so it is not measured at all.
+    variable spacing_rules {
+        Metal1    {M1.b 0.18}
+        Metal2    {M2.b 0.21}
+        Metal3    {M3.b 0.21}
+        Metal4    {M4.b 0.21}
+        Metal5    {M5.b 0.21}
+        TopMetal2 {TM2.b 2.0}
     }
     variable tolerance_um 1e-4
     # Caps the grid of one layer and the boxes of one tie-distance search. Both
@@ -540,9 +551,10 @@ proc rules::closest_facing {sources edges run} {
 # one is projected onto the other, and the spacing is the distance between
 # them. Nothing between them is looked at, as in the deck.
 
-# Worst wide-metal margin of one layer, and its nearest facing pair held to
-# the layer's first rule. Each as {margin rule x y} in um, or nothing.
-proc rules::metal_margins {boxes rules scale} {
+# Worst wide-metal margin of one layer, and its nearest facing pair over the
+# run of the layer's first wide rule, held to the ordinary spacing rule. Each
+# as {margin rule x y} in um, or nothing.
+proc rules::metal_margins {boxes rules ordinary scale} {
     lassign $scale N D
     set um [expr {double($N) / ($D * 100)}]
     set region [subtract $boxes]
@@ -575,7 +587,8 @@ proc rules::metal_margins {boxes rules scale} {
         }
     }
 
-    lassign $rules name width run spacing
+    lassign $rules - - run
+    lassign $ordinary name spacing
     set facing {}
     set pair [closest_facing $edges $edges [geometry::to_layout $run $scale]]
     if {[llength $pair]} {
@@ -590,6 +603,7 @@ proc rules::metal_margins {boxes rules scale} {
 
 proc rules::layout_figures {layout where} {
     variable wide_rules
+    variable spacing_rules
     variable tolerance_um
     set sets [tech_sets]
     set scale [dict get $layout scale]
@@ -615,7 +629,8 @@ proc rules::layout_figures {layout where} {
     foreach {layer name rules} $wide_rules {
         set boxes [gather $rects [dict get $sets metal $layer]]
         if {![llength $boxes]} continue
-        foreach key {wide facing} value [metal_margins $boxes $rules $scale] {
+        set margins [metal_margins $boxes $rules [dict get $spacing_rules $layer] $scale]
+        foreach key {wide facing} value $margins {
             if {[llength $value] && (![llength [dict get $result $key]]
                     || [lindex $value 0] < [lindex [dict get $result $key] 0])} {
                 dict set result $key $value
@@ -647,7 +662,8 @@ proc rules::measure_cells {dir netlist cells} {
 
 # Largest tie distance and smallest wide-metal margin over the cells. When no
 # wide rule applies in any cell, the margin is that of the nearest facing pair
-# against its layer's first rule, which errs low.
+# against its layer's ordinary spacing, and with no facing pair either there
+# is no margin and source is none.
 proc rules::worst {results} {
     set lu_b 0.0
     set wide {}
@@ -667,7 +683,7 @@ proc rules::worst {results} {
     if {$facing ne ""} {
         return [dict create lu_b_max_um $lu_b wide_space_margin_um $facing source facing]
     }
-    fail "no two separate metal shapes face each other over a wide rule's run in any cell, so there is no wide-metal margin"
+    return [dict create lu_b_max_um $lu_b source none]
 }
 
 proc rules::write_report {path results} {
@@ -725,9 +741,17 @@ proc rules::main {argv} {
     set figures [worst $results]
     write_report [dict get $options -report] $results
     puts [format "lu_b_max_um = %.4f" [dict get $figures lu_b_max_um]]
-    puts [format "wide_space_margin_um = %.4f" [dict get $figures wide_space_margin_um]]
-    if {[dict get $figures source] eq "facing"} {
-        puts "note: no wide-metal rule applies in any cell, so the margin is the nearest facing pair's against its layer's first wide rule"
+    # A run with no facing pair prints no margin line, so the figure is never a made-up one.
+    if {[dict exists $figures wide_space_margin_um]} {
+        puts [format "wide_space_margin_um = %.4f" [dict get $figures wide_space_margin_um]]
+    }
+    switch -- [dict get $figures source] {
+        facing {
+            puts "note: no wide-metal rule applies in any cell, so the margin is the nearest facing pair's against its layer's ordinary spacing rule"
+        }
+        none {
+            puts "note: no two separate metal shapes face each other over a wide rule's run in any cell, so there is no wide-space margin"
+        }
     }
 }
 

@@ -207,16 +207,26 @@ test rules-worst-skip {a cell that no wide rule applies to is left out of the wo
     dict get [figures {m1_short m1_over}] wide_space_margin_um
 } -result 0.001
 
-test rules-worst-facing {with no wide line anywhere, the nearest facing pair is held to the first rule} -body {
-    # Both lines cut to 0.2 um: the 0.219 um space is 0.001 um short of M1.e.
+test rules-worst-facing {with no wide line anywhere, the nearest facing pair is held to the ordinary spacing} -body {
+    # Both lines cut to 0.2 um: the 0.219 um space is 0.039 um over M1.b.
     set dir [variant facing m1_under {m1_under_flat.mag {{rect 0 0 1100 310} {rect 0 110 1100 310}}}]
     set result [rules::worst [rules::measure_cells $dir [file join $dir netlist.spice] m1_under]]
     list [dict get $result source] [format %.4f [dict get $result wide_space_margin_um]]
-} -result {facing -0.0010}
+} -result {facing 0.0390}
 
-test rules-worst-none {with no facing pair at all there is no margin, and the check fails} -body {
-    figures {m1_short lu_under}
-} -returnCodes error -match glob -result {no two separate metal shapes face each other*}
+test rules-worst-m2-narrow {two 0.2 um Metal2 lines at 0.21 um meet M2.b exactly, at 0.209 um they miss it} -body {
+    lmap cell {m2_narrow m2_narrow_under} {
+        set result [figures $cell]
+        set margin [dict get $result wide_space_margin_um]
+        list [dict get $result source] [format %.4f $margin] [expr {$margin >= 0}] \
+            [lindex [dict get [measure $cell] facing] 1]
+    }
+} -result {{facing 0.0000 1 M2.b} {facing -0.0010 0 M2.b}}
+
+test rules-worst-none {with no facing pair at all there is no margin} -body {
+    set result [figures {m1_short lu_under}]
+    list [dict get $result source] [dict exists $result wide_space_margin_um] [format %.4f [dict get $result lu_b_max_um]]
+} -result {none 0 19.9900}
 
 # Bad inputs
 
@@ -285,7 +295,25 @@ test rules-main-cases {two case cells through the command line} -body {
 } -result [list 0 "lu_b_max_um = 19.9900\nwide_space_margin_um = -0.0010" "" \
     "cell\tlu_b_max_um\tlu_b_at_um\twide_space_margin_um\twide_rule\twide_at_um\tfacing_margin_um\tfacing_rule\tfacing_at_um" \
     "lu_under\t19.9900\t20.4900,0.5000\t-\t-\t-\t-\t-\t-" \
-    "m1_under\t0.0000\t-\t-0.0010\tM1.e\t0.5500,0.4195\t-0.0010\tM1.e\t0.5500,0.4195"]
+    "m1_under\t0.0000\t-\t-0.0010\tM1.e\t0.5500,0.4195\t0.0390\tM1.b\t0.5500,0.4195"]
+
+test rules-main-narrow {two 0.2 um Metal2 lines at M2.b through the command line pass with a note} -body {
+    set report [file join $scratch reports narrow.tsv]
+    lassign [run_main -netlist $case_netlist -dir $cases -report $report m2_narrow] status out errors
+    list $status $out $errors [lindex [split [string trim [slurp $report]] \n] 1]
+} -result [list 0 "lu_b_max_um = 0.0000\nwide_space_margin_um = 0.0000\nnote: no wide-metal rule applies in any cell,\
+    so the margin is the nearest facing pair's against its layer's ordinary spacing rule" "" \
+    "m2_narrow\t0.0000\t-\t-\t-\t-\t0.0000\tM2.b\t1.0000,0.3050"]
+
+test rules-main-none {a run with no facing pair exits 0 with no margin line and a note} -body {
+    set report [file join $scratch reports none.tsv]
+    lassign [run_main -netlist $case_netlist -dir $cases -report $report m1_short lu_under] status out errors
+    set rows [split [string trim [slurp $report]] \n]
+    list $status $out $errors [lindex $rows 1] [lindex $rows 2]
+} -result [list 0 "lu_b_max_um = 19.9900\nnote: no two separate metal shapes face each other over a wide rule's run\
+    in any cell, so there is no wide-space margin" "" \
+    "m1_short\t0.0000\t-\t-\t-\t-\t-\t-\t-" \
+    "lu_under\t19.9900\t20.4900,0.5000\t-\t-\t-\t-\t-\t-"]
 
 test rules-main-bad {a bad input exits non-zero with its message and writes no report} -body {
     set dir [variant main_bad m1_under {m1_under_flat.mag {{tech ihp-sg13g2} {tech nokit}}}]

@@ -44,3 +44,9 @@
 * Metal1 line half of it under a via, 0.219 um from a neighbour
 .subckt m1_via
 .ends m1_via
+* Two 0.2 um Metal2 lines 0.21 um apart, 2 um run
+.subckt m2_narrow
+.ends m2_narrow
+* Two 0.2 um Metal2 lines 0.209 um apart, 2 um run
+.subckt m2_narrow_under
+.ends m2_narrow_under
