@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is our own table of the faults found in the plan and in its changes, with the fix for each and the test or run that covers it. The first ten rows are the findings of the review of the architecture. The rows headed S are the cases of the second review of the plan, which was made by reading the plan and the specification. The rows headed B were found while the primitives were built, and the rows headed C are the findings of the review of our changes to the plan (plan_changes.md).
+This is our own table of the faults found in the plan and in its changes, with the fix for each and the test or run that covers it. The first ten rows are the findings of the review of the architecture. The rows headed S are the cases of the second review of the plan, which was made by reading the plan and the specification. The rows headed B were found while the primitives were built. The rows headed C and D are the findings of the two reviews of our changes to the plan (plan_changes.md).
 
 A part that is not built yet is named in the last column, and its test has not run yet. Those items stay on ``signoff/pending`` until the part lands.
 
@@ -218,3 +218,37 @@ The changes P1 to P5 and A1 to A4 were given to a reviewer who had no part in th
      - low
      - The reader takes a missing magscale as 10 nm units.
      - ``tests/layout.test`` (mag-units-no-magscale, mag-units-magscale).
+
+Second review of the changes
+----------------------------
+
+The changes P6 and P7, the array kinds of the geometry check, the rule-margin check and the rppd and npn13G2 generators were given to a reviewer who had no part in them, with the repository as it stood and the flat outputs of every sample cell. It ran both checks on edited inputs, and drew 19 further generator cases in Magic, which were clean in the kit's DRC deck with centroid error 0, six of them also run through netgen. It found no fault in the generators, in the LU.b search (300 random cases against a brute-force search), in the emitter lookup or in the netlist comparison rules of the new kinds. It also showed that two wide Metal1 lines 0.2 um apart pass the kit's deck but not the rule-margin check, so that row is the only guard there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 7 22 17
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - The resistor trace failed right arrays whose resistors share an end
+     - In rppd_pair with R1A joined to R2A (a bridge), or R2B joined to the substrate rail, the trace took the first segment it met, ran through the other resistor's end and reported that R1 does not reach R1B.
+     - medium
+     - A resistor is the one chain of unclaimed segments between its declared ends whose inner nodes are no other resistor's end and no dummy rail. Two such chains fail.
+     - ``tests/geometry.test``: geometry-rppd-shared-end (both orders), geometry-rppd-end-on-rail, geometry-rppd-two-chains.
+   * - D2
+     - A capacitor array whose counts are not whole multiples declared no ratio
+     - A 3:1 array drawn 6:2 wrote no ratio record, and with one symmetric pair of its units turned into dummies (2:1) every figure still passed.
+     - medium
+     - Every two-capacitor array declares its reduced ratio as a fraction (``ratio CB CA 3/2``), which the check accepts.
+     - ``tests/cmim.test`` (ratio-record), ``tests/geometry.test`` (geometry-ratio-fraction).
+   * - D3
+     - The wide-space figure failed legal layouts where no wide rule applied
+     - Two 0.2 um Metal2 lines 0.21 um apart were held to the wide rule and printed -0.03 um, and a run of cap_cmim cells with no facing metal stopped with an error.
+     - low
+     - Where no wide pair exists, the nearest facing pair is held to its layer's ordinary spacing (M1.b, Mn.b, TM2.b). Where no pair faces at all, no figure is printed, as for the ratio.
+     - ``tests/rules.test``: rules-worst-m2-narrow, rules-main-narrow, rules-main-none.

@@ -11,7 +11,7 @@ The plan of record is the architecture document and its design review. The chang
 | P3 | A guard ring's tap band is at least 0.32 um wide (default 0.34 um). | Magic grows the thick-oxide marker 0.27 um around high-voltage diffusion, so a 0.3 um band gives 0.84 um of marker against the 0.86 um of TGO.f. The kit's DRC deck under `signoff` reported it on every ring. |
 | P4 | The sample cells `ring_psub` and `ring_nwell` each enclose one unit device (sg13_hv_nmos and sg13_hv_pmos) whose bulk is the ring's net. | A cell with no device cannot be compared by LVS (`signoff` refuses a schematic that holds no device), and a ring guards a device in every real use. |
 | P5 | In the geometry check a device belongs to a matched group when one of its diffusion terminals is on the group's drain net, and it is a dummy when both are on the rail. A device that is neither fails the check. A ring is the tap diffusion of the declared kind inside the band that the generator declares. It is closed when a flood fill from outside cannot reach the enclosed box. Otherwise its gap count is the number of pieces that the band breaks into, and at least 1, so a band with no tap of its kind counts as a gap. Inside the amplifier the groups of a primitive are taken from that primitive instance's own devices, from a hierarchical extraction, before the drain-net rule is applied. Resistor segments are assigned by the series chain between their two declared ends, capacitor units by their top plate and npn13G2 units by their collector. Magic leaves the npn13G2 emitter unconnected in its own extraction, so the emitter is left out when the check compares its devices with the signed-off netlist, and the nodes between rppd segments are compared as unnamed. | The plan names the figures but not how a device is assigned or how gaps are counted. Net names alone would pull the NMOS cascodes on the folding nodes into the input pair's groups (review finding C4), and series segments have no diffusion terminal (C5). |
-| P6 | The ratioed mirror takes no count of reference units. Every unit is drawn at the requested w. An even N puts one reference unit in the middle of N outputs (`OOROO` for 1:4), and an odd N puts two reference units in the middle of 2N outputs (`OOORROOO` for 1:3). The cell's .groups file declares `ratio OUT REF N`, and the geometry check reports `ratio_err`, the size of the difference between the counted OUT units over the counted REF units and N. A run in which no cell declares a ratio prints no `ratio_err` line at all. | A row that is symmetric about a single reference unit needs an even output count, so the reference count follows from N and a separate parameter could only add cases that cannot be centred. A zero printed for a run without a mirror would pass the ratio row with nothing measured. A signed figure would let a mirror that is short of output units meet the row's max of 0 by being negative, because `signoff` takes our own figures as printed. |
+| P6 | The ratioed mirror takes no count of reference units. Every unit is drawn at the requested w. An even N puts one reference unit in the middle of N outputs (`OOROO` for 1:4), and an odd N puts two reference units in the middle of 2N outputs (`OOORROOO` for 1:3). The cell's .groups file declares `ratio OUT REF N`, and the geometry check reports `ratio_err`, the size of the difference between the counted OUT units over the counted REF units and N. A ratio may also be a fraction P/Q, which the capacitor arrays use. A run in which no cell declares a ratio prints no `ratio_err` line at all. | A row that is symmetric about a single reference unit needs an even output count, so the reference count follows from N and a separate parameter could only add cases that cannot be centred. A zero printed for a run without a mirror would pass the ratio row with nothing measured. A signed figure would let a mirror that is short of output units meet the row's max of 0 by being negative, because `signoff` takes our own figures as printed. |
 | P7 | The cap_cmim array draws one or two capacitors from a list of unit counts. When both counts are odd, both are doubled (1:1 is drawn as 2:2 and 1:3 as 2:6), and the build log says so. The active units fill an R by C grid with no spare cell, every capacitor's units in point-symmetric pairs and an odd count's last unit in the centre. The dummy units' top plates are tied to the common bottom plate (BOT) through TopVia1 beside each dummy. The sample cells `cmim_pair` and `cmim_1to3` have no substrate ring. | Only one capacitor can hold the centre unit, so two odd counts can never share the array centre. Each channel between columns carries one TopMetal1 track per capacitor, A units reaching left and B units right, so no track crosses another. A third capacitor would need a second routing layer over the plates. Both plates are on Metal5 and TopMetal1 with no active device under them, so a ring would guard nothing. |
 
 ## Amplifier benches
