@@ -1432,8 +1432,9 @@ proc geometry::write_report {path results} {
 
 # Command line
 
-proc geometry::main {argv} {
-    set usage "usage: tclsh check/geometry.tcl -netlist NETLIST -dir FLATDIR -report REPORTFILE CELL \[CELL ...\]"
+# Options and cells of a command bench: -netlist, -dir and -report, then the cells
+proc geometry::command_line {argv script} {
+    set usage "usage: tclsh $script -netlist NETLIST -dir FLATDIR -report REPORTFILE CELL \[CELL ...\]"
     set options [dict create]
     while {[llength $argv] && [string index [lindex $argv 0] 0] eq "-"} {
         set argv [lassign $argv option]
@@ -1457,6 +1458,11 @@ proc geometry::main {argv} {
     if {[llength [lsort -unique $argv]] != [llength $argv]} {
         fail "a cell is given twice"
     }
+    return [list $options $argv]
+}
+
+proc geometry::main {argv} {
+    lassign [command_line $argv check/geometry.tcl] options argv
 
     set results [measure_cells [dict get $options -dir] [dict get $options -netlist] $argv]
     write_report [dict get $options -report] $results

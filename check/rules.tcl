@@ -712,30 +712,7 @@ proc rules::write_report {path results} {
 # Command line
 
 proc rules::main {argv} {
-    set usage "usage: tclsh check/rules.tcl -netlist NETLIST -dir FLATDIR -report REPORTFILE CELL \[CELL ...\]"
-    set options [dict create]
-    while {[llength $argv] && [string index [lindex $argv 0] 0] eq "-"} {
-        set argv [lassign $argv option]
-        if {$option ni {-netlist -dir -report}} {
-            fail "unknown option $option\n$usage"
-        }
-        if {![llength $argv]} {
-            fail "option $option needs a value\n$usage"
-        }
-        set argv [lassign $argv value]
-        dict set options $option $value
-    }
-    foreach option {-netlist -dir -report} {
-        if {![dict exists $options $option]} {
-            fail "option $option is missing\n$usage"
-        }
-    }
-    if {![llength $argv]} {
-        fail "no cell given\n$usage"
-    }
-    if {[llength [lsort -unique $argv]] != [llength $argv]} {
-        fail "a cell is given twice"
-    }
+    lassign [geometry::command_line $argv check/rules.tcl] options argv
 
     set results [measure_cells [dict get $options -dir] [dict get $options -netlist] $argv]
     set figures [worst $results]
