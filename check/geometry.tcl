@@ -108,21 +108,22 @@ proc geometry::need_numbers {tokens where what} {
 
 # Layer names of the kit's tech file
 
-proc geometry::tech_types {} {
-    variable types
+# The kit's Magic tech file as its path and, per section, the {number line} pairs
+# of its lines, comments and blank lines left out
+proc geometry::tech_file {} {
     variable kit
-    if {[dict size $types]} {
-        return $types
-    }
+    variable tech_files
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         fail "PDK_ROOT is not set, so the $kit Magic tech file cannot be found"
     }
     set path [file join $::env(PDK_ROOT) $kit libs.tech magic $kit.tech]
+    if {[info exists tech_files] && [dict exists $tech_files $path]} {
+        return [dict get $tech_files $path]
+    }
     set text [read_text $path "Magic tech file"]
 
+    set sections [dict create]
     set section ""
-    set name ""
-    set found {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -138,21 +139,43 @@ proc geometry::tech_types {} {
             set section ""
             continue
         }
-        switch -- $section {
-            tech {
-                if {![string match "format *" $line]} {
-                    set name $line
-                }
-            }
-            types {
-                if {![regexp {^-?\S+\s+([^\s,]+(?:,[^\s,]+)*)$} $line -> names]} {
-                    fail "$path:$number: cannot read this line of the types section"
-                }
-                set names [split $names ,]
-                foreach alias $names {
-                    dict set found $alias [lindex $names 0]
-                }
-            }
+        dict lappend sections $section [list $number $line]
+    }
+    set file [dict create path $path sections $sections]
+    dict set tech_files $path $file
+    return $file
+}
+
+# Lines of one section of the tech file, none when it has no such section
+proc geometry::tech_section {name} {
+    set sections [dict get [tech_file] sections]
+    return [expr {[dict exists $sections $name] ? [dict get $sections $name] : {}}]
+}
+
+proc geometry::tech_types {} {
+    variable types
+    variable kit
+    if {[dict size $types]} {
+        return $types
+    }
+    set path [dict get [tech_file] path]
+
+    set name ""
+    foreach entry [tech_section tech] {
+        lassign $entry number line
+        if {![string match "format *" $line]} {
+            set name $line
+        }
+    }
+    set found {}
+    foreach entry [tech_section types] {
+        lassign $entry number line
+        if {![regexp {^-?\S+\s+([^\s,]+(?:,[^\s,]+)*)$} $line -> names]} {
+            fail "$path:$number: cannot read this line of the types section"
+        }
+        set names [split $names ,]
+        foreach alias $names {
+            dict set found $alias [lindex $names 0]
         }
     }
     if {$name ne $kit} {

@@ -80,54 +80,36 @@ proc rules::tech_sets {} {
         return $sets
     }
     set types [geometry::tech_types]
-    set kit $geometry::kit
-    set path [file join $::env(PDK_ROOT) $kit libs.tech magic $kit.tech]
-    set text [geometry::read_text $path "Magic tech file"]
+    set path [dict get [geometry::tech_file] path]
 
     set residues [dict create]
-    set aliases [dict create]
-    set section ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {$section eq ""} {
-            if {[regexp {^\S+$} $line]} {
-                set section $line
-            }
-            continue
-        }
-        if {$line eq "end"} {
-            set section ""
-            continue
-        }
+    foreach entry [geometry::tech_section contact] {
+        lassign $entry number line
         set words [geometry::words $line]
-        switch -- $section {
-            contact {
-                if {[lindex $words 0] eq "contact"} {
-                    set words [lrange $words 1 end]
-                }
-                if {[lindex $words 0] eq "stackable"} continue
-                if {[llength $words] < 3} {
-                    fail "$path:$number: cannot read this line of the contact section"
-                }
-                set names {}
-                foreach word $words {
-                    if {![dict exists $types $word]} {
-                        fail "$path:$number: contact names '$word', not a type"
-                    }
-                    lappend names [dict get $types $word]
-                }
-                dict set residues [lindex $names 0] [lrange $names 1 end]
-            }
-            aliases {
-                if {[llength $words] != 2} {
-                    fail "$path:$number: cannot read this line of the aliases section"
-                }
-                dict set aliases [lindex $words 0] [split [lindex $words 1] ,]
-            }
+        if {[lindex $words 0] eq "contact"} {
+            set words [lrange $words 1 end]
         }
+        if {[lindex $words 0] eq "stackable"} continue
+        if {[llength $words] < 3} {
+            fail "$path:$number: cannot read this line of the contact section"
+        }
+        set names {}
+        foreach word $words {
+            if {![dict exists $types $word]} {
+                fail "$path:$number: contact names '$word', not a type"
+            }
+            lappend names [dict get $types $word]
+        }
+        dict set residues [lindex $names 0] [lrange $names 1 end]
+    }
+    set aliases [dict create]
+    foreach entry [geometry::tech_section aliases] {
+        lassign $entry number line
+        set words [geometry::words $line]
+        if {[llength $words] != 2} {
+            fail "$path:$number: cannot read this line of the aliases section"
+        }
+        dict set aliases [lindex $words 0] [split [lindex $words 1] ,]
     }
     if {![dict size $residues] || ![dict size $aliases]} {
         fail "$path: no contact or aliases section"
