@@ -185,13 +185,7 @@ proc ondril::cmim::unit {size} {
         }
     }
 
-    ondril::begin_cell ondril_scratch
-    magic::gencell sg13g2::cap_cmim probe {*}$params
-    set def [instance list celldef probe]
-    load $def
-    save [file join $ondril::outdir $def]
-    load ondril_scratch
-    set rects [ondril::mag_rects [file join $ondril::outdir $def.mag]]
+    lassign [ondril::kit_cell cap_cmim $params] def rects
 
     set plate [ondril::bbox [concat [dict get $rects mimcap] [dict get $rects mimcapcontact]]]
     set side [ondril::iu $size]

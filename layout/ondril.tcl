@@ -145,14 +145,7 @@ proc ondril::unit_device {device w l} {
             error "ondril: the kit changed $key of $device from [dict get $params $key] to [dict get $check $key]"
         }
     }
-    # drawn in a scratch cell, then kept only as a saved definition
-    ondril::begin_cell ondril_scratch
-    magic::gencell sg13g2::$device probe {*}$params
-    set def [instance list celldef probe]
-    load $def
-    save [file join $ondril::outdir $def]
-    load ondril_scratch
-    set rects [ondril::mag_rects [file join $ondril::outdir $def.mag]]
+    lassign [ondril::kit_cell $device $params] def rects
     set info [dict create def $def device $device w $w l $l]
     set gates [dict get $rects [ondril::gate_layer $device]]
     lassign [ondril::bbox $gates] gx1 gy1 gx2 gy2
@@ -188,6 +181,18 @@ proc ondril::gate_layer {device} {
 
 proc ondril::sd_layer {device} {
     return [dict get {sg13_hv_pmos hvpdiffc sg13_hv_nmos hvndiffc} $device]
+}
+
+# One device from the kit's generator, drawn in a scratch cell and kept only as a
+# saved definition. Returns the definition's name and its rectangles.
+proc ondril::kit_cell {device params} {
+    ondril::begin_cell ondril_scratch
+    magic::gencell sg13g2::$device probe {*}$params
+    set def [instance list celldef probe]
+    load $def
+    save [file join $ondril::outdir $def]
+    load ondril_scratch
+    return [list $def [ondril::mag_rects [file join $ondril::outdir $def.mag]]]
 }
 
 # Place one instance of a definition with its own origin at x y

@@ -132,13 +132,7 @@ proc ondril::rppd::segment {w l} {
             error "ondril: the kit changed $key of rppd from [dict get $params $key] to [dict get $check $key]"
         }
     }
-    ondril::begin_cell ondril_scratch
-    magic::gencell sg13g2::rppd probe {*}$params
-    set def [instance list celldef probe]
-    load $def
-    save [file join $ondril::outdir $def]
-    load ondril_scratch
-    set rects [ondril::mag_rects [file join $ondril::outdir $def.mag]]
+    lassign [ondril::kit_cell rppd $params] def rects
 
     set bodies [dict get $rects ppolyres]
     lassign [ondril::bbox $bodies] bx1 by1 bx2 by2
