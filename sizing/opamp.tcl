@@ -150,6 +150,38 @@ proc sizing::references {} {
     return $references
 }
 
+# Sizes entries in each generator's own keys
+proc sizing::pair_entry {type w l fingers {tie source} {dummies 1}} {
+    return [dict create generator pair type $type tie $tie w $w l $l fingers $fingers dummies $dummies \
+        ring [expr {$type eq "p" ? "nwell" : "psub"}] ring_width 0.34]
+}
+
+proc sizing::mirror_entry {type w l ratio {split none} {dummies 1}} {
+    return [dict create generator mirror type $type split $split w $w l $l ratio $ratio dummies $dummies \
+        ring [expr {$type eq "p" ? "nwell" : "psub"}] ring_width 0.34]
+}
+
+# Resistor of a number of squares, cut into segments no longer than 80 um
+proc sizing::rppd_entry {w squares resistors} {
+    set total [expr {$squares * $w}]
+    set segments [expr {max(2, 2 * int(ceil($total / 160.0)))}]
+    set l [expr {int(round($total / $segments * 100.0)) / 100.0}]
+    return [dict create generator rppd w $w l $l segments $segments resistors $resistors dummies 1 ring_width 0.34]
+}
+
+proc sizing::squares {entry} {
+    return [expr {[dict get $entry segments] * [dict get $entry l] / [dict get $entry w]}]
+}
+
+proc sizing::npn_entry {rows columns assign devices {ratio {}}} {
+    return [dict create generator npn rows $rows columns $columns assign $assign devices $devices \
+        ratio $ratio substrate SUB ring_width 0.34]
+}
+
+proc sizing::cmim_entry {size units} {
+    return [dict create generator cmim size $size units [list $units] dummies 1]
+}
+
 # The device list, sized at tt, 27 C
 proc sizing::size {references} {
     variable sizes
@@ -167,74 +199,60 @@ proc sizing::size {references} {
     set sheet [gmid::rppd_sheet tt 27]
 
     # input pair, 8,000 um2 a device for flicker noise
-    dict set sizes input_p [dict create generator pair type p l 8 fingers 8 dummies 2 ring nwell \
-        w [sizing::pair_fingers 1000 8]]
-    dict set sizes input_n [dict create generator pair type n l 4 fingers 4 dummies 2 ring psub \
-        w [sizing::pair_fingers 500 4]]
+    dict set sizes input_p [sizing::pair_entry p [sizing::pair_fingers 1000 8] 8 8 source 2]
+    dict set sizes input_n [sizing::pair_entry n [sizing::pair_fingers 500 4] 4 4 source 2]
 
     # folded cascode
     set top [expr {[sizing::branch top] / 2}]
     set bottom [expr {$top + [sizing::branch tail] / 2}]
     # strong inversion and a large gate keep the top sources' noise under the pair's
-    dict set sizes top_source [dict create generator mirror type p l 8 ratio 1 \
-        w [sizing::width_for sg13_hv_pmos 8 0.3 0 $top 5]]
-    dict set sizes top_cascode [dict create generator pair type p l 1 fingers 2 dummies 1 ring nwell \
-        w [sizing::pair_fingers [sizing::width_for sg13_hv_pmos 1 0.8 0 $top 16] 2]]
-    dict set sizes nmos_cascode [dict create generator pair type n l 1 fingers 2 dummies 1 ring psub \
-        w [sizing::pair_fingers [sizing::width_for sg13_hv_nmos 1 0.8 0.5 $top 16] 2]]
-    dict set sizes npn_mirror [dict create generator npn_array rows 1 columns 4 assignment ABBA nx 1]
-    dict set sizes npn_degeneration [dict create generator rppd_array w 1 \
-        squares [expr {int(round($vre / $bottom / $sheet))}] resistors 2 segments 4]
-    dict set sizes base_helper [dict create generator mirror type n l 1 ratio 1 \
-        w [sizing::width_for sg13_hv_nmos 1 0.8 0.5 1e-6 12]]
+    dict set sizes top_source [sizing::pair_entry p [sizing::width_for sg13_hv_pmos 8 0.3 0 $top 5] 8 1]
+    dict set sizes top_cascode [sizing::pair_entry p [sizing::pair_fingers [sizing::width_for sg13_hv_pmos 1 0.8 0 $top 16] 2] 1 2 gate]
+    dict set sizes nmos_cascode [sizing::pair_entry n [sizing::pair_fingers [sizing::width_for sg13_hv_nmos 1 0.8 0.5 $top 16] 2] 1 2 gate]
+    dict set sizes npn_mirror [sizing::npn_entry 2 2 ABBA {
+        A {name QA collector CA base B emitter EA}
+        B {name QB collector CB base B emitter EB}}]
+    dict set sizes npn_degeneration [sizing::rppd_entry 1 [expr {int(round($vre / $bottom / $sheet))}] 2]
+    dict set sizes base_helper [sizing::mirror_entry n [sizing::width_for sg13_hv_nmos 1 0.8 0.5 1e-6 12] 1 1]
 
     # output stage, flat quiescent current; a lower gm/ID gives each output gate
     # room for the cascode stack that drives it
     set quiescent [sizing::branch output]
-    dict set sizes output_p [dict create generator mirror type p l 0.5 ratio 1 \
-        w [sizing::width_for sg13_hv_pmos 0.5 1.65 0 $quiescent 9]]
-    dict set sizes output_n [dict create generator mirror type n l 0.5 ratio 1 \
-        w [sizing::width_for sg13_hv_nmos 0.5 1.65 0 $quiescent 9]]
-    dict set sizes class_ab_p [dict create generator pair type p l 1 fingers 1 dummies 1 ring nwell \
-        w [sizing::pair_fingers [sizing::width_for sg13_hv_pmos 1 0.8 0 $class_ab 12] 1]]
-    dict set sizes class_ab_n [dict create generator pair type n l 1 fingers 1 dummies 1 ring psub \
-        w [sizing::pair_fingers [sizing::width_for sg13_hv_nmos 1 0.8 0 $class_ab 12] 1]]
+    dict set sizes output_p [sizing::mirror_entry p [sizing::width_for sg13_hv_pmos 0.5 1.65 0 $quiescent 9] 0.5 1 gate]
+    dict set sizes output_n [sizing::mirror_entry n [sizing::width_for sg13_hv_nmos 0.5 1.65 0 $quiescent 9] 0.5 1 gate]
+    dict set sizes class_ab_p [sizing::mirror_entry p [sizing::width_for sg13_hv_pmos 1 0.8 0 $class_ab 12] 1 1 source]
+    dict set sizes class_ab_n [sizing::mirror_entry n [sizing::width_for sg13_hv_nmos 1 0.8 0 $class_ab 12] 1 1 source]
 
     # tail, common-mode tracker and switch
-    dict set sizes tail [dict create generator mirror type p l 4 ratio 7 \
-        w [sizing::width_for sg13_hv_pmos 4 0.3 0 2e-6 8]]
-    dict set sizes cm_switch [dict create generator pair type p l 1 fingers 2 dummies 1 ring nwell \
-        w [sizing::pair_fingers [sizing::width_for sg13_hv_pmos 1 0.8 0 [sizing::branch tail] 10] 2]]
-    dict set sizes cm_tracker [dict create generator pair type p l 2 fingers 2 dummies 1 ring nwell \
-        w [sizing::pair_fingers [sizing::width_for sg13_hv_pmos 2 0.8 0 [expr {[sizing::branch tracker] / 2}] 15] 2]]
+    dict set sizes tail [sizing::mirror_entry p [sizing::width_for sg13_hv_pmos 4 0.3 0 2e-6 8] 4 7]
+    dict set sizes cm_switch [sizing::pair_entry p [sizing::pair_fingers [sizing::width_for sg13_hv_pmos 1 0.8 0 [sizing::branch tail] 10] 2] 1 2]
+    dict set sizes cm_tracker [sizing::pair_entry p [sizing::pair_fingers [sizing::width_for sg13_hv_pmos 2 0.8 0 [expr {[sizing::branch tracker] / 2}] 15] 2] 2 2]
 
     # PTAT core and flat reference
     set design [dict get $references design]
-    dict set sizes ptat_npn [dict create generator npn_array rows 3 columns 3 assignment 1:8 nx 1]
-    dict set sizes ptat_resistor [dict create generator rppd_array w 1 \
-        squares [expr {int(round([dict get $design squares]))}] resistors 1 segments 4]
-    dict set sizes flat_resistor [dict create generator rppd_array w 0.5 \
-        squares [expr {int(round([dict get $design flat_squares]))}] resistors 1 segments 4]
-    dict set sizes ptat_mirror [dict create generator mirror type p l 4 ratio 1 \
-        w [sizing::width_for sg13_hv_pmos 4 0.8 0 2e-6 8]]
-    dict set sizes startup [dict create generator mirror type n l 8 ratio 1 w 0.3]
+    dict set sizes ptat_npn [sizing::npn_entry 3 3 AAAABAAAA {
+        A {name Q8 collector C8 base B emitter E8}
+        B {name Q1 collector C1 base B emitter E1}} {{Q8 Q1 8}}]
+    dict set sizes ptat_resistor [sizing::rppd_entry 1 [dict get $design squares] 1]
+    dict set sizes flat_resistor [sizing::rppd_entry 0.5 [dict get $design flat_squares] 1]
+    dict set sizes ptat_mirror [sizing::mirror_entry p [sizing::width_for sg13_hv_pmos 4 0.8 0 2e-6 8] 4 1]
+    dict set sizes startup [sizing::mirror_entry n 0.3 8 1]
 
     # compensation from the slow, hot corner
     set gm1 [sizing::gm1 ss 125 $references]
     set cc_wcs [expr {$gm1 / (2 * 3.141592653589793 * $gbw_min)}]
     set unit [expr {$mim_density * $mim_unit_um * $mim_unit_um}]
     set units [expr {int(floor($cc_wcs / [dict get $mim_factor ss] / $unit))}]
-    dict set sizes miller_cap [dict create generator cmim_array unit_um $mim_unit_um units $units capacitors 1]
+    dict set sizes miller_cap [sizing::cmim_entry $mim_unit_um $units]
     set cc [expr {$units * $unit}]
     set gm2 [dict get [sizing::output tt 27 $references] gm2]
     set rz [expr {(1 + $cload / $cc) / $gm2}]
-    dict set sizes nulling_res [dict create generator rppd_array w 1 \
-        squares [expr {int(round($rz / $sheet))}] resistors 1 segments 4]
+    dict set sizes nulling_res [sizing::rppd_entry 1 [expr {$rz / $sheet}] 1]
 
-    # trim DAC, binary-weighted units of a flat current
+    # trim DAC, binary-weighted units of a flat current; its generator comes with the trim
     set lsb [expr {$step_target * [sizing::gm1 tt 27 $references]}]
-    dict set sizes trim_dac [dict create generator mirror type n l 8 ratio 63 \
-        w [sizing::width_for sg13_hv_nmos 8 0.8 0 $lsb 10] lsb_a [format %.4g $lsb]]
+    dict set sizes trim_dac [dict create generator dac type n w [sizing::width_for sg13_hv_nmos 8 0.8 0 $lsb 10] l 8 bits 6 \
+        lsb_a [format %.4g $lsb]]
     return $sizes
 }
 
@@ -314,7 +332,7 @@ proc sizing::predict {corner temp references} {
     # loop
     set gm1 [sizing::gm1 $corner $temp $references]
     dict set f gm1 $gm1
-    set cc [expr {[dict get $sizes miller_cap units] * $mim_density * $mim_unit_um * $mim_unit_um * [dict get $mim_factor $corner]}]
+    set cc [expr {[lindex [dict get $sizes miller_cap units] 0] * $mim_density * $mim_unit_um * $mim_unit_um * [dict get $mim_factor $corner]}]
     dict set f cc $cc
     set gbw [expr {$gm1 / (2 * $pi * $cc)}]
     dict set f gbw $gbw
@@ -322,7 +340,7 @@ proc sizing::predict {corner temp references} {
     set gm2 [dict get $out gm2]
     dict set f gm2 $gm2
     set p2 [expr {$gm2 / (2 * $pi * $cload)}]
-    set rz [expr {[dict get $sizes nulling_res squares] * $sheet}]
+    set rz [expr {[sizing::squares [dict get $sizes nulling_res]] * $sheet}]
     set zero [expr {1.0 / (2 * $pi * $cc * ($rz - 1.0 / $gm2))}]
     set c1 [expr {[dict get $out p cgg] + [dict get $out n cgg]}]
     set p3 [expr {1.0 / (2 * $pi * $rz * $c1)}]
@@ -341,7 +359,7 @@ proc sizing::predict {corner temp references} {
 
     # first-stage output resistance
     set bottom [expr {$top_branch + $tail / 2}]
-    set re [expr {[dict get $sizes npn_degeneration squares] * $sheet}]
+    set re [expr {[sizing::squares [dict get $sizes npn_degeneration]] * $sheet}]
     set vce [expr {$fold_v - $bottom * $re}]
     set npn [gmid::npn $corner $temp [expr {max($vce, 0.5)}] $bottom]
     set gm_npn [expr {[dict get $npn gm_ic_per_v] * $bottom}]
@@ -423,14 +441,20 @@ proc sizing::area {} {
             mirror {
                 set devices [expr {$devices + (1 + [dict get $size ratio]) * [dict get $size w] * [dict get $size l]}]
             }
-            rppd_array {
-                set devices [expr {$devices + [dict get $size resistors] * [dict get $size squares] * pow([dict get $size w], 2) * 2}]
+            rppd {
+                set devices [expr {$devices + [dict get $size resistors] * [sizing::squares $size] * pow([dict get $size w], 2) * 2}]
             }
-            cmim_array {
-                set devices [expr {$devices + 1.3 * [dict get $size units] * $mim_unit_um * $mim_unit_um / $area_overhead}]
+            cmim {
+                set devices [expr {$devices + 1.3 * [tcl::mathop::+ {*}[dict get $size units]] * pow([dict get $size size], 2) / $area_overhead}]
             }
-            npn_array {
+            npn {
                 set devices [expr {$devices + [dict get $size rows] * [dict get $size columns] * 25.0}]
+            }
+            dac {
+                set devices [expr {$devices + 2 * 64 * [dict get $size w] * [dict get $size l]}]
+            }
+            default {
+                error "sizing: no area estimate for generator [dict get $size generator]"
             }
         }
     }
