@@ -59,6 +59,11 @@ proc gmid::path {device corner temp} {
 # The Vgs curve of one l, vds and vsb grid point, as a list of row dicts
 proc gmid::curve {device corner temp l vds vsb} {
     variable mos_columns
+    variable curves
+    set key [list $device $corner $temp $l $vds $vsb]
+    if {[info exists curves] && [dict exists $curves $key]} {
+        return [dict get $curves $key]
+    }
     set path [gmid::path $device $corner $temp]
     set curve {}
     foreach row [gmid::load $path $mos_columns] {
@@ -68,6 +73,7 @@ proc gmid::curve {device corner temp l vds vsb} {
             lappend curve $point
         }
     }
+    dict set curves $key $curve
     return $curve
 }
 
