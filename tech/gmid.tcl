@@ -60,11 +60,11 @@ proc gmid::path {device corner temp} {
 proc gmid::curve {device corner temp l vds vsb} {
     variable mos_columns
     variable curves
-    set key [list $device $corner $temp $l $vds $vsb]
+    set path [gmid::path $device $corner $temp]
+    set key [list $path $l $vds $vsb]
     if {[info exists curves] && [dict exists $curves $key]} {
         return [dict get $curves $key]
     }
-    set path [gmid::path $device $corner $temp]
     set curve {}
     foreach row [gmid::load $path $mos_columns] {
         if {[lindex $row 0] == $l && [lindex $row 1] == $vds && [lindex $row 2] == $vsb} {
