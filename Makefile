@@ -8,8 +8,8 @@ CONFIGS := signoff/primitives.toml
 
 all: signoff
 
-# primitive sample cells, then their flat views for the geometry check
-cells:
+# sample cells and one cell per sizes entry, then their flat views for the geometry and rule checks
+cells: $(wildcard layout/*.tcl) sizing/opamp_sizes.tcl
 	mkdir -p build
 	rm -rf build/cells build/flat
 	$(MAGIC) < layout/cells.tcl > build/cells.log 2>&1 || { tail -n 20 build/cells.log; exit 1; }

@@ -19,6 +19,7 @@ proc ondril::cmim::check {params} {
     variable kit_limits
     variable max_units
     variable roles
+    ondril::known_keys cmim [ondril::cmim::defaults] $params
     set params [dict merge [ondril::cmim::defaults] $params]
     dict with params {}
 

@@ -8,17 +8,24 @@ namespace eval ondril::mirror {}
 #   dummies     dummy units at each end of the row
 #   ring        nwell (type p) or psub (type n)
 #   ring_width  tap width of the ring, um
+#   split       none: REF diode-connected, one gate and one source for all units
+#               gate: OUT has its own gate GO (an output device and its replica)
+#               source: REF and OUT have their own sources SR and SO (class AB)
 proc ondril::mirror::defaults {} {
-    return {type n w 2.0 l 1.0 ratio 4 dummies 1 ring psub ring_width 0.34}
+    return {type n w 2.0 l 1.0 ratio 4 dummies 1 ring psub ring_width 0.34 split none}
 }
 
 proc ondril::mirror::check {params} {
+    ondril::known_keys mirror [ondril::mirror::defaults] $params
     set params [dict merge [ondril::mirror::defaults] $params]
     dict with params {}
     switch -- $type {
         p { set device sg13_hv_pmos ; set want_ring nwell ; set lmin 0.4 }
         n { set device sg13_hv_nmos ; set want_ring psub ; set lmin 0.45 }
         default { error "ondril::mirror: type must be p or n, not $type" }
+    }
+    if {$split ni {none gate source}} {
+        error "ondril::mirror: split must be none, gate or source, not $split"
     }
     if {![string is integer -strict $ratio] || $ratio < 1 || $ratio > 8} {
         error "ondril::mirror: ratio must be 1 to 8, not $ratio"
@@ -54,6 +61,50 @@ proc ondril::mirror::check {params} {
     return $params
 }
 
+# Nets of each unit role, the Metal2 tracks below and above the row from the
+# devices outward, and the port order
+proc ondril::mirror::nets {split} {
+    switch -- $split {
+        gate {
+            return {
+                source {R S O S D B} drain {R DR O DO D B} gate {R DR O GO D B}
+                below {S DO B} above {DR GO B} ports {DR DO GO S B}
+            }
+        }
+        source {
+            return {
+                source {R SR O SO D B} drain {R DR O DO D B} gate {R DR O DR D B}
+                below {SR SO DO B} above {DR B} ports {DR DO SR SO B}
+            }
+        }
+    }
+    return {
+        source {R S O S D B} drain {R DR O DO D B} gate {R DR O DR D B}
+        below {S DO B} above {DR B} ports {DR DO S B}
+    }
+}
+
+# Ports and device lines of a checked mirror, every unit on its own line
+proc ondril::mirror::netlist {params} {
+    dict with params {}
+    set nets [ondril::mirror::nets $split]
+    set model [format "%s w=%su l=%su ng=1" $device $w $l]
+    set lines {}
+    foreach role {R O} count [list $ref_units $out_units] {
+        set terminals [lmap kind {drain gate source} {dict get $nets $kind $role}]
+        for {set u 1} {$u <= $count} {incr u} {
+            lappend lines "X$role$u [join $terminals] B $model"
+        }
+    }
+    for {set u 1} {$u <= 2 * $dummies} {incr u} {
+        lappend lines "XD$u B B B B $model"
+    }
+    if {[info exists rounded]} {
+        set lines [linsert $lines 0 "* $rounded"]
+    }
+    return [list [join [dict get $nets ports]] $lines]
+}
+
 # Row of unit roles: R reference, O output, D dummy
 proc ondril::mirror::pattern {ratio dummies} {
     set ref_units [expr {$ratio % 2 ? 2 : 1}]
@@ -67,7 +118,7 @@ proc ondril::mirror::draw {name params} {
     set unit [ondril::unit_device $device $w $l]
     ondril::begin_cell $name
     lassign [dict get $unit body] bx1 by1 bx2 by2
-    set space [ondril::iu 0.4]
+    lassign [ondril::ring::row_space $w $ring_width] space strips
     set pitch [expr {$bx2 - $bx1 + $space}]
     set row [ondril::mirror::pattern $ratio $dummies]
 
@@ -75,16 +126,18 @@ proc ondril::mirror::draw {name params} {
     set gap [ondril::iu 0.4]
     set half [ondril::iu 0.15]
     set track [ondril::iu 0.6]
+    set nets [ondril::mirror::nets $split]
+    set ports [dict get $nets ports]
     set ybus [dict create]
-    foreach bus {S DO B} t {0 1 2} {
+    foreach bus [dict get $nets below] t [lsearch -all [dict get $nets below] *] {
         dict set ybus bot.$bus [expr {$by1 - $gap - $half - $t * $track}]
     }
-    foreach bus {DR B} t {0 1} {
+    foreach bus [dict get $nets above] t [lsearch -all [dict get $nets above] *] {
         dict set ybus top.$bus [expr {$by2 + $gap + $half + $t * $track}]
     }
-    set source [dict create R S O S D B]
-    set drain [dict create R DR O DO D B]
-    set gate [dict create R DR O DR D B]
+    set source [dict get $nets source]
+    set drain [dict get $nets drain]
+    set gate [dict get $nets gate]
 
     # units and their Metal1 risers
     set taps [dict create]
@@ -122,15 +175,23 @@ proc ondril::mirror::draw {name params} {
         dict lappend taps top.$net $cx
     }
 
-    # signal buses
+    # tie strips in the gaps between tall units
+    if {$strips} {
+        set rails [list [dict get $ybus bot.B] [dict get $ybus top.B]]
+        for {set i 0} {$i < [llength $row] - 1} {incr i} {
+            set x [expr {$i * $pitch + $bx2 - $bx1 + $space / 2}]
+            ondril::ring::strip $ring $x $ring_width [list $by1 $by2] $rails
+        }
+    }
+
+    # signal buses, at least 0.6 um long for the Metal2 minimum area (M2.d)
     dict for {key xs} $taps {
         if {[string match *.B $key]} continue
         set yv [dict get $ybus $key]
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $side}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $side}]
+        lassign [ondril::bus_span $xs $side] x1 x2
         ondril::paint metal2 $x1 [expr {$yv - $half}] $x2 [expr {$yv + $half}]
         set port [lindex [split $key .] 1]
-        set index [expr {[lsearch {DR DO S} $port] + 1}]
+        set index [expr {[lsearch $ports $port] + 1}]
         ondril::port $port metal2 $x1 [expr {$yv - $half}] $x2 [expr {$yv + $half}] $index
     }
 
@@ -141,7 +202,7 @@ proc ondril::mirror::draw {name params} {
     set yhigh [expr {[dict get $ybus top.B] + $half}]
     set clear [ondril::iu 0.5]
     set inner [list [expr {-$clear}] [expr {$ylow - $clear}] [expr {$xlast + $clear}] [expr {$yhigh + $clear}]]
-    set ringparams [dict create kind $ring box $inner width $ring_width net B index 4]
+    set ringparams [dict create kind $ring box $inner width $ring_width net B index [llength $ports]]
     set drawn [ondril::ring::draw $ringparams]
 
     # rail buses reach the ring's Metal1 on both sides
@@ -157,23 +218,10 @@ proc ondril::mirror::draw {name params} {
     }
     ondril::save_cell $name
 
-    # netlist: every unit on its own line
-    set model [format "%s w=%su l=%su ng=1" $device $w $l]
-    set lines {}
-    for {set u 1} {$u <= $ref_units} {incr u} {
-        lappend lines "XR$u DR DR S B $model"
-    }
-    for {set u 1} {$u <= $out_units} {incr u} {
-        lappend lines "XO$u DO DR S B $model"
-    }
-    for {set u 1} {$u <= 2 * $dummies} {incr u} {
-        lappend lines "XD$u B B B B $model"
-    }
     if {[info exists rounded]} {
         puts "ondril: $name $rounded"
-        set lines [linsert $lines 0 "* $rounded"]
     }
-    ondril::write_spice $name "DR DO S B" $lines
+    ondril::write_spice $name {*}[ondril::mirror::netlist $params]
 
     ondril::write_groups $name [list \
         "device $device" \

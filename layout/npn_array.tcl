@@ -23,6 +23,7 @@ proc ondril::npn::defaults {} {
 }
 
 proc ondril::npn::check {params} {
+    ondril::known_keys npn [ondril::npn::defaults] $params
     set params [dict merge [ondril::npn::defaults] $params]
     dict with params {}
     foreach key {rows columns} {

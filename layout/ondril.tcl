@@ -23,6 +23,20 @@ proc ondril::snap_um {um step_nm} {
     return [expr {$steps * $step_nm / 1000.0}]
 }
 
+# Refuse any key that the generator's defaults do not have
+# Run on the caller's dict before check merges and derives, so a misspelt or
+# foreign key stops the build instead of silently taking the default.
+proc ondril::known_keys {generator defaults params} {
+    if {[catch {dict size $params}]} {
+        error "ondril::$generator: parameters must be key and value pairs, not '$params'"
+    }
+    foreach key [dict keys $params] {
+        if {![dict exists $defaults $key]} {
+            error "ondril::$generator: unknown key '$key'"
+        }
+    }
+}
+
 # kit set-up
 proc ondril::require_kit {} {
     if {[catch {tech name} name] || $name ne "ihp-sg13g2"} {
@@ -88,6 +102,18 @@ proc ondril::via1 {cx cy} {
         ondril::paint $layer [expr {$cx - $side}] [expr {$cy - $end}] [expr {$cx + $side}] [expr {$cy + $end}]
     }
     ondril::paint via1 [expr {$cx - $cut}] [expr {$cy - $cut}] [expr {$cx + $cut}] [expr {$cy + $cut}]
+}
+
+# Ends of a bus through the taps at xs, side beyond the outer taps and at least 0.6 um long
+proc ondril::bus_span {xs side} {
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - $side}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + $side}]
+    set short [expr {[ondril::iu 0.6] - ($x2 - $x1)}]
+    if {$short > 0} {
+        set x1 [expr {$x1 - $short / 2}]
+        set x2 [expr {$x2 + $short - $short / 2}]
+    }
+    return [list $x1 $x2]
 }
 
 # Port label over a metal shape drawn in this cell

@@ -8,17 +8,23 @@ namespace eval ondril::pair {}
 #   dummies     dummy units at each end of the row
 #   ring        nwell (type p) or psub (type n)
 #   ring_width  tap width of the ring, um
+#   tie         source: A and B share the source S and have their own gates
+#               gate: A and B share the gate G and have their own sources (cascode)
 proc ondril::pair::defaults {} {
-    return {type p w 2.0 l 1.0 fingers 2 dummies 1 ring nwell ring_width 0.34}
+    return {type p w 2.0 l 1.0 fingers 2 dummies 1 ring nwell ring_width 0.34 tie source}
 }
 
 proc ondril::pair::check {params} {
+    ondril::known_keys pair [ondril::pair::defaults] $params
     set params [dict merge [ondril::pair::defaults] $params]
     dict with params {}
     switch -- $type {
         p { set device sg13_hv_pmos ; set want_ring nwell ; set lmin 0.4 }
         n { set device sg13_hv_nmos ; set want_ring psub ; set lmin 0.45 }
         default { error "ondril::pair: type must be p or n, not $type" }
+    }
+    if {$tie ni {source gate}} {
+        error "ondril::pair: tie must be source or gate, not $tie"
     }
     if {![string is integer -strict $fingers] || $fingers < 1 || $fingers > 8} {
         error "ondril::pair: fingers per side must be 1 to 8, not $fingers"
@@ -59,6 +65,21 @@ proc ondril::pair::check {params} {
     return $params
 }
 
+# Nets of each unit role, the Metal2 tracks below and above the row from the
+# devices outward, and the port order
+proc ondril::pair::nets {tie} {
+    if {$tie eq "gate"} {
+        return {
+            source {A SA B SB D B} drain {A DA B DB D B} gate {A G B G D B}
+            below {SA SB DA DB B} above {G B} ports {DA DB G SA SB B}
+        }
+    }
+    return {
+        source {A S B S D B} drain {A DA B DB D B} gate {A GA B GB D B}
+        below {S DA DB B} above {GA GB B} ports {DA DB GA GB S B}
+    }
+}
+
 # Row of unit roles, dummies at both ends
 proc ondril::pair::pattern {units dummies} {
     set row [lrepeat $dummies D]
@@ -69,13 +90,35 @@ proc ondril::pair::pattern {units dummies} {
     return $row
 }
 
+# Ports and device lines of a checked pair: the fingers as designed, halves merged by LVS
+proc ondril::pair::netlist {params} {
+    dict with params {}
+    set nets [ondril::pair::nets $tie]
+    set lines {}
+    set model [format "%s w=%su l=%su ng=1 m=1" $device $w $l]
+    for {set f 1} {$f <= $fingers} {incr f} {
+        foreach role {A B} {
+            set terminals [lmap kind {drain gate source} {dict get $nets $kind $role}]
+            lappend lines "X$role$f [join $terminals] B $model"
+        }
+    }
+    set dummy_model [format "%s w=%su l=%su ng=1 m=1" $device $unit_w $l]
+    for {set d 1} {$d <= 2 * $dummies} {incr d} {
+        lappend lines "XD$d B B B B $dummy_model"
+    }
+    if {[info exists rounded]} {
+        set lines [linsert $lines 0 "* $rounded"]
+    }
+    return [list [join [dict get $nets ports]] $lines]
+}
+
 proc ondril::pair::draw {name params} {
     set params [ondril::pair::check $params]
     dict with params {}
     set unit [ondril::unit_device $device $unit_w $l]
     ondril::begin_cell $name
     lassign [dict get $unit body] bx1 by1 bx2 by2
-    set space [ondril::iu 0.4]
+    lassign [ondril::ring::row_space $unit_w $ring_width] space strips
     set pitch [expr {$bx2 - $bx1 + $space}]
     set row [ondril::pair::pattern $units $dummies]
 
@@ -83,18 +126,18 @@ proc ondril::pair::draw {name params} {
     set gap [ondril::iu 0.4]
     set half [ondril::iu 0.15]
     set track [ondril::iu 0.6]
-    set below {S DA DB B}
-    set above {GA GB B}
+    set nets [ondril::pair::nets $tie]
+    set ports [dict get $nets ports]
     set ybus [dict create]
-    foreach bus $below t {0 1 2 3} {
+    foreach bus [dict get $nets below] t [lsearch -all [dict get $nets below] *] {
         dict set ybus bot.$bus [expr {$by1 - $gap - $half - $t * $track}]
     }
-    foreach bus $above t {0 1 2} {
+    foreach bus [dict get $nets above] t [lsearch -all [dict get $nets above] *] {
         dict set ybus top.$bus [expr {$by2 + $gap + $half + $t * $track}]
     }
-    set drain [dict create A DA B DB D B]
-    set source [dict create A S B S D B]
-    set gate [dict create A GA B GB D B]
+    set drain [dict get $nets drain]
+    set source [dict get $nets source]
+    set gate [dict get $nets gate]
 
     # units and their Metal1 risers
     set taps [dict create]
@@ -125,15 +168,23 @@ proc ondril::pair::draw {name params} {
         dict lappend taps top.$net $cx
     }
 
-    # signal buses
+    # tie strips in the gaps between tall units
+    if {$strips} {
+        set rails [list [dict get $ybus bot.B] [dict get $ybus top.B]]
+        for {set i 0} {$i < [llength $row] - 1} {incr i} {
+            set x [expr {$i * $pitch + $bx2 - $bx1 + $space / 2}]
+            ondril::ring::strip $ring $x $ring_width [list $by1 $by2] $rails
+        }
+    }
+
+    # signal buses, at least 0.6 um long for the Metal2 minimum area (M2.d)
     dict for {key xs} $taps {
         if {[string match *.B $key]} continue
         set yv [dict get $ybus $key]
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $side}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $side}]
+        lassign [ondril::bus_span $xs $side] x1 x2
         ondril::paint metal2 $x1 [expr {$yv - $half}] $x2 [expr {$yv + $half}]
         set port [lindex [split $key .] 1]
-        set index [expr {[lsearch {DA DB GA GB S} $port] + 1}]
+        set index [expr {[lsearch $ports $port] + 1}]
         ondril::port $port metal2 $x1 [expr {$yv - $half}] $x2 [expr {$yv + $half}] $index
     }
 
@@ -144,7 +195,7 @@ proc ondril::pair::draw {name params} {
     set yhigh [expr {[dict get $ybus top.B] + $half}]
     set clear [ondril::iu 0.5]
     set inner [list [expr {-$clear}] [expr {$ylow - $clear}] [expr {$xlast + $clear}] [expr {$yhigh + $clear}]]
-    set ringparams [dict create kind $ring box $inner width $ring_width net B index 6]
+    set ringparams [dict create kind $ring box $inner width $ring_width net B index [llength $ports]]
     set drawn [ondril::ring::draw $ringparams]
 
     # rail buses reach the ring's Metal1 on both sides
@@ -160,22 +211,10 @@ proc ondril::pair::draw {name params} {
     }
     ondril::save_cell $name
 
-    # netlist: the fingers as designed, halves merged by LVS
-    set lines {}
-    set model [format "%s w=%su l=%su ng=1 m=1" $device $w $l]
-    for {set f 1} {$f <= $fingers} {incr f} {
-        lappend lines "XA$f DA GA S B $model"
-        lappend lines "XB$f DB GB S B $model"
-    }
-    set dummy_model [format "%s w=%su l=%su ng=1 m=1" $device $unit_w $l]
-    for {set d 1} {$d <= 2 * $dummies} {incr d} {
-        lappend lines "XD$d B B B B $dummy_model"
-    }
     if {[info exists rounded]} {
         puts "ondril: $name $rounded"
-        set lines [linsert $lines 0 "* $rounded"]
     }
-    ondril::write_spice $name "DA DB GA GB S B" $lines
+    ondril::write_spice $name {*}[ondril::pair::netlist $params]
 
     ondril::write_groups $name [list \
         "device $device" \

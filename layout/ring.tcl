@@ -1,6 +1,11 @@
 # Guard rings: a closed loop of tap diffusion, contacts and a Metal1 strap
 
-namespace eval ondril::ring {}
+namespace eval ondril::ring {
+    # Units taller than this (um) get a tie strip in every gap of their row,
+    # because the ring alone leaves their middle too far from a tie for LU.a and
+    # LU.b (20 um).
+    variable tie_height 20.0
+}
 
 #   kind   psub (p+ tap on the substrate) or nwell (n+ tap in an n-well)
 #   box    the enclosed box, internal units {x1 y1 x2 y2}
@@ -12,6 +17,7 @@ proc ondril::ring::defaults {} {
 }
 
 proc ondril::ring::check {params} {
+    ondril::known_keys ring [ondril::ring::defaults] $params
     set params [dict merge [ondril::ring::defaults] $params]
     if {[dict get $params kind] ni {psub nwell}} {
         error "ondril::ring: kind must be psub or nwell, not [dict get $params kind]"
@@ -71,6 +77,39 @@ proc ondril::ring::draw {params} {
     return [dict create outer $outer inner $inner width $width]
 }
 
+# Space between unit bodies in a row, internal units, and whether it holds a tie strip
+proc ondril::ring::row_space {unit_height width} {
+    variable tie_height
+    if {$unit_height <= $tie_height} {
+        return [list [ondril::iu 0.4] 0]
+    }
+    set width [ondril::snap_um $width 10]
+    return [list [expr {2 * [ondril::iu 0.6] + [ondril::iu $width]}] 1]
+}
+
+# Vertical tie strip of the ring's kind centred on x, its taps over the span
+# {y1 y2} and its Metal1 up to a via on each rail track of {ylow yhigh}
+proc ondril::ring::strip {kind x width span rails} {
+    if {$kind eq "psub"} {
+        set diff hvpsubdiff
+        set cont hvpsubdiffcont
+    } else {
+        set diff hvnsubdiff
+        set cont hvnsubdiffcont
+    }
+    lassign $span y1 y2
+    lassign $rails ylow yhigh
+    set half [expr {[ondril::iu [ondril::snap_um $width 10]] / 2}]
+    set cut [ondril::iu 0.08]
+    set inset [expr {$half - $cut}]
+    set end [ondril::iu 0.15]
+    ondril::paint $diff [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    ondril::paint $cont [expr {$x - $cut}] [expr {$y1 + $inset}] [expr {$x + $cut}] [expr {$y2 - $inset}]
+    ondril::paint metal1 [expr {$x - $half}] [expr {$ylow - $end}] [expr {$x + $half}] [expr {$yhigh + $end}]
+    ondril::via1 $x $ylow
+    ondril::via1 $x $yhigh
+}
+
 # Text line for check/geometry.tcl, boxes in um
 proc ondril::ring::record {params drawn} {
     set outer [lmap v [dict get $drawn outer] {ondril::um $v}]
@@ -79,8 +118,11 @@ proc ondril::ring::record {params drawn} {
 }
 
 # Sample ring cell: a ring around one unit device whose bulk is the ring's net
+# The device keys are the cell's own, every other key goes to the ring.
 proc ondril::ring::cell {name params} {
-    set params [dict merge {device sg13_hv_nmos w 2.0 l 1.0} $params]
+    set device_keys {device sg13_hv_nmos w 2.0 l 1.0}
+    ondril::known_keys ring [dict merge [ondril::ring::defaults] $device_keys] $params
+    set params [dict merge $device_keys $params]
     set unit [ondril::unit_device [dict get $params device] [dict get $params w] [dict get $params l]]
     ondril::begin_cell $name
     ondril::place $unit M1 0 0
@@ -117,8 +159,8 @@ proc ondril::ring::cell {name params} {
 
     set clear [ondril::iu 0.5]
     set box [list [expr {$bx1 - $clear}] [expr {$ylow - $clear}] [expr {$bx2 + $clear}] [expr {$yhigh + $clear}]]
-    set ringparams [dict merge $params [dict create box $box index 4]]
-    set ringparams [ondril::ring::check [dict remove $ringparams device w l]]
+    set ringparams [dict merge [dict remove $params {*}[dict keys $device_keys]] [dict create box $box index 4]]
+    set ringparams [ondril::ring::check $ringparams]
     set drawn [ondril::ring::draw $ringparams]
     ondril::save_cell $name
 

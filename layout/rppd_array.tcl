@@ -5,7 +5,7 @@ namespace eval ondril::rppd {
 }
 
 #   w l         segment width and length, um
-#   segments    segments in series per resistor, even, 2 to 8
+#   segments    segments in series per resistor, even, 2 to 32
 #   resistors   matched resistors, 1 to 4
 #   dummies     dummy segments at each end of the row, tied to SUB
 #   ring_width  tap width of the substrate ring, um
@@ -14,13 +14,14 @@ proc ondril::rppd::defaults {} {
 }
 
 proc ondril::rppd::check {params} {
+    ondril::known_keys rppd [ondril::rppd::defaults] $params
     set params [dict merge [ondril::rppd::defaults] $params]
     dict with params {}
     if {![string is integer -strict $resistors] || $resistors < 1 || $resistors > 4} {
         error "ondril::rppd: resistors must be 1 to 4, not $resistors"
     }
-    if {![string is integer -strict $segments] || $segments < 2 || $segments > 8 || $segments % 2} {
-        error "ondril::rppd: segments per resistor must be even, 2 to 8, not $segments"
+    if {![string is integer -strict $segments] || $segments < 2 || $segments > 32 || $segments % 2} {
+        error "ondril::rppd: segments per resistor must be even, 2 to 32, not $segments"
     }
     if {![string is integer -strict $dummies] || $dummies < 0 || $dummies > 4} {
         error "ondril::rppd: dummies per end must be 0 to 4, not $dummies"

@@ -4,7 +4,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {ondril cmim_array} {
+foreach part {ondril cmim_array build_list} {
     source [file join $root layout $part.tcl]
 }
 
@@ -56,14 +56,8 @@ proc off_centre {params} {
 
 # The cmim sample cells of the build list
 proc sample_cells {} {
-    set in [open [file join $::root layout cells.tcl]]
-    set text [read $in]
-    close $in
-    if {![regexp {\nset cells \{(.*?)\n\}} $text -> body]} {
-        error "no cells list in layout/cells.tcl"
-    }
     set samples {}
-    foreach {name generator params} $body {
+    foreach {name generator params} [ondril::build::samples] {
         if {$generator eq "cmim"} { lappend samples $name $params }
     }
     return $samples

@@ -52,3 +52,16 @@ proc project_geometry {work cell} {
     }
     return $figures
 }
+
+# Figures of check/rules.tcl for one cell
+proc project_rules {work cell} {
+    set out [exec tclsh [file join $work check rules.tcl] -netlist [file join $work build extracted $cell.spice] \
+                 -dir [file join $work build flat] -report [file join $work build reports $cell.rules.tsv] $cell]
+    set figures [dict create]
+    foreach line [split $out \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}

@@ -14,14 +14,34 @@ proc segment_centre {row role} {
     return [expr {([tcl::mathop::+ {*}$positions] + 0.0) / [llength $positions]}]
 }
 
+proc even_counts {} {
+    set counts {}
+    for {set segments 2} {$segments <= 32} {incr segments 2} {
+        lappend counts $segments
+    }
+    return $counts
+}
+
 # parameter checks
 test check-odd-segments {an odd segment count is refused} -body {
     ondril::rppd::check {segments 3}
-} -returnCodes error -result {ondril::rppd: segments per resistor must be even, 2 to 8, not 3}
+} -returnCodes error -result {ondril::rppd: segments per resistor must be even, 2 to 32, not 3}
 
-test check-too-many-segments {more than eight segments are refused} -body {
-    ondril::rppd::check {segments 10}
-} -returnCodes error -result {ondril::rppd: segments per resistor must be even, 2 to 8, not 10}
+test check-too-many-segments {34 segments, the next even count past the limit, are refused} -body {
+    ondril::rppd::check {segments 34}
+} -returnCodes error -result {ondril::rppd: segments per resistor must be even, 2 to 32, not 34}
+
+test check-odd-under-limit {31 segments are refused as odd} -body {
+    ondril::rppd::check {segments 31}
+} -returnCodes error -result {ondril::rppd: segments per resistor must be even, 2 to 32, not 31}
+
+test check-too-few-segments {one segment is no series chain} -body {
+    ondril::rppd::check {segments 1}
+} -returnCodes error -result {ondril::rppd: segments per resistor must be even, 2 to 32, not 1}
+
+test check-segment-limits {2 and 32 segments are both taken} -body {
+    lmap segments {2 32} {dict get [ondril::rppd::check [dict create segments $segments]] segments}
+} -result {2 32}
 
 test check-zero-resistors {an array needs at least one resistor} -body {
     ondril::rppd::check {resistors 0}
@@ -49,10 +69,10 @@ test pattern-four {four resistors of four segments} -body {
     join [ondril::rppd::pattern 4 4 0] {}
 } -result {1234432112344321}
 
-test pattern-centred-every-count {every resistor is centred for 1 to 4 resistors of 2 to 8 segments} -body {
+test pattern-centred-every-count {every resistor is centred for 1 to 4 resistors of 2 to 32 segments} -body {
     set bad {}
     foreach resistors {1 2 3 4} {
-        foreach segments {2 4 6 8} {
+        foreach segments [even_counts] {
             set row [ondril::rppd::pattern $resistors $segments 2]
             set centre [expr {([llength $row] - 1) / 2.0}]
             for {set r 1} {$r <= $resistors} {incr r} {
@@ -80,7 +100,7 @@ test chains-pair {the pair's chains, straps alternating from the top} -body {
 test tracks-every-count {straps nest in Metal1 and clear both ends for every count} -body {
     set bad {}
     foreach resistors {1 2 3 4} {
-        foreach segments {2 4 6 8} {
+        foreach segments [even_counts] {
             set row [ondril::rppd::pattern $resistors $segments 1]
             set wired [ondril::rppd::chains $row]
             set ends {}
@@ -100,6 +120,16 @@ test tracks-every-count {straps nest in Metal1 and clear both ends for every cou
     }
     set bad
 } -result {}
+
+test pattern-flat-resistor {one resistor of 28 segments is a palindromic row, its 27 straps alternating from the top} -body {
+    set row [ondril::rppd::pattern 1 28 1]
+    set straps [dict get [ondril::rppd::chains $row] straps]
+    set wrong {}
+    foreach strap $straps j [lsearch -all $straps *] {
+        if {[lindex $strap 0] ne [expr {$j % 2 ? "bottom" : "top"}]} { lappend wrong $j }
+    }
+    list [llength $row] [expr {$row eq [lreverse $row]}] [llength $straps] $wrong
+} -result {30 1 27 {}}
 
 test tracks-crossing {an ABAB order has crossing top straps} -body {
     set wired [ondril::rppd::chains {1 2 1 2}]

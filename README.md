@@ -34,13 +34,15 @@ Everything is written under `build/`. Only a last line of `SIGNOFF PASS` from `s
 | `tech/gmid.tcl` | table lookups by interpolation |
 | `sizing/opamp.tcl` | device sizes of the amplifier from the tables, written to `sizing/opamp_sizes.tcl` with predictions in `doc/sizing.md` (both generated, committed), stopping where a budget does not close |
 | `layout/ondril.tcl` | shared procedures: units, painting, vias, port labels, kit unit devices, netlist and group files |
-| `layout/ring.tcl` | substrate (`psub`) and n-well guard rings |
-| `layout/pair.tcl` | common-centroid pair in one ABBA row with dummies and a ring |
-| `layout/mirror.tcl` | interdigitated 1:N current mirror in one row, reference units at the centre, with dummies and a ring |
+| `layout/ring.tcl` | substrate (`psub`) and n-well guard rings, and the tie strips that go between units taller than 20 um (LU.a, LU.b) |
+| `layout/pair.tcl` | common-centroid pair in one ABBA row with dummies and a ring, tied at the source (ports DA DB GA GB S B) or at the gate for a cascode (DA DB G SA SB B) |
+| `layout/mirror.tcl` | interdigitated 1:N current mirror in one row, reference units at the centre, with dummies and a ring; the output may have its own gate (split gate, ports DR DO GO S B) or both sides their own sources (split source, DR DO SR SO B) |
 | `layout/cmim_array.tcl` | common-centroid array of cap_cmim units for one or two capacitors, with a ring of dummy units |
-| `layout/rppd_array.tcl` | matched rppd resistors, interleaved series segments in one row with dummies, Metal1 straps and a substrate ring |
+| `layout/rppd_array.tcl` | matched rppd resistors of 2 to 32 interleaved series segments in one row with dummies, Metal1 straps and a substrate ring |
 | `layout/npn_array.tcl` | arrays of the kit's npn13G2 cell on one emitter grid, with side buses and a substrate ring |
-| `layout/cells.tcl` | build list of the sample cells that `signoff/primitives.toml` signs off |
+| `layout/build_list.tcl` | the sample cells, and one cell `opamp_<entry>` for every entry of `sizing/opamp_sizes.tcl` but `trim_dac`, drawn by the generator that the entry names |
+| `layout/cells.tcl` | draws the build list, run by Magic |
+| `layout/signoff_lists.tcl` | writes the cell lists of `signoff/primitives.toml` from the build list (`-check` only compares); `tests/cell_lists.test` fails while they differ |
 | `layout/flatten.tcl` | flat layout and flat extraction of every cell, for the geometry and rule checks |
 | `check/geometry.tcl` | centroid error, untied dummies, ratio error and ring gaps, a command bench of `signoff` |
 | `check/rules.tcl` | margins to LU.b and the wide-metal spacing rules, a command bench of `signoff` (the kit's DRC deck stays the verdict) |
