@@ -24,3 +24,17 @@ These rules come from the second review of the plan. The benches are not built y
 | A2 | The step bench includes 0.3 V to 3.0 V steps with 10 ns edges in both directions, through the pair handover, and reports the worst Vce over them. A folding-node clamp is added if a step passes 1.5 V. | The PMOS pair's common source must discharge through one folding node on a falling full-range step, which a 1 V step around mid-supply never shows (second review, case 2). |
 | A3 | Every bench drives TRIM highs at 1.08 V, the lowest level of the 1.2 V supply (1.2 V less 10 %), and lows at 0 V. The supply current is the worst over codes 0, 32 and 63. The trim inputs get a level-sensing input stage, which is in the block table and the current budget. One case of the supply bench drives TRIM at 3.3 V to show that the inputs tolerate it. | A DAC whose inputs only read 3.3 V logic passes every row when the bench drives TRIM to VDD, and an input stage skewed to read 1.2 V draws static current at code 63 (second review, case 3). |
 | A4 | The CMRR bench runs 40 fixed-seed mismatch samples. Each is trimmed with the binary search of the PMOS trim at 1.65 V and, where the NMOS pair has a trim of its own, with a second search at 3.0 V in the same run. A second search that ends at code 0 or 63 fails the sample. The bench then sweeps the common mode through the handover. The figure is defined once in the bench, with its sweep points, and the datasheet quotes that definition. Where the NMOS pair's own offset still breaks 75 dB, the row stays printed as unmet under the pending rules. | The single trim nulls the PMOS pair only, and a nominal bench has no offset step between the pairs to see (second review, case 4). At 1.65 V the NMOS pair carries no tail, so a second trim searched there never moves (review finding C2), and the same offset step reads 83 dB or 54 dB depending on the sweep points (C3). |
+
+## Sizing repaired
+
+These changes came from repairing the sizing against findings E1 to E7 of the review of the sizing and the primitives. The figures quoted are from `tclsh sizing/opamp.tcl` at the commit that holds them, and doc/sizing.md lists them at every condition.
+
+| # | change | reason |
+|---|---|---|
+| R1 | The pair takes `tie gate` (one gate, separate sources) for the PMOS and NMOS cascodes, and the mirror takes `split gate` (an output device with its own gate beside its diode-connected replica) and `split source` (a floating class-AB device with its own source beside its replica). The top sources are a pair whose gates are joined in the schematic, and the NMOS pair's tail is a mirror of its own (`tail_n`). | The cascodes' sources are the folding nodes, so a common-source pair would short them. An output device shares only its source with its replica, and a floating class-AB device only its gate. A 1:1 mirror as top source diode-connects one branch. |
+| R2 | The budget row "bias distribution and class-AB bias, 8 uA PTAT" becomes 4 uA of PTAT bias distribution and two class-AB replica stacks of 3.4 uA each at tt, 27 C, whose current is the mean of the PTAT and flat currents. The output quiescent current is the class-AB loop's solved value, not a branch of its own. A TRIM input stage of 1.2 uA flat is added. The top sources stay at 2 x 17 uA. | With the replicas 1:1 the loop gave 0.15 uA of quiescent current (E2). In weak inversion the loop sets Iq near N M Ir squared over the floating current, so a replica current between PTAT and flat keeps Iq at 33 to 43 uA over the nine conditions while the floating current is PTAT. The total stays at 141 uA at ff, 125 C. |
+| R3 | The output devices are 8 times their replicas and the floating class-AB devices 4 times theirs. The output devices are sized for a gm/ID of 8 at 36 uA at tt, 27 C, the NMOS one at L = 2 um and the PMOS one at L = 1 um. | The NMOS output device's gate at rest is the ceiling of the bottom stack (npn13G2 Vce, degeneration and cascode Vdsat). A wide, weakly inverted device (E3's fix as first planned) leaves it near 0.52 V at ff, 125 C, and the stack does not fit. At 0.3 V common mode the NMOS output device then runs near its Vdsat, so the output stage's gain falls to 4.3 to 9.6, and the first stage's gain carries the row. |
+| R4 | The NMOS cascode gate is biased from a replica of the NMOS output device, so the folding nodes sit 50 mV above the cascode's Vdsat under the NMOS output device's gate at rest, not at a fixed 0.5 V. The PMOS cascode gets its Vdsat and 50 mV in the same way, and the top source the rest of the PMOS output device's Vsg. | The hv NMOS gate voltage at ff, 125 C is about 0.3 V lower than at ss, -40 C, and a fixed folding level either starves the cascode hot or the npn13G2 cold (the margin was 0.053 V at ff, 125 C). Tracking the output device holds the cascode margin everywhere and leaves the npn13G2 Vce at 0.31 V or more. |
+| R5 | The npn13G2 folding mirror has 64 units a side, each its own instance, on an 8 by 16 array in alternating ABBA and BAAB rows, with 0.11 V of degeneration at tt, 27 C in rppd resistors 4 um wide. | Every npn13G2 instance draws its own 10 % emitter area (E1), and the degeneration is held to 0.15 V at 125 C by the stack of R4, so only the unit count is left to average the mismatch. The predicted raw offset is 0.57 to 0.92 mV one sigma, which the trim range covers 4.0 times or more. |
+| R6 | The PMOS input pair is 8 fingers of 62.5 um at L = 4 um (2,000 um2 a side, was 8,000), and the NMOS pair is sized for the PMOS pair's gm/ID at the same current rather than given a scaled tail. | The same W/L keeps gm/ID, so gm1, Cc and the offset barely move, while the pair's area falls by 12,000 um2 (E6). Matching gm/ID in the table gives equal gm without a tail ratio that no 1:N mirror can draw. |
+| R7 | The trim step target is 112 uV (was 105 uV), and the sizing stops where the trim range covers less than 3.5 times the predicted raw sigma at any condition. | A larger step widens the range to about 3.6 mV while the worst step stays at 117 uV, under the 120 uV limit. |
