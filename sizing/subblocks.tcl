@@ -48,7 +48,7 @@ proc subblocks::values {log} {
     set values [dict create]
     foreach line [split $log \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value]} {
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
                 error "subblocks: $key = $value is not a number"
             }
             dict set values $key $value
