@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is our own table of the faults found in the plan and in its changes, with the fix for each and the test or run that covers it. The first ten rows are the findings of the review of the architecture. The rows headed S are the cases of the second review of the plan, which was made by reading the plan and the specification. The rows headed B were found while the primitives were built. The rows headed C and D are the findings of the two reviews of our changes to the plan (plan_changes.md).
+This is our own table of the faults found in the plan and in its changes, with the fix for each and the test or run that covers it. The first ten rows are the findings of the review of the architecture. The rows headed S are the cases of the second review of the plan, which was made by reading the plan and the specification. The rows headed B were found while the primitives were built. The rows headed C and D are the findings of the two reviews of our changes to the plan (plan_changes.md). The rows headed E are the findings of the review of the sizing and the primitives as built.
 
 A part that is not built yet is named in the last column, and its test has not run yet. Those items stay on ``signoff/pending`` until the part lands.
 
@@ -252,3 +252,73 @@ The changes P6 and P7, the array kinds of the geometry check, the rule-margin ch
      - low
      - Where no wide pair exists, the nearest facing pair is held to its layer's ordinary spacing (M1.b, Mn.b, TM2.b). Where no pair faces at all, no figure is printed, as for the ratio.
      - ``tests/rules.test``: rules-worst-m2-narrow, rules-main-narrow, rules-main-none.
+
+Review of the sizing and the primitives as built
+------------------------------------------------
+
+These are the findings E1 to E9 of the review made after the primitives and the first sizing script were built. E1 to E7 were repaired in the sizing, with plan changes R1 to R7, and each repair is checked by a test that CI runs. E8 and E9 belong to the primitive repairs that come next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 7 22 17
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - The npn13G2 folding mirror's mismatch exceeded the trim range
+     - Every npn13G2 instance draws its own 10 % emitter area. With 2 units a side and 0.12 V of degeneration, 40 seeds gave 3.7 mV one sigma at the input at tt, 27 C, and 14 of 40 samples fell outside the 3.36 mV range.
+     - high
+     - 64 units a side, each its own instance, with 0.11 V of degeneration at tt, 27 C (R5). The sizing predicts the raw-offset sigma of the input pair, the mirror's emitter areas, its degeneration resistors and the top sources from the kit's mismatch libraries, and stops where the trim range covers less than 3.5 sigma at any condition (R7).
+     - ``tests/sizing.test``: subblock-npn-mirror runs the mirror with its degeneration over 40 fixed seeds and holds the sigma of its output current to 20 % of the prediction. check-coverage-under and check-coverage-over hold the coverage limit. mismatch-mos-hand and mismatch-rppd-hand check the mismatch figures by hand. ``doc/sizing.md`` shows the predicted sigma per group and the coverage at every condition. The trimmed-offset row waits for the trim DAC.
+   * - E2
+     - The class-AB loop gave almost no quiescent current
+     - With 1:1 replicas and class-AB devices sized for 2 uA while 8.5 uA flowed in each, the loop set about 0.15 uA at tt, 27 C.
+     - high
+     - Output devices 8 times their replicas and floating devices 4 times theirs (R3), the replica current solved for 36 uA at tt, 27 C, and the loop solved at all nine conditions with the floating current split to balance the output (R2). The supply total uses the solved current.
+     - ``tests/sizing.test``: subblock-classab holds the solved quiescent current to 10 % of an ngspice operating point of the class-AB stage with its replica stacks.
+   * - E3
+     - Open-loop gain at 0.3 V common mode was about 81 dB
+     - In the follower at 0.3 V the NMOS output device sank the load's 67.5 uA below its Vdsat, and the output stage's gain fell from 9.3 to 2.9.
+     - high
+     - The sizing predicts the gain at 0.3, 1.65 and 3.0 V with the load current, with the floating split solved for the load and the PMOS drive passed through the floating pair's follow ratio. The output devices are sized for the headroom of the stack under them (R3), and the folding level follows the NMOS output device's gate (R4).
+     - ``tests/sizing.test``: subblock-output-gain holds the output stage's gain at 0.3 V and the NMOS output current there to 10 % of an AC run of the stage, and check-gain-under and check-gain-over hold the 85 dB limit. The loop bench at the four common-mode points waits for the amplifier.
+   * - E4
+     - The generators could not read the sizes file
+     - The sizes rows used keys the generators did not have, and every generator merged its defaults and dropped the rest, so the Miller capacitor was drawn with 5 um units.
+     - high
+     - Every generator refuses a key it does not know. The sizing writes each generator's own keys, and every entry but the trim DAC is drawn as a cell ``opamp_<entry>`` and signed off under ``signoff/primitives.toml``.
+     - ``tests/sizes.test`` passes every sizes entry through its generator's check, and each generator refuses unknown keys. ``signoff run signoff/primitives.toml`` holds every ``opamp_`` cell to DRC, LVS and both command benches. The trim DAC's generator stays on the pending list (``ondril:trim-dac-generator``).
+   * - E5
+     - Table lookups by gm/ID, at narrow widths and between grid points were off
+     - Lookup by gm/ID read ID/W 7.6 % high for sg13_hv_pmos at L = 8 um, devices under 5 um were scaled from the 10 um table, Vsb between grid points put Vgs 4 to 15 mV low, and gm/gds was 13 to 16 % high near Vdsat.
+     - medium
+     - Lookups in log current, a finer Vds and Vsb grid reaching the pair's Vds at 1.65 V common mode, and a width floor for every unit device.
+     - ``tests/gmid.test`` compares lookups off the grid and at the floor with fresh ngspice operating points.
+   * - E6
+     - The large input pair bought neither stretch row
+     - The top sources dominated the 1/f noise, the 8,000 um2 pair took most of a 100,604 um2 area estimate, and the NMOS pair's gm was 1.31 to 1.34 times the PMOS pair's.
+     - low (stretch rows)
+     - The PMOS pair drops to 2,000 um2 a side at the same W/L, and the NMOS pair is sized for the PMOS pair's gm/ID (R6). The sizing prints every stretch prediction beside its limit.
+     - ``doc/sizing.md``, stretch table. The stretch rows themselves wait for the amplifier.
+   * - E7
+     - Smaller budget slips
+     - The tail headroom took Vsb = 0 with the pair's well on VDD, the follower's inverting gate added about 12 pF to the load, and the TRIM input stage had no branch.
+     - medium
+     - The headroom solves the pair's source with its real Vsb, the output pole takes 62 pF, and a 1.2 uA flat branch feeds the TRIM inputs (R2).
+     - ``doc/sizing.md`` (tail headroom, output pole, supply rows). The loop, cmrange and supply benches wait for the amplifier.
+   * - E8
+     - The ring check missed two kinds of break
+     - Bands meeting at a corner point, and a cut Metal1 strap over a whole tap.
+     - medium
+     - Diagonal moves in the outside fill, and the strap traced as a second loop.
+     - Not built yet (primitive repairs).
+   * - E9
+     - Matched primitives are routed unequally
+     - Nested rppd straps, unequal cap_cmim tracks, no npn13G2 dummies, unequal pair gate tracks.
+     - medium
+     - Equal strap lengths and track environments, an npn13G2 dummy ring.
+     - Not built yet (primitive repairs).
