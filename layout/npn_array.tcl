@@ -5,7 +5,7 @@ namespace eval ondril::npn {
     variable kit_gds libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 }
 
-#   rows columns  array size, 1 to 8 each
+#   rows columns  array size, 1 to 16 each
 #   assign        one letter per unit, row by row from the top row
 #   devices       letter to {name NAME collector NET base NET emitter NET}
 #   ratio         records {OUT REF N}: OUT has exactly N times the units of REF
@@ -28,8 +28,8 @@ proc ondril::npn::check {params} {
     dict with params {}
     foreach key {rows columns} {
         set value [set $key]
-        if {![string is integer -strict $value] || $value < 1 || $value > 8} {
-            error "ondril::npn: $key must be an integer from 1 to 8, not $value"
+        if {![string is integer -strict $value] || $value < 1 || $value > 16} {
+            error "ondril::npn: $key must be an integer from 1 to 16, not $value"
         }
     }
     set units [expr {$rows * $columns}]

@@ -40,19 +40,35 @@ test npn-unknown-letter {a letter with no device is refused and named} -body {
 
 test npn-rows-zero {zero rows is out of range} -body {
     failure [dict replace $pair rows 0 assign {}]
-} -result {ondril::npn: rows must be an integer from 1 to 8, not 0}
+} -result {ondril::npn: rows must be an integer from 1 to 16, not 0}
 
-test npn-rows-nine {nine rows is out of range} -body {
-    failure [dict replace $pair rows 9 columns 1 assign ABBAABBAA]
-} -result {ondril::npn: rows must be an integer from 1 to 8, not 9}
+test npn-rows-seventeen {17 rows is out of range} -body {
+    failure [dict replace $pair rows 17 columns 1 assign [string repeat A 17]]
+} -result {ondril::npn: rows must be an integer from 1 to 16, not 17}
 
-test npn-columns-nine {nine columns is out of range} -body {
-    failure [dict replace $pair rows 1 columns 9 assign ABBAABBAA]
-} -result {ondril::npn: columns must be an integer from 1 to 8, not 9}
+test npn-columns-seventeen {17 columns is out of range} -body {
+    failure [dict replace $pair rows 1 columns 17 assign [string repeat A 17]]
+} -result {ondril::npn: columns must be an integer from 1 to 16, not 17}
 
 test npn-columns-text {a column count that is no integer is refused} -body {
     failure [dict replace $pair columns 2.5]
-} -result {ondril::npn: columns must be an integer from 1 to 8, not 2.5}
+} -result {ondril::npn: columns must be an integer from 1 to 16, not 2.5}
+
+test npn-largest {a 16 x 16 array of alternating ABBA and BAAB rows is taken, 128 units a side} -body {
+    set rows {}
+    for {set r 0} {$r < 16} {incr r} {
+        lappend rows [string repeat [expr {$r % 2 ? "BAAB" : "ABBA"}] 4]
+    }
+    dict get [ondril::npn::check [dict replace $pair rows 16 columns 16 assign [join $rows ""]]] counts
+} -result {A 128 B 128}
+
+test npn-mirror-8x16-centred {the 8 x 16 ABBA and BAAB array centres both devices} -body {
+    set rows {}
+    for {set r 0} {$r < 8} {incr r} {
+        lappend rows [string repeat [expr {$r % 2 ? "BAAB" : "ABBA"}] 4]
+    }
+    ondril::npn::centroids 8 16 [join $rows ""]
+} -result {A {0.0 0.0} B {0.0 0.0}}
 
 test npn-unused-device {a device with no unit is refused} -body {
     failure [dict replace $pair assign AAAA]
