@@ -53,7 +53,7 @@ namespace eval sizing {
     variable vce_max 1.5
     variable vce_min 0.3
     variable step_max 120e-6
-    variable step_target 112e-6
+    variable step_target 105e-6
     variable coverage_min 3.5
     variable cm_points {0.3 1.65 3.0}
     variable boltzmann 1.380649e-23
@@ -539,7 +539,9 @@ proc sizing::size {references} {
     variable top_gm_id
     dict set sizes top_source [sizing::pair_entry p [sizing::width_for sg13_hv_pmos 8 0.3 0 $top $top_gm_id] 8 1]
     dict set sizes top_cascode [sizing::pair_entry p [sizing::pair_fingers [sizing::width_for sg13_hv_pmos 1 0.8 0 $top 16] 2] 1 2 gate]
-    dict set sizes nmos_cascode [sizing::pair_entry n [sizing::pair_fingers [sizing::width_for sg13_hv_nmos 1 0.8 0.5 $top 16] 2] 1 2 gate]
+    # weak inversion keeps the NMOS cascode's Vdsat, and so the stack under the
+    # NMOS output gate, small
+    dict set sizes nmos_cascode [sizing::pair_entry n [sizing::pair_fingers [sizing::width_for sg13_hv_nmos 1 0.8 0.5 $top 20] 2] 1 2 gate]
     dict set sizes npn_mirror [sizing::npn_entry $npn_rows $npn_columns [sizing::quad_assign $npn_rows $npn_columns] {
         A {name QA collector CA base B emitter EA}
         B {name QB collector CB base B emitter EB}}]
@@ -700,7 +702,7 @@ proc sizing::predict {corner temp references} {
     set casc [dict get $sizes nmos_cascode]
     set fold [sizing::fold $references $condition]
     set casc_vds [expr {[dict get $rest solved n gate] - $fold}]
-    set casc_point [sizing::point sg13_hv_nmos $corner $temp [dict get $casc l] [sizing::pair_width $casc] [expr {max($casc_vds, 0.3)}] $fold $top_branch]
+    set casc_point [sizing::point sg13_hv_nmos $corner $temp [dict get $casc l] [sizing::pair_width $casc] $casc_vds $fold $top_branch]
     set c_fold [expr {$drain_f_per_um * $pair_w + [dict get $casc_point cgg]}]
     set pf [expr {[dict get $casc_point gm] / (2 * $pi * $c_fold)}]
     dict set f p2 $p2
@@ -740,12 +742,18 @@ proc sizing::predict {corner temp references} {
     # B and A move, A by the follow ratio.
     set gains {}
     foreach cm $cm_points {
-        set out [sizing::output $corner $temp $references $currents $cm]
+        # above the handover the NMOS pair draws half the tail from each top node
+        set branch $currents
+        if {$cm > 2.0} {
+            dict set branch top_branch [expr {$top_branch - $tail / 2}]
+        }
+        set out [sizing::output $corner $temp $references $branch $cm]
         set follow [dict get $out follow]
         set load [expr {$follow / $r_top + 1.0 / $r_bottom}]
         set gain [expr {20 * log10([dict get $f gm_in.$cm] * [dict get $out a2] / $load)}]
         dict set f gain.$cm $gain
         dict set f a2.$cm [dict get $out a2]
+        dict set f head_bottom.$cm [expr {[dict get $out solved n gate] - $fold - [dict get $casc_point vdsat_v]}]
         lappend gains $gain
     }
     dict set f gain_db [tcl::mathfunc::min {*}$gains]
@@ -765,7 +773,7 @@ proc sizing::predict {corner temp references} {
     dict set f en_top [expr {sqrt(2 * $ts_white) / $gm1}]
 
     # npn13G2 collector-emitter voltages
-    set casc_min [sizing::point sg13_hv_nmos $corner $temp [dict get $casc l] [sizing::pair_width $casc] [expr {max($casc_vds, 0.3)}] $fold [expr {max($top_branch - $tail, 1e-7)}]]
+    set casc_min [sizing::point sg13_hv_nmos $corner $temp [dict get $casc l] [sizing::pair_width $casc] $casc_vds $fold [expr {max($top_branch - $tail, 1e-7)}]]
     set fold_slew [expr {$fold + [dict get $casc_point vgs_v] - [dict get $casc_min vgs_v]}]
     dict set f fold $fold
     dict set f vre [expr {$bottom * $re}]
@@ -878,7 +886,7 @@ proc sizing::check {predictions} {
         if {[dict get $f pm] < 55} {
             sizing::miss pm "phase margin [format %.1f [dict get $f pm]] deg under 55 deg at $at"
         }
-        foreach key {head_npn head_bottom head_top head_tail head_pair} {
+        foreach key {head_npn head_bottom head_bottom.0.3 head_bottom.3.0 head_top head_tail head_pair} {
             if {[dict get $f $key] < 0} {
                 sizing::miss headroom "$key [format %.3f [dict get $f $key]] V under 0 at $at"
             }
@@ -965,8 +973,7 @@ variable sizing::rows {
         gain.1.65 "at 1.65 V, no load current (dB)" 1 %.1f min
         gain.3.0 "at 3.0 V, 67.5 uA out of the output (dB)" 1 %.1f min
         a2.0.3 "output stage gain at 0.3 V" 1 %.2f min
-        a2.1.65 "output stage gain at 1.65 V" 1 %.2f min
-        a2.3.0 "output stage gain at 3.0 V" 1 %.2f min}}
+        a2.1.65 "output stage gain at 1.65 V" 1 %.2f min}}
     {offset "Raw offset and trim" {
         sigma.pair "input pair (uV, one sigma)" 1e6 %.0f max
         sigma.npn_mirror "npn13G2 mirror, emitter areas (uV)" 1e6 %.0f max
@@ -991,7 +998,9 @@ variable sizing::rows {
         head_tail "tail headroom at 2.0 V common mode (V)" 1 %.3f min
         head_pair "input pair Vsd margin at 0.1 V common mode (V)" 1 %.3f min
         head_top "top stack margin (V)" 1 %.3f min
-        head_bottom "NMOS cascode margin (V)" 1 %.3f min
+        head_bottom "NMOS cascode margin at rest, by design (V)" 1 %.3f min
+        head_bottom.0.3 "NMOS cascode margin, follower at 0.3 V (V)" 1 %.3f min
+        head_bottom.3.0 "NMOS cascode margin, follower at 3.0 V (V)" 1 %.3f min
         head_npn "npn13G2 Vce above 0.3 V (V)" 1 %.3f min}}
     {swing "Swing" {
         swing_high "drop from VDD at 72.5 uA (mV)" 1e3 %.1f max
@@ -1035,7 +1044,8 @@ proc sizing::write_doc {path predictions area checks} {
     puts $out "- The open-loop gain is gm of the active input pair times the first stage's output resistance times the output stage's gain, with the follower's output at the common mode and 20 kOhm to 1.65 V on it."
     puts $out "- The phase margin takes the loop crossing as gm1 / 2 pi Cc and adds the output pole (50 pF and the follower's 12 pF), the nulling zero, the pole of the nulling resistor with the output gates, and the folding-node pole. The zero sits near the output pole by design, so the margin leans on that cancellation until the loop bench confirms it."
     puts $out "- The folding-node capacitance takes 0.7 fF per um of input-pair width for overlap and junction, an estimate until the extraction gives the real value."
-    puts $out "- The NMOS cascode gate is biased so that the folding nodes sit at Vbe + Vre of the npn13G2 mirror less a fixed shift, so the npn13G2 Vce at rest follows Vbe."
+    puts $out "- The NMOS cascode gate is biased from a replica of the NMOS output device, so the folding nodes sit the cascode's Vdsat and 50 mV under that device's gate at rest. The margin is printed again with the follower loaded at 0.3 V and 3.0 V, where the gate moves."
+    puts $out "- Above the handover the NMOS pair draws half the tail from each top node, so the floating class-AB current there is the top source less that."
     puts $out "- Raw offset adds, in power, the input pair's threshold and current-factor mismatch, the emitter area of every npn13G2 unit (10 % each) reduced by the degeneration, the degeneration resistors, and the top sources, all from the kit's mismatch libraries. The cascodes and the output stage are left out."
     puts $out "- Noise adds the pair, the degenerated npn13G2 mirror (shot noise and the emitter resistor) and the top sources. Table noise is PSP's channel and 1/f densities at the bias, and the 0.1 to 10 Hz figure integrates them with a 1/f slope and multiplies by 6.6."
     puts $out "- The npn13G2 table starts at a Vce of 0.5 V, so the mirror's gm and output resistance are read there although its Vce at rest is lower."

@@ -118,7 +118,7 @@ proc subblocks::classab_deck {sizes currents vout} {
     lappend lines "itop vdd a $top" "ibottom b 0 $top"
     # DC-only feedback through a large inductor: current into B when the output
     # is above vout
-    lappend lines "lfilter out filter 1e9" "gloop 0 b filter ref 1"
+    lappend lines "lfilter out filter 1e9" "cfilter filter 0 1" "gloop 0 b filter ref 1"
     lappend lines "rload out mid 20k" "iac 0 b dc 0 ac 1n"
     return $lines
 }

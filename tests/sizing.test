@@ -5,12 +5,15 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizing opamp.tcl]
+set scratch [file join /tmp ondril_sizing_tests_[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
 
 # one condition's figures that pass every check
 proc passing {} {
     return [dict create idd 100e-6 top_margin 1e-6 gbw 2.5e6 vce_rest 0.4 vce_slew 0.5 vce_ptat 0.7 \
                 trim_step 105e-6 trim_range 3.3e-3 coverage 4.0 gain_db 100 pm 70 \
-                head_npn 0.1 head_bottom 0.05 head_top 0.1 head_tail 0.2 head_pair 0.5]
+                head_npn 0.1 head_bottom 0.05 head_bottom.0.3 0.1 head_bottom.3.0 0.02 head_top 0.1 head_tail 0.2 head_pair 0.5]
 }
 
 proc checked {changes {condition {ss 125}}} {
@@ -88,6 +91,10 @@ test check-headroom-under {an npn13G2 Vce 1 mV under 0.3 V fails} -body {
 test check-headroom-over {1 mV over passes} -body {
     checked {head_npn 0.001 head_bottom 0.001} {ff 125}
 } -result {}
+
+test check-cascode-loaded {the NMOS cascode 1 mV short of its Vdsat with the follower at 3.0 V fails} -body {
+    checked {head_bottom.3.0 -0.001} {ff 125}
+} -match glob -result {{head_bottom.3.0 -0.001 V under 0 at ff, 125 C}}
 
 # A figure listed as out of reach is printed as unmet only while its row is pending
 proc out_of_reach {rows changes} {
