@@ -322,3 +322,79 @@ These are the findings E1 to E9 of the review made after the primitives and the 
      - medium
      - Equal strap lengths and track environments, an npn13G2 dummy ring.
      - Not built yet (primitive repairs).
+
+Review of the repaired sizing
+-----------------------------
+
+The plan changes R1 to R7 were given to a reviewer who had no part in them, with the specification and the repository as it stood. It ran the sizing with its table lookups held to the old grid, and checked the class-AB loop, the npn13G2 mirror and the headroom against ngspice runs of sub-blocks with the kit's models. It found no fault in the class-AB loop over the nine conditions (30.2 uA at ss, -40 C and 42.9 uA at ff, 125 C in ngspice, against 30.8 and 43.3 uA predicted), in the budget (140.9 uA at ff, 125 C), in the npn13G2 Vce at rest and while slewing, or in the emitter-area mismatch (``qarea`` scales the base current with Is, so beta does not mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 7 22 17
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - The NMOS cascode margin was used up with the follower loaded, and its gm/gds was read at the wrong Vds
+     - At ff, 125 C the cascode sat 50 mV over its Vdsat at rest by design, and with 67.5 uA sourced at 3.0 V the NMOS output gate fell 46 mV, leaving 4 mV. The model read the cascode at 0.3 V, which overstated r_bottom 1.8 times.
+     - medium
+     - The NMOS cascode runs in weak inversion (gm/ID 20), its gm/gds is read at its real Vds, and the margin is printed and checked with the follower at 0.3 V and 3.0 V.
+     - ``tests/sizing.test``: check-cascode-loaded. ``doc/sizing.md``, headroom rows.
+   * - F2
+     - The raised trim step left 2 % to the 120 uV limit
+     - At 112 uV the worst step was 117.3 uV at ff, -40 C, while 105 uV still covered 3.77 sigma.
+     - medium
+     - The step target is back at 105 uV. The coverage check stays.
+     - ``tests/sizing.test``: check-trim-step, check-coverage-under. ``doc/sizing.md``, trim rows.
+   * - F3
+     - The floating class-AB current ignored the NMOS pair above the handover
+     - At 3.0 V the NMOS pair draws half the tail from each top node, so at ff, 125 C the floating current is 14.7 uA, not 25 uA, and the non-driving NMOS output device carried 42.8 uA in ngspice against 31.4 uA predicted.
+     - low
+     - Above the handover the floating current is the top source less half the tail.
+     - ``doc/sizing.md``, gain at 3.0 V. A sub-block run at 3.0 V is not written (named in the closing note).
+   * - F4
+     - R2 quoted the wrong quiescent range
+     - The model gives 30.8 uA at ss, -40 C against the 33 uA quoted.
+     - low
+     - R2 quotes the range of the committed ``doc/sizing.md``.
+     - ``doc/sizing.md``, supply rows.
+   * - F5
+     - The output stage gain at 3.0 V was no stage gain
+     - With the PMOS floating device nearly off, node A moves 40 to 440 times as far as B, so v(out)/v(B) read 144 to 3,319.
+     - low
+     - The row is dropped. The gain at 3.0 V is the transimpedance through both branches.
+     - ``doc/sizing.md``, gain rows.
+   * - F6
+     - The class-AB deck's feedback was not DC-only
+     - The node after the inductor had no load, so the 1 S feedback stayed closed at AC.
+     - low
+     - A 1 F capacitor loads that node.
+     - ``tests/sizing.test``: subblock-output-gain.
+   * - F7
+     - The 40-sample mirror run cannot see the resistor term
+     - The sigma of 40 samples is known to about 11 %, and the resistors add 0.108 % to 0.336 % of emitter-area mismatch, a 7 % change.
+     - low
+     - Not fixed. A run with the resistors' mismatch switched off, or more samples, would separate the two.
+     - Named in the closing note.
+   * - F8
+     - The gm step is a bump at the handover
+     - The ends match within 4 %, but the handover sum reads 19.3 % over the 15 % stretch row.
+     - low (stretch row)
+     - R6 says that the stretch row stays unmet.
+     - ``doc/sizing.md``, stretch table.
+   * - F9
+     - A model note in ``doc/sizing.md`` described the old folding level
+     - The note said Vbe + Vre less a fixed shift, against R4.
+     - low
+     - The note describes R4.
+     - ``doc/sizing.md``.
+   * - F10
+     - The trim DAC's DNL may pass 0.5 LSB
+     - A hand estimate with 15 nA units on 5 by 8 um devices gives about 0.24 LSB one sigma at the mid-code carry, so about 1 sample in 28 passes 0.5 LSB.
+     - low
+     - Left to the trim DAC, whose sizing comes with its generator.
+     - Not built yet (trim DAC).
