@@ -537,7 +537,7 @@ proc sizing::size {references} {
     # a low gm/ID keeps the top sources' noise and offset down, within the
     # headroom that the PMOS output device's Vsg leaves
     variable top_gm_id
-    dict set sizes top_source [sizing::pair_entry p [sizing::width_for sg13_hv_pmos 8 0.3 0 $top $top_gm_id] 8 1]
+    dict set sizes top_source [sizing::pair_entry p [sizing::pair_fingers [sizing::width_for sg13_hv_pmos 8 0.3 0 $top $top_gm_id] 4] 8 4]
     dict set sizes top_cascode [sizing::pair_entry p [sizing::pair_fingers [sizing::width_for sg13_hv_pmos 1 0.8 0 $top 16] 2] 1 2 gate]
     # weak inversion keeps the NMOS cascode's Vdsat, and so the stack under the
     # NMOS output gate, small

@@ -133,6 +133,17 @@ proc subblocks::classab {work sizes currents predicted} {
     return [list $predicted [dict get $values quiescent]]
 }
 
+# The non-driving NMOS output device's current with the follower at 3.0 V, where
+# the NMOS pair draws half the tail from each top node
+proc subblocks::classab_high {work sizes currents predicted} {
+    dict set currents top_branch [expr {[dict get $currents top_branch] - [dict get $currents tail] / 2}]
+    set lines [subblocks::classab_deck $sizes $currents 3.0]
+    lappend lines ".control" "op" "let minimum = i(vsn)" "let source = i(vsp)" "print minimum source" ".endc" ".end"
+    set values [subblocks::ngspice $work classab_high [join $lines \n]]
+    subblocks::need $values {minimum source} classab_high
+    return [list $predicted [dict get $values minimum]]
+}
+
 # Output stage gain from the NMOS output gate at 0.3 V, 67.5 uA into the output
 proc subblocks::output_gain {work sizes currents predicted} {
     set lines [subblocks::classab_deck $sizes $currents 0.3]
@@ -181,6 +192,35 @@ proc subblocks::npn_mirror {work sizes currents predicted} {
     return [list $predicted [dict get $values sigma]]
 }
 
+# 40 fixed-seed samples of the two degeneration resistors alone, for the
+# resistor term that the mirror run cannot separate from the emitter areas
+proc subblocks::resistors {work sizes predicted} {
+    variable seed
+    variable samples
+    set resistor [dict get $sizes npn_degeneration]
+    set lines [list "* npn13G2 degeneration resistors of the Ondril op-amp, mismatch check" \
+        ".lib cornerRES.lib res_typ_mismatch" ".temp 27" "vtop top 0 0.1"]
+    foreach side {a b} {
+        set previous top
+        set segments [dict get $resistor segments]
+        for {set k 1} {$k <= $segments} {incr k} {
+            set next [expr {$k == $segments ? "m$side" : "r$side$k"}]
+            lappend lines "xr$side$k $previous $next 0 rppd w=[dict get $resistor w]u l=[dict get $resistor l]u b=0"
+            set previous $next
+        }
+        lappend lines "v$side m$side 0 0"
+    }
+    lappend lines ".control" "let samples = $samples" "let ratio = unitvec(samples)"
+    for {set k 0} {$k < $samples} {incr k} {
+        lappend lines "setseed [expr {$seed + $k}]" "reset" "op" "let ratio\[$k\] = i(vb) / i(va) - 1"
+    }
+    lappend lines "let mean = mean(ratio)" "let sigma = sqrt(mean((ratio - mean)^2) * samples / (samples - 1))" \
+        "print mean sigma" ".endc" ".end"
+    set values [subblocks::ngspice $work resistors [join $lines \n]]
+    subblocks::need $values {mean sigma} resistors
+    return [list $predicted [dict get $values sigma]]
+}
+
 # Every check, as doc rows of label, predicted, simulated and format
 proc subblocks::all {work references predictions} {
     set sizes $sizing::sizes
@@ -189,6 +229,11 @@ proc subblocks::all {work references predictions} {
     set rows {}
     lassign [subblocks::classab $work $sizes $currents [dict get $f current.output]] predicted simulated
     lappend rows "class-AB quiescent current at 1.65 V (uA)" [expr {$predicted * 1e6}] [expr {$simulated * 1e6}] %.2f
+    set high $currents
+    dict set high top_branch [expr {[dict get $currents top_branch] - [dict get $currents tail] / 2}]
+    set out [sizing::output tt 27 $references $high 3.0]
+    lassign [subblocks::classab_high $work $sizes $currents [dict get $out solved n current]] predicted simulated
+    lappend rows "non-driving NMOS output current at 3.0 V, 67.5 uA load (uA)" [expr {$predicted * 1e6}] [expr {$simulated * 1e6}] %.2f
     set out [sizing::output tt 27 $references $currents 0.3]
     lassign [subblocks::output_gain $work $sizes $currents [dict get $out a2]] predicted simulated sink
     lappend rows "output NMOS current at 0.3 V, 67.5 uA load (uA)" [expr {[dict get $out solved n current] * 1e6}] [expr {$sink * 1e6}] %.2f
@@ -200,5 +245,8 @@ proc subblocks::all {work references predictions} {
     lappend rows "raw offset from the npn13G2 mirror and its degeneration (uV, one sigma)" \
         [expr {$predicted * [dict get $currents bottom] / [dict get $f gm1] * 1e6}] \
         [expr {$simulated * [dict get $currents bottom] / [dict get $f gm1] * 1e6}] %.0f
+    set pair [expr {sqrt(2) * [sizing::rppd_sigma [dict get $sizes npn_degeneration]]}]
+    lassign [subblocks::resistors $work $sizes $pair] predicted simulated
+    lappend rows "degeneration resistors' current ratio error, one sigma over 40 samples (%)" [expr {$predicted * 100}] [expr {$simulated * 100}] %.3f
     return $rows
 }

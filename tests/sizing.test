@@ -306,6 +306,13 @@ test subblock-classab {solved quiescent current against the class-AB stage's ope
     agree [subblocks::classab $work $sizing::sizes $currents [dict get $tt current.output]] 0.10
 } -result agrees
 
+test subblock-classab-high {non-driving NMOS output current at 3.0 V, floating current less the NMOS pair's draw} -body {
+    set high $currents
+    dict set high top_branch [expr {[dict get $currents top_branch] - [dict get $currents tail] / 2}]
+    set out [sizing::output tt 27 $references $high 3.0]
+    agree [subblocks::classab_high $work $sizing::sizes $currents [dict get $out solved n current]] 0.10
+} -result agrees
+
 test subblock-output-gain {output stage gain at 0.3 V with the load current against an AC run} -body {
     set out [sizing::output tt 27 $references $currents 0.3]
     lassign [subblocks::output_gain $work $sizing::sizes $currents [dict get $out a2]] predicted simulated sink
@@ -314,6 +321,10 @@ test subblock-output-gain {output stage gain at 0.3 V with the load current agai
 
 test subblock-npn-mirror {npn13G2 mirror current error sigma against 40 fixed-seed samples} -body {
     agree [subblocks::npn_mirror $work $sizing::sizes $currents [dict get $tt sigma.mirror_rel]] 0.20
+} -result agrees
+
+test subblock-resistors {degeneration resistors' ratio sigma against 40 fixed-seed samples} -body {
+    agree [subblocks::resistors $work $sizing::sizes [expr {sqrt(2) * [sizing::rppd_sigma [dict get $sizing::sizes npn_degeneration]]}]] 0.20
 } -result agrees
 
 test subblock-agree-limit {the agreement check fails just past its limit, either way} -body {
