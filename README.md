@@ -6,7 +6,7 @@ Ondril is a library of matched-layout primitives drawn by Magic Tcl procedures o
 
 | command | what it does |
 |---|---|
-| `make` | draws every primitive sample cell and its netlist from source, flattens and extracts them, and runs `signoff run` on every configuration |
+| `make` | draws every primitive sample cell and one cell for every sizes entry, with their netlists, flattens and extracts them, and runs `signoff run` on every configuration |
 | `make test` | runs our tcltest suite, regenerates the gm/ID tables and the sizes and fails where they differ from the committed ones, then runs the same build and sign-off and prints `signoff/pending` |
 
 Everything is written under `build/`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every item that failed is on `signoff/pending`, the list of what is not met yet.
@@ -32,7 +32,8 @@ Everything is written under `build/`. Only a last line of `SIGNOFF PASS` from `s
 |---|---|
 | `tech/sweep.tcl` | gm/ID characterisation of sg13_hv_nmos, sg13_hv_pmos, npn13G2 and rppd at every corner, written to `tech/gmid/` (generated, committed) |
 | `tech/gmid.tcl` | table lookups by interpolation |
-| `sizing/opamp.tcl` | device sizes of the amplifier from the tables, written to `sizing/opamp_sizes.tcl` with predictions in `doc/sizing.md` (both generated, committed), stopping where a budget does not close |
+| `sizing/opamp.tcl` | device sizes of the amplifier from the tables, written to `sizing/opamp_sizes.tcl` with predictions in `doc/sizing.md` (both generated, committed), stopping where a budget does not close. It solves the class-AB loop, predicts the raw offset of every matched group from the kit's mismatch libraries and the gain at three common modes |
+| `sizing/subblocks.tcl` | ngspice runs of the class-AB stage, the output stage at 0.3 V and the npn13G2 mirror over 40 fixed seeds, whose figures `doc/sizing.md` shows beside the predictions |
 | `layout/ondril.tcl` | shared procedures: units, painting, vias, port labels, kit unit devices, netlist and group files |
 | `layout/ring.tcl` | substrate (`psub`) and n-well guard rings, and the tie strips that go between units taller than 20 um (LU.a, LU.b) |
 | `layout/pair.tcl` | common-centroid pair in one ABBA row with dummies and a ring, tied at the source (ports DA DB GA GB S B) or at the gate for a cascode (DA DB G SA SB B) |
