@@ -492,8 +492,15 @@ proc sizing::offsets {corner temp references gm1 currents} {
     set side [sizing::mos_sigma sg13_hv_pmos [sizing::pair_width $entry] [dict get $entry l] [dict get $ts gm_id_per_v]]
     set sources [expr {sqrt(2) * $top * $side / $gm1}]
 
+    # The NMOS pair's own offset appears only above the handover, where the trim
+    # searched at mid-supply does not reach it
+    set point [sizing::input_point n $corner $temp $references 3.0 [expr {$tail / 2}]]
+    set entry [dict get $sizes input_n]
+    set side [sizing::mos_sigma sg13_hv_nmos [sizing::pair_width $entry] [dict get $entry l] [dict get $point gm_id_per_v]]
+    set pair_n [expr {sqrt(2) * $side / [dict get $point gm_id_per_v]}]
+
     set total [expr {sqrt($pair ** 2 + $mirror ** 2 + $degeneration ** 2 + $sources ** 2)}]
-    return [dict create pair $pair npn_mirror $mirror npn_degeneration $degeneration top_sources $sources total $total \
+    return [dict create pair_n $pair_n pair $pair npn_mirror $mirror npn_degeneration $degeneration top_sources $sources total $total \
         mirror_rel [expr {sqrt(2) * sqrt($area ** 2 + $resistor ** 2)}]]
 }
 
@@ -980,6 +987,7 @@ variable sizing::rows {
         sigma.npn_degeneration "npn13G2 degeneration resistors (uV)" 1e6 %.0f max
         sigma.top_sources "top sources (uV)" 1e6 %.0f max
         sigma.total "raw offset, one sigma (uV)" 1e6 %.0f max
+        sigma.pair_n "NMOS input pair above the handover, not trimmed (uV)" 1e6 %.0f max
         trim_step "trim step (uV)" 1e6 %.1f max
         trim_range "trim range, either sign (mV)" 1e3 %.2f min
         coverage "trim range over raw sigma" 1 %.2f min}}
