@@ -3,16 +3,44 @@
 namespace eval gmid {
     variable dir [file join [file dirname [file normalize [info script]]] gmid]
     variable tables [dict create]
+    variable indexes [dict create]
+    variable bends [dict create]
+    variable pairs [dict create]
+    variable results [dict create]
     variable kit ihp-sg13g2
-    variable mos_columns {l_um vds_v vsb_v vgs_v id_a gm_id_per_v id_wl_a gm_gds ft_hz vdsat_v cgg_f_per_um en_1hz_v en_10khz_v}
+    variable width 10.0
+    variable mos_columns {l_um vds_v vsb_v vgs_v id_a gm_id_per_v gm_gds ft_hz vdsat_v cgg_f_per_um en_1hz_v en_10khz_v}
     variable npn_columns {vce_v ic_a vbe_v beta gm_ic_per_v ro_ohm ft_hz}
     variable rppd_columns {corner temp_c r_ohm}
+    variable width_columns {device corner temp_c l_um w_um id_wl_pct gm_id_pct gm_gds_pct}
+    variable text_columns {device corner}
+
+    # MOS columns that span decades are interpolated on a log scale
+    variable log_columns {4 6 7 10 11}
+
+    # Vt moves about as sqrt(0.6 V + Vsb), so the Vsb grid is interpolated in
+    # that variable, with up to four neighbours
+    variable body_volts 0.6
+
+    # The tables hold W 10 um only. Rather than sweep more widths, which would
+    # multiply the table size and give every lookup a W, a gate (of one finger)
+    # narrower than this floor is not sized from them, and gmid::check_width
+    # refuses it. width.tsv holds the measurement: every check width against
+    # W 10 um at every corner and table length, |Vds| 0.3, 0.8 and 1.65 V and
+    # gm/ID 5 to 16 /V. With limits of 2 % in ID/W and gm/ID and 10 % in
+    # gm/gds, sg13_hv_nmos at L 0.45 um, ss, -40 C sets the floor. Its ID/W at equal gm/ID is +1.8 % off at 9 um, but
+    # +4.1 % at 8 um and +7.3 % at 7 um, and gm/ID and gm/gds stay within 0.7 %
+    # and 0.9 % at 9 um. sg13_hv_pmos alone would hold from 6 um (+1.95 %, and
+    # +4.2 % at 4 um). Wider gates drift the other way, which the floor does not
+    # cover: sg13_hv_nmos at L 0.45 um reads -2.5 % at 12 um and -13 % at 100 um.
+    variable width_floor_um 9.0
 }
 
 # Reads one table, checking its header and every value
 proc gmid::load {path columns} {
     variable tables
     variable kit
+    variable text_columns
     if {[dict exists $tables $path]} {
         return [dict get $tables $path]
     }
@@ -38,7 +66,7 @@ proc gmid::load {path columns} {
             error "gmid: $path:$number: [llength $fields] fields, expected [llength $columns]"
         }
         foreach field $fields column $columns {
-            if {$column ne "corner" && (![string is double -strict $field] || [regexp -nocase {nan|inf} $field])} {
+            if {$column ni $text_columns && (![string is double -strict $field] || [regexp -nocase {nan|inf} $field])} {
                 error "gmid: $path:$number: $column '$field' is not a number"
             }
         }
@@ -56,29 +84,70 @@ proc gmid::path {device corner temp} {
     return [file join $dir ${device}_${corner}_$temp.tsv]
 }
 
-# The Vgs curve of one l, vds and vsb grid point, as a list of row dicts
+# Curves of one MOS table by their l, vds and vsb, and the grids of those
+proc gmid::index {device corner temp} {
+    variable tables
+    variable indexes
+    variable bends
+    variable pairs
+    variable results
+    variable mos_columns
+    set path [gmid::path $device $corner $temp]
+    if {[dict exists $indexes $path] && [dict exists $tables $path]} {
+        return [dict get $indexes $path]
+    }
+    # a table read afresh drops everything built from the old one
+    set bends [dict create]
+    set pairs [dict create]
+    set results [dict create]
+    set curves [dict create]
+    set grids [dict create l {} vds {} vsb {}]
+    foreach row [gmid::load $path $mos_columns] {
+        set key [gmid::key {*}[lrange $row 0 2]]
+        if {![dict exists $curves $key]} {
+            foreach name {l vds vsb} value [lrange $row 0 2] {
+                dict lappend grids $name $value
+            }
+        }
+        dict lappend curves $key $row
+    }
+    set index [dict create path $path curves $curves]
+    dict for {name values} $grids {
+        dict set index $name [lsort -real -unique $values]
+    }
+    dict set indexes $path $index
+    return $index
+}
+
+proc gmid::key {l vds vsb} {
+    return [list [expr {double($l)}] [expr {double($vds)}] [expr {double($vsb)}]]
+}
+
+# The Vgs curve of one l, vds and vsb grid point, as a list of row dicts with
+# id_wl_a added
 proc gmid::curve {device corner temp l vds vsb} {
     variable mos_columns
-    variable curves
-    set path [gmid::path $device $corner $temp]
-    set key [list $path $l $vds $vsb]
-    if {[info exists curves] && [dict exists $curves $key]} {
-        return [dict get $curves $key]
+    variable width
+    set curves [dict get [gmid::index $device $corner $temp] curves]
+    set key [gmid::key $l $vds $vsb]
+    if {![dict exists $curves $key]} {
+        error "gmid: no table curve of $device at $corner, $temp C, l $l, |Vds| $vds, |Vsb| $vsb"
     }
     set curve {}
-    foreach row [gmid::load $path $mos_columns] {
-        if {[lindex $row 0] == $l && [lindex $row 1] == $vds && [lindex $row 2] == $vsb} {
-            set point [dict create]
-            foreach column $mos_columns value $row { dict set point $column $value }
-            lappend curve $point
-        }
+    foreach row [dict get $curves $key] {
+        set point [dict create]
+        foreach column $mos_columns value $row { dict set point $column $value }
+        dict set point id_wl_a [expr {[dict get $point id_a] * $l / $width}]
+        lappend curve $point
     }
-    dict set curves $key $curve
     return $curve
 }
 
 proc gmid::grid {device corner temp column} {
     variable mos_columns
+    if {[dict exists {l_um l vds_v vds vsb_v vsb} $column]} {
+        return [dict get [gmid::index $device $corner $temp] [dict get {l_um l vds_v vds vsb_v vsb} $column]]
+    }
     set index [lsearch $mos_columns $column]
     set values {}
     foreach row [gmid::load [gmid::path $device $corner $temp] $mos_columns] {
@@ -87,46 +156,451 @@ proc gmid::grid {device corner temp column} {
     return [lsort -real -unique $values]
 }
 
-# Grid neighbours of a value and the weight of the upper one
-proc gmid::bracket {grid value what} {
+proc gmid::inside {grid value what} {
     set low [lindex $grid 0]
     set high [lindex $grid end]
     if {$value < $low || $value > $high} {
         error "gmid: $what $value lies outside the table's range $low to $high"
     }
+}
+
+# Grid neighbours of a value and the weight of the upper one
+proc gmid::bracket {grid value what} {
+    gmid::inside $grid $value $what
+    set high [lindex $grid end]
     for {set i 0} {$i < [llength $grid] - 1} {incr i} {
         set a [lindex $grid $i]
         set b [lindex $grid [expr {$i + 1}]]
         if {$value >= $a && $value <= $b} {
-            return [list $a $b [expr {($value - $a) / ($b - $a)}]]
+            return [list $a $b [expr {double($value - $a) / ($b - $a)}]]
         }
     }
     return [list $high $high 0.0]
 }
 
-# One MOS operating point where column key has the given value. Interpolates along
-# Vgs on the key (id_wl_a on a log scale), then between the vds and vsb grid points.
-# Only the part of the curve above the gm/ID peak is used for a gm/ID key.
+# One MOS operating point where column key has the given value. Along Vgs the
+# rows are joined by a cubic in ln(ID) whose slopes are the rows' own gm/ID,
+# between two Vds grid curves by the bend of gds/ID (gmid::across), and over
+# the Vsb grid by a cubic through up to four neighbours.
 proc gmid::mos {device corner temp l vds vsb key value} {
-    set lengths [gmid::grid $device $corner $temp l_um]
-    if {[lsearch -real $lengths $l] < 0} {
+    variable mos_columns
+    variable log_columns
+    variable width
+    variable results
+    if {$key ni {vgs_v id_wl_a gm_id_per_v}} {
+        error "gmid: cannot look up by $key"
+    }
+    set index [gmid::index $device $corner $temp]
+    set memo [list [dict get $index path] $l $vds $vsb $key $value]
+    if {[dict exists $results $memo]} {
+        return [dict get $results $memo]
+    }
+    set lengths [dict get $index l]
+    if {[lsearch -exact -real $lengths $l] < 0} {
         error "gmid: l $l um is not a table length of $device ([join $lengths {, }])"
     }
-    lassign [gmid::bracket [gmid::grid $device $corner $temp vds_v] $vds "|Vds|"] vds0 vds1 tds
-    lassign [gmid::bracket [gmid::grid $device $corner $temp vsb_v] $vsb "|Vsb|"] vsb0 vsb1 tsb
-    set result {}
-    foreach {dvds dvsb weight} [list $vds0 $vsb0 [expr {(1 - $tds) * (1 - $tsb)}] \
-                                     $vds1 $vsb0 [expr {$tds * (1 - $tsb)}] \
-                                     $vds0 $vsb1 [expr {(1 - $tds) * $tsb}] \
-                                     $vds1 $vsb1 [expr {$tds * $tsb}]] {
-        if {$weight == 0} continue
-        set point [gmid::along [gmid::curve $device $corner $temp $l $dvds $dvsb] $key $value \
-                       "$device $key $value at $corner, $temp C, l $l, |Vds| $dvds, |Vsb| $dvsb"]
-        set result [gmid::blend $result $point $weight]
+    gmid::inside [dict get $index vds] $vds "|Vds|"
+    gmid::inside [dict get $index vsb] $vsb "|Vsb|"
+    lassign [gmid::neighbours [dict get $index vsb] $vsb] inner outer
+
+    # a neighbour outside the bracket that cannot reach the value is left out
+    set points {}
+    foreach grid_vsb [list {*}$inner {*}$outer] {
+        set what "$device $key $value at $corner, $temp C, l $l, |Vds| $vds, |Vsb| $grid_vsb"
+        set curve [gmid::vds_curve $index $l $vds $grid_vsb]
+        if {[catch {gmid::search $curve $key $value $what} row options]} {
+            if {$grid_vsb in $inner} {
+                return -options $options $row
+            }
+            continue
+        }
+        lappend points $grid_vsb $row
     }
+
+    set sum {}
+    foreach {grid_vsb row} $points {
+        set weight [gmid::weight [dict keys $points] $grid_vsb $vsb]
+        set terms [lmap x $row position [lsearch -all $row *] {
+            expr {$weight * ($position in $log_columns ? log($x) : $x)}
+        }]
+        set sum [expr {[llength $sum] ? [lmap a $sum b $terms {expr {$a + $b}}] : $terms}]
+    }
+    set result [dict create]
+    foreach column $mos_columns x $sum position [lsearch -all $sum *] {
+        dict set result $column [expr {$position in $log_columns ? exp($x) : $x}]
+    }
+    dict set result l_um $l
     dict set result vds_v $vds
     dict set result vsb_v $vsb
+    dict set result id_wl_a [expr {[dict get $result id_a] * $l / $width}]
+    dict set result $key $value
+    # the sizing's solvers ask for the same points many times over
+    if {[dict size $results] > 50000} {
+        set results [dict create]
+    }
+    dict set results $memo $result
     return $result
+}
+
+# Grid points either side of a value (or the point it sits on) and the next
+# ones further out
+proc gmid::neighbours {grid value} {
+    set at [lsearch -exact -real $grid $value]
+    if {$at >= 0} {
+        return [list [list [lindex $grid $at]] {}]
+    }
+    set i 0
+    while {[lindex $grid $i+1] < $value} { incr i }
+    set outer {}
+    if {$i > 0} { lappend outer [lindex $grid $i-1] }
+    if {$i + 2 < [llength $grid]} { lappend outer [lindex $grid $i+2] }
+    return [list [lrange $grid $i $i+1] $outer]
+}
+
+# Lagrange weight of one Vsb grid point in the body-effect variable
+proc gmid::weight {grid point vsb} {
+    variable body_volts
+    set x [expr {sqrt($body_volts + $vsb)}]
+    set own [expr {sqrt($body_volts + $point)}]
+    set weight 1.0
+    foreach other $grid {
+        if {$other == $point} continue
+        set z [expr {sqrt($body_volts + $other)}]
+        set weight [expr {$weight * ($x - $z) / ($own - $z)}]
+    }
+    return $weight
+}
+
+# A curve to search: {vgs ln(ID) gm/ID} of every row, and either the rows
+# themselves or the row pairs of the two Vds grid curves around it, whose
+# rows are only worked out where the search needs them
+proc gmid::rows_curve {rows} {
+    set search [lmap row $rows {
+        list [expr {double([lindex $row 3])}] [expr {log([lindex $row 4])}] [expr {double([lindex $row 5])}]
+    }]
+    return [dict create l [lindex $rows 0 0] search $search rows $rows]
+}
+
+# The curve at any Vds in the table, for one l and grid Vsb
+proc gmid::vds_curve {index l vds vsb} {
+    variable bends
+    variable pairs
+    set curves [dict get $index curves]
+    set path [dict get $index path]
+    set key [gmid::key $l $vds $vsb]
+    set cache [list $path {*}$key]
+    if {[dict exists $bends $cache]} {
+        return [dict get $bends $cache]
+    }
+    if {[dict exists $curves $key]} {
+        set curve [gmid::rows_curve [dict get $curves $key]]
+        dict set bends $cache $curve
+        return $curve
+    }
+    lassign [gmid::bracket [dict get $index vds] $vds "|Vds|"] low high s
+    set step [list $path $l $low $high $vsb]
+    if {![dict exists $pairs $step]} {
+        foreach name {below above} grid_vds [list $low $high] {
+            set grid_key [gmid::key $l $grid_vds $vsb]
+            if {![dict exists $curves $grid_key]} {
+                error "gmid: no table curve of [file tail $path] at l $l, |Vds| $grid_vds, |Vsb| $vsb"
+            }
+            set $name [dict get $curves $grid_key]
+        }
+        set rows [dict create]
+        foreach row $above {
+            dict set rows [expr {double([lindex $row 3])}] $row
+        }
+        set matched {}
+        foreach row $below {
+            set vgs [expr {double([lindex $row 3])}]
+            if {[dict exists $rows $vgs]} {
+                set other [dict get $rows $vgs]
+                lappend matched [list $row $other $vgs [expr {log([lindex $row 4])}] [expr {log([lindex $other 4])}] \
+                                     [expr {double([lindex $row 5])}] [expr {double([lindex $other 5])}]]
+            }
+        }
+        dict set pairs $step $matched
+    }
+    set matched [dict get $pairs $step]
+    # ln(ID) straight across the step only steers the search, see gmid::search
+    set search [lmap pair $matched {
+        lassign $pair a b vgs u0 u1 g0 g1
+        list $vgs [expr {$u0 + $s * ($u1 - $u0)}] [expr {$g0 + $s * ($g1 - $g0)}]
+    }]
+    set curve [dict create l $l search $search pairs $matched s $s vds $vds]
+    dict set bends $cache $curve
+    return $curve
+}
+
+proc gmid::exact {curve i} {
+    if {[dict exists $curve rows]} {
+        return [lindex [dict get $curve rows] $i]
+    }
+    lassign [lindex [dict get $curve pairs] $i] a b
+    return [gmid::across $a $b [dict get $curve s] [dict get $curve vds]]
+}
+
+# Row at a fraction s of the Vds step between two rows of equal Vgs. Across the
+# step d ln(ID)/dVds is gds/ID, which falls steeply just past Vdsat and levels
+# out in saturation. We take it as a*exp(-k*s) + b through the rows' own gds/ID
+# with the step in ln(ID) as its integral, because a straight line in Vds (or
+# in log gm/gds) read gm/gds 13 to 30 % off near Vdsat. Where gds/ID does not
+# lie between its end values (it dips before impact ionisation raises it), it
+# is taken log-linear instead.
+proc gmid::across {a b s vds} {
+    variable log_columns
+    set h [expr {double([lindex $b 1]) - [lindex $a 1]}]
+    set u0 [expr {log([lindex $a 4])}]
+    set u1 [expr {log([lindex $b 4])}]
+    set r0 [expr {double([lindex $a 5]) / [lindex $a 6]}]
+    set r1 [expr {double([lindex $b 5]) / [lindex $b 6]}]
+    set row [lmap x $a y $b position [lsearch -all $a *] {
+        expr {$position in $log_columns && $x > 0 && $y > 0 ? exp(log($x) + $s * (log($y) - log($x))) : $x + $s * ($y - $x)}
+    }]
+    set fit [gmid::bend $r0 $r1 [expr {($u1 - $u0) / $h}]]
+    if {[llength $fit]} {
+        lassign $fit amplitude k floor
+        set u [expr {$u0 + $h * ($amplitude * (1 - exp(-$k * $s)) / $k + $floor * $s)}]
+        set ratio [expr {$amplitude * exp(-$k * $s) + $floor}]
+    } else {
+        set u [expr {$u0 + $s * ($u1 - $u0)}]
+        set ratio [expr {exp(log($r0) + $s * (log($r1) - log($r0)))}]
+    }
+    lset row 1 $vds
+    lset row 4 [expr {exp($u)}]
+    lset row 6 [expr {[lindex $row 5] / $ratio}]
+    return $row
+}
+
+# a, k and b of a*exp(-k*s) + b that runs from r0 at s = 0 to r1 at s = 1 with
+# the mean given, or nothing when the mean does not lie between r0 and r1
+proc gmid::bend {r0 r1 mean} {
+    set drop [expr {$r0 - $r1}]
+    if {abs($drop) <= 1e-9 * abs($r0)} {
+        return {}
+    }
+    # the mean lies this far from r0 towards r1: 1/2 for k = 0, 1 as k grows, 0 as it falls
+    set share [expr {($r0 - $mean) / $drop}]
+    if {$share <= 1.0 / 300 || $share >= 1 - 1.0 / 300} {
+        return {}
+    }
+    # Newton's method from a guess that is right near k = 0, kept inside a bracket
+    set low -300.0
+    set high 300.0
+    set k [expr {min(max(3 * ($share - 0.5) / ($share * (1 - $share)), $low), $high)}]
+    for {set step 0} {$step < 60} {incr step} {
+        if {abs($k) < 1e-4} {
+            set value [expr {0.5 + $k / 12}]
+            set slope [expr {1.0 / 12}]
+        } else {
+            set e [expr {exp(-$k)}]
+            set value [expr {1 / (1 - $e) - 1 / $k}]
+            set slope [expr {1 / ($k * $k) - $e / ((1 - $e) * (1 - $e))}]
+        }
+        set miss [expr {$value - $share}]
+        if {abs($miss) < 1e-13} break
+        if {$miss < 0} { set low $k } else { set high $k }
+        set next [expr {$slope > 0 ? $k - $miss / $slope : ($low + $high) / 2}]
+        set k [expr {$next > $low && $next < $high ? $next : ($low + $high) / 2}]
+    }
+    if {abs($k) < 1e-6} {
+        set k 1e-6
+    }
+    set amplitude [expr {$drop / (1 - exp(-$k))}]
+    return [list $amplitude $k [expr {$r0 - $amplitude}]]
+}
+
+# One point of a curve (rows in the table's column order, rising in Vgs) where
+# key has the given value
+proc gmid::along {rows key value what} {
+    if {![llength $rows]} {
+        error "gmid: no table curve for $what"
+    }
+    return [gmid::search [gmid::rows_curve $rows] $key $value $what]
+}
+
+# Search of a curve (gmid::rows_curve, gmid::vds_curve). Only the part of the
+# curve above the gm/ID peak is used for a gm/ID key. Off the Vds grid the
+# rows' ln(ID) is first taken straight across the Vds step, and the rows found
+# are then worked out in full and moved by one until they hold the value.
+proc gmid::search {curve key value what} {
+    variable width
+    set search [dict get $curve search]
+    set count [llength $search]
+    if {$count < 2} {
+        error "gmid: no table curve for $what"
+    }
+    set first 0
+    switch -- $key {
+        vgs_v {
+            set position 0
+            set column 3
+            set target $value
+        }
+        id_wl_a {
+            set position 1
+            set column 4
+            if {$value <= 0} {
+                error "gmid: $what has no logarithm"
+            }
+            set target [expr {log($value * $width / [dict get $curve l])}]
+        }
+        gm_id_per_v {
+            set position 2
+            set column 5
+            set target $value
+            foreach entry $search i [lsearch -all $search *] {
+                if {[lindex $entry 2] > [lindex $search $first 2]} {
+                    set first $i
+                }
+            }
+        }
+        default {
+            error "gmid: cannot look up by $key"
+        }
+    }
+    # rising key, or falling gm/ID past the peak
+    set sign [expr {$key eq "gm_id_per_v" ? -1 : 1}]
+    set found -1
+    for {set i $first} {$i < $count - 1} {incr i} {
+        set x0 [expr {$sign * [lindex $search $i $position]}]
+        set x1 [expr {$sign * [lindex $search $i+1 $position]}]
+        if {$x0 <= $sign * $target && $sign * $target <= $x1 && $x0 < $x1} {
+            set found $i
+            break
+        }
+    }
+    if {$found >= 0} {
+        for {set moves 0} {$moves < $count} {incr moves} {
+            set a [gmid::exact $curve $found]
+            set b [gmid::exact $curve [expr {$found + 1}]]
+            set x0 [gmid::key_value $a $column]
+            set x1 [gmid::key_value $b $column]
+            if {$sign * $target < $sign * $x0 && $found > $first} {
+                incr found -1
+            } elseif {$sign * $target > $sign * $x1 && $found + 2 < $count} {
+                incr found
+            } else {
+                break
+            }
+        }
+        if {$sign * $x0 <= $sign * $target && $sign * $target <= $sign * $x1 && $x0 != $x1} {
+            return [gmid::between $a $b $column $target]
+        }
+    }
+    set ends [lmap i [list $first [expr {$count - 1}]] {
+        set x [lindex $search $i $position]
+        expr {$key eq "id_wl_a" ? exp($x) * [dict get $curve l] / $width : $x}
+    }]
+    error "gmid: $what lies outside the table's range [join [lmap x [lsort -real $ends] {format %.4g $x}] { to }]"
+}
+
+proc gmid::key_value {row column} {
+    return [expr {$column == 4 ? log([lindex $row 4]) : double([lindex $row $column])}]
+}
+
+# Point between two rows where a column has the target. ln(ID) runs on a cubic
+# in Vgs through both rows with their gm/ID as slopes. The lookup by gm/ID
+# solves that cubic's slope for the target, because gm/ID and ID taken straight
+# between rows 50 mV apart read ID/W 7.6 % high at the input pair's gm/ID.
+proc gmid::between {a b column target} {
+    variable log_columns
+    set v0 [expr {double([lindex $a 3])}]
+    set h [expr {[lindex $b 3] - $v0}]
+    set u0 [expr {log([lindex $a 4])}]
+    set u1 [expr {log([lindex $b 4])}]
+    set m0 [expr {$h * [lindex $a 5]}]
+    set m1 [expr {$h * [lindex $b 5]}]
+    switch -- $column {
+        3 {
+            set s [expr {($target - $v0) / $h}]
+        }
+        4 {
+            set s [gmid::level_at $u0 $u1 $m0 $m1 $target]
+        }
+        5 {
+            set s [gmid::slope_at $u0 $u1 $m0 $m1 [expr {$h * $target}] \
+                       [expr {([lindex $a 5] - double($target)) / ([lindex $a 5] - [lindex $b 5])}]]
+        }
+    }
+    lassign [gmid::cubic $u0 $u1 $m0 $m1 $s] u slope
+    set row [lmap x $a y $b position [lsearch -all $a *] {
+        expr {$position in $log_columns && $x > 0 && $y > 0 ? exp(log($x) + $s * (log($y) - log($x))) : $x + $s * ($y - $x)}
+    }]
+    lset row 4 [expr {exp($u)}]
+    lset row 5 [expr {$slope / $h}]
+    return $row
+}
+
+# Value and slope in s of the cubic from u0 to u1 with end slopes m0 and m1
+proc gmid::cubic {u0 u1 m0 m1 s} {
+    set value [expr {(2 * $s ** 3 - 3 * $s ** 2 + 1) * $u0 + ($s ** 3 - 2 * $s ** 2 + $s) * $m0 \
+                         + (-2 * $s ** 3 + 3 * $s ** 2) * $u1 + ($s ** 3 - $s ** 2) * $m1}]
+    set slope [expr {6 * $s * (1 - $s) * ($u1 - $u0) + (1 - $s) * (1 - 3 * $s) * $m0 + $s * (3 * $s - 2) * $m1}]
+    return [list $value $slope]
+}
+
+# s in [0, 1] where the cubic reaches the target, which lies between u0 and u1:
+# Newton's method kept inside a shrinking bracket
+proc gmid::level_at {u0 u1 m0 m1 target} {
+    set low 0.0
+    set high 1.0
+    set s [expr {$u1 > $u0 ? ($target - $u0) / ($u1 - $u0) : 0.5}]
+    for {set step 0} {$step < 60} {incr step} {
+        lassign [gmid::cubic $u0 $u1 $m0 $m1 $s] value slope
+        set miss [expr {$value - $target}]
+        if {abs($miss) < 1e-14} break
+        if {$miss < 0} { set low $s } else { set high $s }
+        set next [expr {$slope > 0 ? $s - $miss / $slope : ($low + $high) / 2}]
+        set s [expr {$next > $low && $next < $high ? $next : ($low + $high) / 2}]
+    }
+    return $s
+}
+
+# s in [0, 1] where the cubic's slope equals the target, the root nearest to a
+# straight-line guess; the guess itself when the slope never gets there
+proc gmid::slope_at {u0 u1 m0 m1 target guess} {
+    set rise [expr {$u1 - $u0}]
+    set a [expr {3 * ($m0 + $m1) - 6 * $rise}]
+    set b [expr {6 * $rise - 4 * $m0 - 2 * $m1}]
+    set c [expr {$m0 - $target}]
+    set roots {}
+    if {abs($a) <= 1e-12 * (abs($b) + abs($c))} {
+        if {$b != 0} { lappend roots [expr {-$c / $b}] }
+    } else {
+        set discriminant [expr {$b * $b - 4 * $a * $c}]
+        if {$discriminant >= 0} {
+            set q [expr {-($b + ($b < 0 ? -1 : 1) * sqrt($discriminant)) / 2}]
+            lappend roots [expr {$q / $a}]
+            if {$q != 0} { lappend roots [expr {$c / $q}] }
+        }
+    }
+    set best $guess
+    set distance Inf
+    foreach root $roots {
+        if {$root < -1e-9 || $root > 1 + 1e-9} continue
+        if {abs($root - $guess) < $distance} {
+            set distance [expr {abs($root - $guess)}]
+            set best [expr {min(max($root, 0.0), 1.0)}]
+        }
+    }
+    return $best
+}
+
+# Refuses a gate of one finger narrower than the width floor
+proc gmid::check_width {device w} {
+    variable width_floor_um
+    if {$device ni {sg13_hv_nmos sg13_hv_pmos}} {
+        error "gmid: no width floor for $device"
+    }
+    if {![string is double -strict $w]} {
+        error "gmid: $device w '$w' is not a number"
+    }
+    if {$w < $width_floor_um} {
+        error "gmid: $device w $w um is under the width floor of $width_floor_um um of the W 10 um tables"
+    }
+    return $w
 }
 
 # Adds a weighted operating point into a sum of them
@@ -136,80 +610,6 @@ proc gmid::blend {sum point weight} {
         dict set sum $column [expr {$base + $weight * $value}]
     }
     return $sum
-}
-
-proc gmid::along {curve key value what} {
-    if {![llength $curve]} {
-        error "gmid: no table curve for $what"
-    }
-    if {$key eq "gm_id_per_v"} {
-        # descending branch, from the peak on
-        set peak 0
-        set best -1
-        foreach point $curve index [lsearch -all $curve *] {
-            if {[dict get $point gm_id_per_v] > $best} {
-                set best [dict get $point gm_id_per_v]
-                set peak $index
-            }
-        }
-        set curve [lreverse [lrange $curve $peak end]]
-        set transform {x}
-    } elseif {$key eq "id_wl_a"} {
-        set transform {log(x)}
-    } elseif {$key eq "vgs_v"} {
-        set transform {x}
-    } else {
-        error "gmid: cannot look up by $key"
-    }
-    set target [gmid::apply $transform $value]
-    set previous {}
-    foreach point $curve {
-        set x [gmid::apply $transform [dict get $point $key]]
-        if {$previous ne ""} {
-            set x0 [gmid::apply $transform [dict get $previous $key]]
-            if {$x0 <= $target && $target <= $x && $x > $x0} {
-                set t [expr {($target - $x0) / ($x - $x0)}]
-                if {$key eq "id_wl_a" && [dict exists $point vgs_v]} {
-                    set t [gmid::hermite $previous $point $x0 $x $target]
-                }
-                set result [dict create]
-                dict for {column v} $point {
-                    dict set result $column [expr {[dict get $previous $column] + $t * ($v - [dict get $previous $column])}]
-                }
-                dict set result $key $value
-                return $result
-            }
-        }
-        set previous $point
-    }
-    set first [dict get [lindex $curve 0] $key]
-    set last [dict get [lindex $curve end] $key]
-    error "gmid: $what lies outside the table's range $first to $last"
-}
-
-# Vgs at a current between two rows, as the fraction of the Vgs step. A cubic in
-# log(I) with the rows' own slopes (dVgs/dlog(I) = 1/(gm/ID)) follows moderate
-# inversion, where a straight line in log(I) was 6 % off in current on a 50 mV grid.
-proc gmid::hermite {a b u0 u1 u} {
-    set h [expr {$u1 - $u0}]
-    set s [expr {($u - $u0) / $h}]
-    set v0 [dict get $a vgs_v]
-    set v1 [dict get $b vgs_v]
-    if {$v1 == $v0} { return $s }
-    set m0 [expr {$h / [dict get $a gm_id_per_v]}]
-    set m1 [expr {$h / [dict get $b gm_id_per_v]}]
-    set h00 [expr {2 * $s ** 3 - 3 * $s ** 2 + 1}]
-    set h10 [expr {$s ** 3 - 2 * $s ** 2 + $s}]
-    set h01 [expr {-2 * $s ** 3 + 3 * $s ** 2}]
-    set h11 [expr {$s ** 3 - $s ** 2}]
-    set vgs [expr {$h00 * $v0 + $h10 * $m0 + $h01 * $v1 + $h11 * $m1}]
-    return [expr {($vgs - $v0) / ($v1 - $v0)}]
-}
-
-proc gmid::apply {transform x} {
-    if {$transform eq "x"} { return $x }
-    if {$x <= 0} { error "gmid: $x has no logarithm" }
-    return [expr {log($x)}]
 }
 
 # npn13G2 (Nx = 1) at a collector current, interpolated on log(Ic) and in Vce
@@ -236,10 +636,30 @@ proc gmid::npn {corner temp vce ic} {
     return $result
 }
 
+# Every column straight between the two rows around Ic, on log(Ic)
 proc gmid::along_ic {curve ic what} {
-    foreach point $curve { dict set point id_wl_a [dict get $point ic_a] ; lappend renamed $point }
-    set point [gmid::along $renamed id_wl_a $ic $what]
-    return [dict remove $point id_wl_a]
+    if {$ic <= 0} {
+        error "gmid: $what has no logarithm"
+    }
+    set target [expr {log($ic)}]
+    set previous {}
+    foreach point $curve {
+        if {[llength $previous]} {
+            set x0 [expr {log([dict get $previous ic_a])}]
+            set x1 [expr {log([dict get $point ic_a])}]
+            if {$x0 <= $target && $target <= $x1 && $x1 > $x0} {
+                set t [expr {($target - $x0) / ($x1 - $x0)}]
+                set result [dict create]
+                dict for {column v} $point {
+                    dict set result $column [expr {[dict get $previous $column] + $t * ($v - [dict get $previous $column])}]
+                }
+                dict set result ic_a $ic
+                return $result
+            }
+        }
+        set previous $point
+    }
+    error "gmid: $what lies outside the table's range [dict get [lindex $curve 0] ic_a] to [dict get [lindex $curve end] ic_a]"
 }
 
 # rppd sheet resistance in ohm per square

@@ -1,5 +1,7 @@
 # gm/ID characterisation of sg13_hv_nmos, sg13_hv_pmos and npn13G2 with the kit's ngspice models
 
+source [file join [file dirname [file normalize [info script]]] gmid.tcl]
+
 namespace eval sweep {
     variable kit ihp-sg13g2
     variable corners {
@@ -13,10 +15,29 @@ namespace eval sweep {
         sg13_hv_nmos {0.45 0.5 1 2 4 8}
         sg13_hv_pmos {0.4 0.5 1 2 4 8}
     }
-    variable vds_list {0.3 0.8 1.65}
-    variable vsb_list {0 1 2}
+
+    # Vds steps are short where gm/gds turns up past Vdsat, and Vsb steps where
+    # the body effect bends most. Against a sweep in 50 mV steps of Vds at three
+    # corners, gm/gds at gm/ID 4 to 24 /V reads within 5 % from 0.3 to 1 V and
+    # 8 % up to 2 V. Above that impact ionisation bends it down again (16 %),
+    # and under 0.2 V it is up to 35 % off.
+    variable vds_list {0.1 0.2 0.3 0.4 0.55 0.8 1.25 1.85 2.45 3.0}
+    variable vsb_list {0 0.25 0.5 1 2.5}
     variable vgs_step 0.05
     variable vgs_max 3.3
+    variable floor_current 1e-12
+
+    # Printed digits of each MOS column. ID keeps six, because the Vds
+    # interpolation takes gds/ID from the step in ln(ID) between two curves.
+    variable mos_formats {%s %s %s %.4g %.6g %.4g %.4g %.3g %.3g %.3g %.3g %.3g}
+
+    # Width check: narrow and wide gates of one finger against W 10 um, at the
+    # gm/ID the sizing asks for
+    variable check_widths {1 2 4 6 7 8 9 12 20 50 100}
+    variable check_vds {0.3 0.8 1.65}
+    variable check_gm_id {5 6 8 10 12 14 16}
+    variable check_step 0.01
+
     variable vce_list {0.5 1.0}
     variable vbe_range {0.3 1.15 0.0025}
     # collector currents of the npn13G2 table, four a decade
@@ -25,6 +46,7 @@ namespace eval sweep {
         lappend ic_points [expr {pow(10.0, $exponent)}]
     }
     variable mos_vectors {ids gm gds cgg vdss sid sfl lp_ef}
+    variable check_vectors {ids gm gds}
     variable npn_vectors {ic ib gm go cbe cbex cbc cbcx}
     variable runs 0
 }
@@ -88,18 +110,55 @@ proc sweep::mos_deck {device corner temp} {
             }
         }
     }
-    set start [expr {$sign * $vgs_step}]
-    set stop [expr {$sign * $vgs_max}]
-    set step [expr {$sign * $vgs_step}]
-    lappend lines ".control" "set noaskquit" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "save [join $names]"
+    lappend lines {*}[sweep::sweeps $sign $names $vds_list $vgs_step $vgs_max vds]
+    return [join $lines \n]\n
+}
+
+# Gates of every check width and table length at |Vsb| 0, each drain bias one DC sweep
+proc sweep::width_deck {device corner temp} {
+    variable width
+    variable lengths
+    variable check_widths
+    variable check_vds
+    variable check_step
+    variable vgs_max
+    variable check_vectors
+    set sign [expr {$device eq "sg13_hv_pmos" ? -1 : 1}]
+    set lines [list "* width check of $device at $corner, $temp C" [sweep::libs $corner] ".temp $temp" \
+                   "vg g 0 0" "vd d 0 [expr {$sign * [lindex $check_vds 0]}]"]
+    set names {}
+    set index 0
+    foreach l [dict get $lengths $device] {
+        foreach w [list {*}$check_widths $width] {
+            incr index
+            lappend lines "x$index d g 0 0 $device w=${w}u l=${l}u ng=1"
+            foreach vector $check_vectors {
+                lappend names "@[format [sweep::device_name $device] $index]\[$vector\]"
+            }
+        }
+    }
+    lappend lines {*}[sweep::sweeps $sign $names $check_vds $check_step $vgs_max width]
+    return [join $lines \n]\n
+}
+
+# Control section: the gate swept from one step to the top at each drain bias
+proc sweep::sweeps {sign names vds_list step top prefix} {
+    set start [expr {$sign * $step}]
+    set stop [expr {$sign * $top}]
+    # ngspice 45 wrote stale values, without a warning, for every vector of a
+    # save line of about 30,000 characters, so a deck must stay well under that
+    set save "save [join $names]"
+    if {[string length $save] > 16000} {
+        error "sweep: the save line is [string length $save] characters long, over 16000"
+    }
+    set lines [list ".control" "set noaskquit" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" $save]
     foreach vds $vds_list position [lsearch -all $vds_list *] {
         lappend lines "alter vd dc=[expr {$sign * $vds}]"
-        lappend lines "dc vg $start $stop $step"
-        lappend lines "wrdata vds$position.txt [join $names]"
+        lappend lines "dc vg $start $stop [expr {$sign * $step}]"
+        lappend lines "wrdata $prefix$position.txt [join $names]"
     }
     lappend lines "quit" ".endc" ".end"
-    return [join $lines \n]\n
+    return $lines
 }
 
 # npn13G2 at each Vce, base voltage swept, emitter and substrate grounded
@@ -134,6 +193,7 @@ proc sweep::decks {} {
         foreach temp $temps {
             foreach device {sg13_hv_nmos sg13_hv_pmos} {
                 lappend decks [list ${device}_${corner}_$temp $device $corner $temp [sweep::mos_deck $device $corner $temp]]
+                lappend decks [list width_${device}_${corner}_$temp $device $corner $temp [sweep::width_deck $device $corner $temp]]
             }
             lappend decks [list npn13G2_${corner}_$temp npn13G2 $corner $temp [sweep::npn_deck $corner $temp]]
         }
@@ -239,6 +299,22 @@ proc sweep::number {value} {
     return [format %.5g $value]
 }
 
+# Sweep files of one deck, each checked for its point count
+proc sweep::read_sweeps {folder prefix count positions step} {
+    variable vgs_max
+    set points [expr {int(round($vgs_max / $step))}]
+    set sweeps {}
+    foreach position $positions {
+        set path [file join $folder $prefix$position.txt]
+        set rows [sweep::read_wrdata $path $count]
+        if {[llength $rows] != $points} {
+            error "sweep: $path has [llength $rows] points, expected $points"
+        }
+        lappend sweeps $rows
+    }
+    return $sweeps
+}
+
 # Table rows of one MOS deck
 proc sweep::mos_rows {device folder} {
     variable width
@@ -246,19 +322,16 @@ proc sweep::mos_rows {device folder} {
     variable vds_list
     variable vsb_list
     variable mos_vectors
+    variable mos_formats
     variable vgs_step
-    variable vgs_max
+    variable floor_current
     set pi 3.141592653589793
     set limit [expr {1.602176634e-19 / (1.380649e-23 * ([sweep::deck_temp $folder] + 273.15))}]
     set count [llength $mos_vectors]
     set devices [expr {[llength [dict get $lengths $device]] * [llength $vsb_list]}]
-    set points [expr {int(round($vgs_max / $vgs_step))}]
+    set sweeps [sweep::read_sweeps $folder vds [expr {$count * $devices}] [lsearch -all $vds_list *] $vgs_step]
     set table {}
-    foreach vds $vds_list position [lsearch -all $vds_list *] {
-        set rows [sweep::read_wrdata [file join $folder vds$position.txt] [expr {$count * $devices}]]
-        if {[llength $rows] != $points} {
-            error "sweep: $folder/vds$position.txt has [llength $rows] points, expected $points"
-        }
+    foreach vds $vds_list rows $sweeps {
         foreach row $rows {
             set vgs [expr {abs([lindex $row 0])}]
             set index 0
@@ -269,8 +342,11 @@ proc sweep::mos_rows {device folder} {
                     incr index
                     # Deep below threshold with the bulk reverse-biased, junction leakage
                     # outweighs the channel and ids or gm change sign. Such points, and any
-                    # past the thermal limit of gm/ID, are left out of the table.
+                    # past the thermal limit of gm/ID, are left out of the table, and so
+                    # is every point under 1 pA per square, which no bias here runs at
+                    # and which would take a tenth of the table's size.
                     if {$ids <= 0 || $gm <= 0 || $gm / $ids > 1.02 * $limit} continue
+                    if {$ids * $l / $width < $floor_current} continue
                     set gds [expr {abs($gds)}]
                     set gm_gds [expr {$gds > 0 ? $gm / $gds : 1e12}]
                     set ft [expr {$gm / (2 * $pi * abs($cgg))}]
@@ -278,10 +354,9 @@ proc sweep::mos_rows {device folder} {
                     # density at 1 Hz, which falls as 1/f^ef (ef is 1.152 for sg13_hv_pmos)
                     set en_1 [expr {sqrt(abs($sid) + abs($sfl)) / $gm}]
                     set en_10k [expr {sqrt(abs($sid) + abs($sfl) / pow(1e4, $ef)) / $gm}]
-                    lappend table [list $l $vds $vsb [sweep::number $vgs] [sweep::number $ids] \
-                        [sweep::number [expr {$gm / $ids}]] [sweep::number [expr {$ids * $l / double($width)}]] \
-                        [sweep::number $gm_gds] [sweep::number $ft] [sweep::number [expr {abs($vdss)}]] \
-                        [sweep::number [expr {abs($cgg) / $width}]] [sweep::number $en_1] [sweep::number $en_10k]]
+                    set values [list $l $vds $vsb $vgs $ids [expr {$gm / $ids}] $gm_gds $ft [expr {abs($vdss)}] \
+                                    [expr {abs($cgg) / $width}] $en_1 $en_10k]
+                    lappend table [lmap format $mos_formats value $values {format $format $value}]
                 }
             }
         }
@@ -304,6 +379,81 @@ proc sweep::order {a b} {
         if {$x > $y} { return 1 }
     }
     return 0
+}
+
+# Curves of one width deck as a dict of {l w vds} to rows in the order of the
+# table's columns. ID is scaled to W 10 um, so that the lookups' id_wl_a is the
+# device's own ID L/W.
+proc sweep::width_curves {device folder} {
+    variable width
+    variable lengths
+    variable check_widths
+    variable check_vds
+    variable check_vectors
+    variable check_step
+    set limit [expr {1.602176634e-19 / (1.380649e-23 * ([sweep::deck_temp $folder] + 273.15))}]
+    set count [llength $check_vectors]
+    set widths [list {*}$check_widths $width]
+    set devices [expr {[llength [dict get $lengths $device]] * [llength $widths]}]
+    set sweeps [sweep::read_sweeps $folder width [expr {$count * $devices}] [lsearch -all $check_vds *] $check_step]
+    set curves [dict create]
+    foreach vds $check_vds rows $sweeps {
+        foreach row $rows {
+            set vgs [expr {abs([lindex $row 0])}]
+            set index 0
+            foreach l [dict get $lengths $device] {
+                foreach w $widths {
+                    lassign [lrange $row [expr {1 + $index * $count}] [expr {$index * $count + $count}]] ids gm gds
+                    incr index
+                    if {$ids <= 0 || $gm <= 0 || $gm / $ids > 1.02 * $limit} continue
+                    set gds [expr {abs($gds)}]
+                    set scaled [expr {$ids * $width / $w}]
+                    dict lappend curves [list $l $w $vds] [list $l $vds 0 $vgs $scaled [expr {$gm / $ids}] \
+                        [expr {$gds > 0 ? $gm / $gds : 1e12}] 0 0 0 0 0]
+                }
+            }
+        }
+    }
+    return $curves
+}
+
+# Worst deviation of each check width from W 10 um over the drain biases and the
+# gm/ID points: ID/W at equal gm/ID, and gm/ID and gm/gds at equal ID/W, in %
+proc sweep::width_rows {device corner temp folder} {
+    variable width
+    variable lengths
+    variable check_widths
+    variable check_vds
+    variable check_gm_id
+    set curves [dict map {key rows} [sweep::width_curves $device $folder] {gmid::rows_curve $rows}]
+    set table {}
+    foreach l [dict get $lengths $device] {
+        foreach w $check_widths {
+            set worst {0.0 0.0 0.0}
+            set compared 0
+            foreach vds $check_vds {
+                set reference [dict get $curves [list $l $width $vds]]
+                set curve [dict get $curves [list $l $w $vds]]
+                set what "$device W $w um, L $l um at $corner, $temp C, |Vds| $vds"
+                foreach gm_id $check_gm_id {
+                    # a gm/ID past the peak of W 10 um is no operating point of this length
+                    if {[catch {gmid::search $reference gm_id_per_v $gm_id $what} base]} continue
+                    set at_gm_id [gmid::search $curve gm_id_per_v $gm_id $what]
+                    set at_id_wl [gmid::search $curve id_wl_a [expr {[lindex $base 4] * $l / $width}] $what]
+                    set errors [list [expr {[lindex $at_gm_id 4] / [lindex $base 4] - 1}] \
+                                    [expr {[lindex $at_id_wl 5] / [lindex $base 5] - 1}] \
+                                    [expr {[lindex $at_id_wl 6] / [lindex $base 6] - 1}]]
+                    set worst [lmap old $worst new $errors {expr {abs($new) > abs($old) ? $new : $old}}]
+                    incr compared
+                }
+            }
+            if {!$compared} {
+                error "sweep: no gm/ID point of $device L $l um at $corner, $temp C to compare widths at"
+            }
+            lappend table [list $device $corner $temp $l $w {*}[lmap error $worst {format %.2f [expr {100 * $error}]}]]
+        }
+    }
+    return $table
 }
 
 # Table rows of one npn13G2 deck, interpolated at the listed collector currents
@@ -376,6 +526,9 @@ proc sweep::write_table {path header columns rows} {
 }
 
 proc sweep::main {argv} {
+    variable width
+    variable check_vds
+    variable check_gm_id
     set options [dict create -out tech/gmid -work build/sweep -jobs 0]
     foreach {key value} $argv {
         if {![dict exists $options $key]} {
@@ -394,20 +547,24 @@ proc sweep::main {argv} {
 
     set outdir [dict get $options -out]
     file mkdir $outdir
-    set mos_columns {l_um vds_v vsb_v vgs_v id_a gm_id_per_v id_wl_a gm_gds ft_hz vdsat_v cgg_f_per_um en_1hz_v en_10khz_v}
-    set npn_columns {vce_v ic_a vbe_v beta gm_ic_per_v ro_ohm ft_hz}
     set resistors {}
+    set widths {}
     foreach deck $decks {
         lassign $deck name device corner temp
         set folder [file join $workdir $name]
         if {$device eq "npn13G2"} {
             lappend resistors [list $corner $temp [sweep::rppd_ohm $folder]]
-            sweep::write_table [file join $outdir $name.tsv] "npn13G2 Nx=1 at $corner, $temp C" $npn_columns [sweep::npn_rows $folder]
+            sweep::write_table [file join $outdir $name.tsv] "npn13G2 Nx=1 at $corner, $temp C" $gmid::npn_columns [sweep::npn_rows $folder]
+        } elseif {[string match width_* $name]} {
+            lappend widths {*}[sweep::width_rows $device $corner $temp $folder]
         } else {
-            sweep::write_table [file join $outdir $name.tsv] "$device W 10 um at $corner, $temp C" $mos_columns [sweep::mos_rows $device $folder]
+            sweep::write_table [file join $outdir $name.tsv] "$device W $width um at $corner, $temp C" $gmid::mos_columns [sweep::mos_rows $device $folder]
         }
     }
-    sweep::write_table [file join $outdir rppd.tsv] "rppd w 1 um l 20 um, b 0, at each corner" {corner temp_c r_ohm} $resistors
+    sweep::write_table [file join $outdir rppd.tsv] "rppd w 1 um l 20 um, b 0, at each corner" $gmid::rppd_columns $resistors
+    sweep::write_table [file join $outdir width.tsv] \
+        "worst deviation in % from W $width um at |Vds| [join $check_vds {, }] V, |Vsb| 0, gm/ID [join $check_gm_id {, }] /V" \
+        $gmid::width_columns $widths
     puts "sweep: $::sweep::runs ngspice runs with $jobs workers, tables in $outdir"
 }
 

@@ -77,14 +77,14 @@ set corner_libs {
     ff {cornerMOShv.lib mos_ff cornerHBT.lib hbt_bcs cornerRES.lib res_bcs}
 }
 
-test sweep-decks-count {the sweep has 27 decks, 9 of each device, under 27 names} -body {
+test sweep-decks-count {the sweep has 45 decks, 18 of each MOS device (tables and width checks) and 9 of npn13G2, under 45 names} -body {
     set devices [dict create]
     foreach deck $decks {
         dict incr devices [lindex $deck 1]
     }
     list [llength $decks] [llength [lsort -unique [lmap deck $decks {lindex $deck 0}]]] \
         [dict get $devices sg13_hv_nmos] [dict get $devices sg13_hv_pmos] [dict get $devices npn13G2]
-} -result {27 27 9 9 9}
+} -result {45 45 18 18 9}
 
 test sweep-decks-title {every deck begins with a title line naming its corner and temperature} -body {
     set good 0
@@ -96,7 +96,7 @@ test sweep-decks-title {every deck begins with a title line naming its corner an
         }
     }
     set good
-} -result 27
+} -result 45
 
 test sweep-decks-libs {every deck loads the three libraries of its corner, each once} -body {
     set good 0
@@ -109,7 +109,7 @@ test sweep-decks-libs {every deck loads the three libraries of its corner, each 
         }
     }
     set good
-} -result 27
+} -result 45
 
 test sweep-decks-temp {every deck has one .temp line, at its own temperature} -body {
     set good 0
@@ -120,7 +120,23 @@ test sweep-decks-temp {every deck has one .temp line, at its own temperature} -b
         }
     }
     set good
-} -result 27
+} -result 45
+
+test sweep-decks-grids {the sg13_hv_pmos deck at tt, 27 C steps |Vds| from 0.1 to 3.0 V and biases |Vsb| from 0 to 2.5 V} -body {
+    set text [lindex [lsearch -inline -index 0 $decks sg13_hv_pmos_tt_27] 4]
+    set drains [lmap line [lsearch -all -inline [split $text \n] "alter vd dc=*"] {string range $line 12 end}]
+    set bulks [lsort -real -unique [lmap line [lsearch -all -inline -regexp [split $text \n] {^vb\d+ }] {lindex $line 3}]]
+    list $drains $bulks
+} -result {{-0.1 -0.2 -0.3 -0.4 -0.55 -0.8 -1.25 -1.85 -2.45 -3.0} {0 0.25 0.5 1 2.5}}
+
+test sweep-decks-save {a save line of 16,001 characters fails before any run, and one of 16,000 passes} -body {
+    list [llength [sweep::sweeps 1 [list [string repeat v 15995]] {0.8} 0.05 3.3 vds]] \
+        [catch {sweep::sweeps 1 [list [string repeat v 15996]] {0.8} 0.05 3.3 vds} message] $message
+} -result {12 1 {sweep: the save line is 16001 characters long, over 16000}}
+
+test sweep-formats {every MOS table column has its printed format} -body {
+    expr {[llength $sweep::mos_formats] == [llength $gmid::mos_columns]}
+} -result 1
 
 # Kit paths
 
@@ -324,6 +340,51 @@ test sweep-run-again {a failing deck run into the folder of an earlier good run 
     list [catch {sweep::run [list [entry same $quitting_deck]] $dir 1} message] \
         [string match "sweep: ngspice failed in */again/same (see run.log)" $message]
 } -result {1 1}
+
+# Width check
+
+# One width deck cut to W 9 and 10 um at L 0.45 um, run once
+proc width_run {} {
+    set dir [file join $::scratch width]
+    set folder [file join $dir width_sg13_hv_nmos_ss_-40]
+    if {![file exists [file join $folder width2.txt]]} {
+        set saved [list $sweep::check_widths $sweep::lengths]
+        set sweep::check_widths 9
+        dict set sweep::lengths sg13_hv_nmos 0.45
+        try {
+            sweep::run [list [list width_sg13_hv_nmos_ss_-40 - - - [sweep::width_deck sg13_hv_nmos ss -40]]] $dir 1
+        } finally {
+            lassign $saved sweep::check_widths sweep::lengths
+        }
+    }
+    return $folder
+}
+
+proc width_rows {gm_ids} {
+    set saved [list $sweep::check_widths $sweep::lengths $sweep::check_gm_id]
+    set sweep::check_widths 9
+    dict set sweep::lengths sg13_hv_nmos 0.45
+    set sweep::check_gm_id $gm_ids
+    try {
+        return [sweep::width_rows sg13_hv_nmos ss -40 [width_run]]
+    } finally {
+        lassign $saved sweep::check_widths sweep::lengths sweep::check_gm_id
+    }
+}
+
+test sweep-width-row {a width deck of W 9 um at L 0.45 um, ss, -40 C gives its row of the committed width.tsv} -body {
+    set committed {}
+    foreach line [split [slurp [file join $root tech gmid width.tsv]] \n] {
+        if {[string match "sg13_hv_nmos\tss\t-40\t0.45\t9\t*" $line]} {
+            lappend committed [split $line \t]
+        }
+    }
+    list [llength $committed] [expr {[width_rows $sweep::check_gm_id] eq $committed}]
+} -result {1 1}
+
+test sweep-width-unreached {a width check with no gm/ID point on the W 10 um curve fails} -body {
+    width_rows {40}
+} -returnCodes error -result "sweep: no gm/ID point of sg13_hv_nmos L 0.45 um at ss, -40 C to compare widths at"
 
 file delete -force $scratch
 cleanupTests
