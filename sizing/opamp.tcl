@@ -33,7 +33,7 @@ namespace eval sizing {
     variable class_ab_ratio 4
     variable replica_kind half
     variable output_gm_id {n 8 p 8}
-    variable output_l {n 2 p 1}
+    variable output_l {n 4 p 1}
 
     # npn13G2 folding mirror: array size (half the units a side), degeneration
     # drop at tt, 27 C, and the NMOS cascode's margin over its Vdsat
