@@ -296,8 +296,8 @@ These are the findings E1 to E9 of the review made after the primitives and the 
      - Table lookups by gm/ID, at narrow widths and between grid points were off
      - Lookup by gm/ID read ID/W 7.6 % high for sg13_hv_pmos at L = 8 um, devices under 5 um were scaled from the 10 um table, Vsb between grid points put Vgs 4 to 15 mV low, and gm/gds was 13 to 16 % high near Vdsat.
      - medium
-     - Lookups in log current, a finer Vds and Vsb grid reaching the pair's Vds at 1.65 V common mode, and a width floor for every unit device.
-     - ``tests/gmid.test`` compares lookups off the grid and at the floor with fresh ngspice operating points.
+     - Lookups in log current, with a fitted Vds dependence between rows and a cubic in Vsb. Vds from 0.1 to 3.0 V and Vsb from 0 to 2.5 V. A 9 um width floor, under which sg13_hv_nmos at L = 0.45 um, ss, -40 C drifts more than 2 % from the 10 um table, and which the sizing applies to every unit device.
+     - ``tests/gmid.test``: gmid-ngspice-gm-id, gmid-ngspice-vsb, gmid-ngspice-vdsat, gmid-ngspice-pair-vds and gmid-ngspice-width-floor against fresh ngspice operating points, and the range and width-table cases. Wide gates also drift (13 % at 100 um, L = 0.45 um), which the floor does not cover (named in the closing note).
    * - E6
      - The large input pair bought neither stretch row
      - The top sources dominated the 1/f noise, the 8,000 um2 pair took most of a 100,604 um2 area estimate, and the NMOS pair's gm was 1.31 to 1.34 times the PMOS pair's.

@@ -32,9 +32,9 @@ These changes came from repairing the sizing against findings E1 to E7 of the re
 | # | change | reason |
 |---|---|---|
 | R1 | The pair takes `tie gate` (one gate, separate sources) for the PMOS and NMOS cascodes, and the mirror takes `split gate` (an output device with its own gate beside its diode-connected replica) and `split source` (a floating class-AB device with its own source beside its replica). The top sources are a pair whose gates are joined in the schematic, and the NMOS pair's tail is a mirror of its own (`tail_n`). | The cascodes' sources are the folding nodes, so a common-source pair would short them. An output device shares only its source with its replica, and a floating class-AB device only its gate. A 1:1 mirror as top source diode-connects one branch. |
-| R2 | The budget row "bias distribution and class-AB bias, 8 uA PTAT" becomes 4 uA of PTAT bias distribution and two class-AB replica stacks of 3.4 uA each at tt, 27 C, whose current is the mean of the PTAT and flat currents. The output quiescent current is the class-AB loop's solved value, not a branch of its own. A TRIM input stage of 1.2 uA flat is added. The top sources stay at 2 x 17 uA. | With the replicas 1:1 the loop gave 0.15 uA of quiescent current (E2). In weak inversion the loop sets Iq near N M Ir squared over the floating current, so a replica current between PTAT and flat keeps Iq at 33 to 43 uA over the nine conditions while the floating current is PTAT. The total stays at 141 uA at ff, 125 C. |
-| R3 | The output devices are 8 times their replicas and the floating class-AB devices 4 times theirs. The output devices are sized for a gm/ID of 8 at 36 uA at tt, 27 C, the NMOS one at L = 2 um and the PMOS one at L = 1 um. | The NMOS output device's gate at rest is the ceiling of the bottom stack (npn13G2 Vce, degeneration and cascode Vdsat). A wide, weakly inverted device (E3's fix as first planned) leaves it near 0.52 V at ff, 125 C, and the stack does not fit. At 0.3 V common mode the NMOS output device then runs near its Vdsat, so the output stage's gain falls to 4.3 to 9.6, and the first stage's gain carries the row. |
-| R4 | The NMOS cascode gate is biased from a replica of the NMOS output device, so the folding nodes sit 50 mV above the cascode's Vdsat under the NMOS output device's gate at rest, not at a fixed 0.5 V. The PMOS cascode gets its Vdsat and 50 mV in the same way, and the top source the rest of the PMOS output device's Vsg. | The hv NMOS gate voltage at ff, 125 C is about 0.3 V lower than at ss, -40 C, and a fixed folding level either starves the cascode hot or the npn13G2 cold (the margin was 0.053 V at ff, 125 C). Tracking the output device holds the cascode margin everywhere and leaves the npn13G2 Vce at 0.31 V or more. |
-| R5 | The npn13G2 folding mirror has 64 units a side, each its own instance, on an 8 by 16 array in alternating ABBA and BAAB rows, with 0.11 V of degeneration at tt, 27 C in rppd resistors 4 um wide. | Every npn13G2 instance draws its own 10 % emitter area (E1), and the degeneration is held to 0.15 V at 125 C by the stack of R4, so only the unit count is left to average the mismatch. The predicted raw offset is 0.57 to 0.92 mV one sigma, which the trim range covers 4.0 times or more. |
-| R6 | The PMOS input pair is 8 fingers of 62.5 um at L = 4 um (2,000 um2 a side, was 8,000), and the NMOS pair is sized for the PMOS pair's gm/ID at the same current rather than given a scaled tail. | The same W/L keeps gm/ID, so gm1, Cc and the offset barely move, while the pair's area falls by 12,000 um2 (E6). Matching gm/ID in the table gives equal gm without a tail ratio that no 1:N mirror can draw. |
-| R7 | The trim step target is 112 uV (was 105 uV), and the sizing stops where the trim range covers less than 3.5 times the predicted raw sigma at any condition. | A larger step widens the range to about 3.6 mV while the worst step stays at 117 uV, under the 120 uV limit. |
+| R2 | The budget row "bias distribution and class-AB bias, 8 uA PTAT" becomes 4 uA of PTAT bias distribution and two class-AB replica stacks of 3.4 uA each at tt, 27 C, whose current is the mean of the PTAT and flat currents. The output quiescent current is the class-AB loop's solved value, not a branch of its own. A TRIM input stage of 1.2 uA flat is added. The top sources stay at 2 x 17 uA. | With the replicas 1:1 the loop gave 0.15 uA of quiescent current (E2). In weak inversion the loop sets Iq near N M Ir squared over the floating current, so a replica current between PTAT and flat keeps Iq at 30.5 to 43.6 uA over the nine conditions while the floating current is PTAT. The total stays at 141.5 uA at ff, 125 C. |
+| R3 | The output devices are 8 times their replicas and the floating class-AB devices 4 times theirs. The output devices are sized for a gm/ID of 8 at 36 uA at tt, 27 C, the NMOS one at L = 4 um and the PMOS one at L = 1 um, and every unit is held at the tables' 9 um width floor, which sets both output devices' width (72 um). | The NMOS output device's gate at rest is the ceiling of the bottom stack (npn13G2 Vce, degeneration and cascode Vdsat). A wide, weakly inverted device (E3's fix as first planned) leaves it near 0.52 V at ff, 125 C, and the stack does not fit. At 0.3 V common mode the NMOS output device then runs near its Vdsat, so the output stage's gain falls to 3.9 to 9.8, and the first stage's gain carries the row. |
+| R4 | The NMOS cascode gate is biased from a replica of the NMOS output device, so the folding nodes sit 50 mV above the cascode's Vdsat under the NMOS output device's gate at rest, not at a fixed 0.5 V. The PMOS cascode gets its Vdsat and 50 mV in the same way, and the top source the rest of the PMOS output device's Vsg. | The hv NMOS gate voltage at ff, 125 C is about 0.3 V lower than at ss, -40 C, and a fixed folding level either starves the cascode hot or the npn13G2 cold (the margin was 0.053 V at ff, 125 C). Tracking the output device holds the cascode margin at rest everywhere and leaves the npn13G2 Vce at 0.33 V or more. With the follower at 3.0 V the NMOS output gate falls, and the margin there is 41 mV, which the sizing checks. |
+| R5 | The npn13G2 folding mirror has 64 units a side, each its own instance, on an 8 by 16 array in alternating ABBA and BAAB rows, with 0.11 V of degeneration at tt, 27 C in rppd resistors 4 um wide. | Every npn13G2 instance draws its own 10 % emitter area (E1), and the degeneration is held to 0.15 V at 125 C by the stack of R4, so only the unit count is left to average the mismatch. The predicted raw offset is 0.55 to 0.91 mV one sigma, which the trim range covers 3.77 times or more. |
+| R6 | The PMOS input pair is 8 fingers of 62.5 um at L = 4 um (2,000 um2 a side, was 8,000), and the NMOS pair is sized for the PMOS pair's gm/ID at the same current rather than given a scaled tail. | The same W/L keeps gm/ID, so gm1, Cc and the offset barely move, while the pair's area falls by 12,000 um2 (E6). Matching gm/ID in the table gives equal gm without a tail ratio that no 1:N mirror can draw. The ends then match within a few %, but at the handover both pairs run in moderate inversion on half the tail, and the gm spread reads 17 to 19 %, so the 15 % stretch row stays unmet, as do the area and 0.1 to 10 Hz noise rows. |
+| R7 | The sizing stops where the trim range covers less than 3.5 times the predicted raw sigma at any condition. The step target stays at 105 uV. | A step target of 112 uV was tried first and left 2 % to the 120 uV limit (review finding F2), while 105 uV already covers 3.77 sigma. |
