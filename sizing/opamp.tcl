@@ -421,7 +421,7 @@ proc sizing::top_stack {references condition} {
     set rest [sizing::rest $references $condition]
     set tc [dict get $sizes top_cascode]
     set point [sizing::point sg13_hv_pmos $corner $temp [dict get $tc l] [sizing::pair_width $tc] 0.3 0.3 [dict get $currents top_branch]]
-    set cascode [expr {max([dict get $point vdsat_v] + $cascode_margin, 0.3)}]
+    set cascode [expr {[dict get $point vdsat_v] + $cascode_margin}]
     return [list [expr {[dict get $rest p gate] - $cascode}] $cascode]
 }
 

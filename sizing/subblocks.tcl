@@ -154,13 +154,39 @@ proc subblocks::output_gain {work sizes currents predicted} {
     return [list $predicted [dict get $values gain] [dict get $values sink]]
 }
 
+# Series rppd segments of a resistor entry between two nodes
+proc subblocks::chain {name from to resistor} {
+    set lines {}
+    set previous $from
+    set segments [dict get $resistor segments]
+    for {set k 1} {$k <= $segments} {incr k} {
+        set next [expr {$k == $segments ? $to : "$name$k"}]
+        lappend lines "x$name$k $previous $next 0 rppd w=[dict get $resistor w]u l=[dict get $resistor l]u b=0"
+        set previous $next
+    }
+    return $lines
+}
+
+# Control lines that evaluate an expression once for each fixed-seed sample and
+# print its mean and sigma. A reset after setseed draws a fixed sample; the draw
+# made while parsing is not used.
+proc subblocks::sampled {expression} {
+    variable seed
+    variable samples
+    set lines [list ".control" "let samples = $samples" "let ratio = unitvec(samples)"]
+    for {set k 0} {$k < $samples} {incr k} {
+        lappend lines "setseed [expr {$seed + $k}]" "reset" "op" "let ratio\[$k\] = $expression"
+    }
+    lappend lines "let mean = mean(ratio)" "let sigma = sqrt(mean((ratio - mean)^2) * samples / (samples - 1))" \
+        "print mean sigma" ".endc" ".end"
+    return $lines
+}
+
 # 40 fixed-seed samples of the npn13G2 folding mirror with its degeneration.
 # The reference side is diode-connected through an ideal follower, and the
 # output side's collector follows the reference collector, so only mismatch
 # moves the output current.
 proc subblocks::npn_mirror {work sizes currents predicted} {
-    variable seed
-    variable samples
     set bottom [dict get $currents bottom]
     set mirror [dict get $sizes npn_mirror]
     set units [expr {[dict get $mirror rows] * [dict get $mirror columns] / 2}]
@@ -172,21 +198,9 @@ proc subblocks::npn_mirror {work sizes currents predicted} {
         for {set i 1} {$i <= $units} {incr i} {
             lappend lines "xq$side$i c$side b e$side 0 npn13G2 Nx=1"
         }
-        set previous e$side
-        set segments [dict get $resistor segments]
-        for {set k 1} {$k <= $segments} {incr k} {
-            set next [expr {$k == $segments ? 0 : "r$side$k"}]
-            lappend lines "xr$side$k $previous $next 0 rppd w=[dict get $resistor w]u l=[dict get $resistor l]u b=0"
-            set previous $next
-        }
+        lappend lines {*}[subblocks::chain r$side e$side 0 $resistor]
     }
-    # A reset after setseed draws a fixed sample; the draw made while parsing is not used
-    lappend lines ".control" "let samples = $samples" "let ratio = unitvec(samples)"
-    for {set k 0} {$k < $samples} {incr k} {
-        lappend lines "setseed [expr {$seed + $k}]" "reset" "op" "let ratio\[$k\] = i(vcb) / $bottom - 1"
-    }
-    lappend lines "let mean = mean(ratio)" "let sigma = sqrt(mean((ratio - mean)^2) * samples / (samples - 1))" \
-        "print mean sigma" ".endc" ".end"
+    lappend lines {*}[subblocks::sampled "i(vcb) / $bottom - 1"]
     set values [subblocks::ngspice $work npn_mirror [join $lines \n]]
     subblocks::need $values {mean sigma} npn_mirror
     return [list $predicted [dict get $values sigma]]
@@ -195,27 +209,13 @@ proc subblocks::npn_mirror {work sizes currents predicted} {
 # 40 fixed-seed samples of the two degeneration resistors alone, for the
 # resistor term that the mirror run cannot separate from the emitter areas
 proc subblocks::resistors {work sizes predicted} {
-    variable seed
-    variable samples
     set resistor [dict get $sizes npn_degeneration]
     set lines [list "* npn13G2 degeneration resistors of the Ondril op-amp, mismatch check" \
         ".lib cornerRES.lib res_typ_mismatch" ".temp 27" "vtop top 0 0.1"]
     foreach side {a b} {
-        set previous top
-        set segments [dict get $resistor segments]
-        for {set k 1} {$k <= $segments} {incr k} {
-            set next [expr {$k == $segments ? "m$side" : "r$side$k"}]
-            lappend lines "xr$side$k $previous $next 0 rppd w=[dict get $resistor w]u l=[dict get $resistor l]u b=0"
-            set previous $next
-        }
-        lappend lines "v$side m$side 0 0"
+        lappend lines {*}[subblocks::chain r$side top m$side $resistor] "v$side m$side 0 0"
     }
-    lappend lines ".control" "let samples = $samples" "let ratio = unitvec(samples)"
-    for {set k 0} {$k < $samples} {incr k} {
-        lappend lines "setseed [expr {$seed + $k}]" "reset" "op" "let ratio\[$k\] = i(vb) / i(va) - 1"
-    }
-    lappend lines "let mean = mean(ratio)" "let sigma = sqrt(mean((ratio - mean)^2) * samples / (samples - 1))" \
-        "print mean sigma" ".endc" ".end"
+    lappend lines {*}[subblocks::sampled "i(vb) / i(va) - 1"]
     set values [subblocks::ngspice $work resistors [join $lines \n]]
     subblocks::need $values {mean sigma} resistors
     return [list $predicted [dict get $values sigma]]
