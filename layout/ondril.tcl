@@ -244,6 +244,114 @@ proc ondril::cellbox {def} {
     return [ondril::bbox $all]
 }
 
+# One row of kit unit devices with their Metal1 risers, Metal2 buses, tie strips
+# and a guard ring, saved as a cell. nets maps each role to its source, drain and
+# gate net and lists the bus order below and above the row and the port order.
+# Roles in diodes get their drain strapped to their gate. Returns the ring's
+# parameters and the drawn ring.
+proc ondril::unit_row {name unit w row nets ring ring_width diodes} {
+    ondril::begin_cell $name
+    lassign [dict get $unit body] bx1 by1 bx2 by2
+    lassign [ondril::ring::row_space $w $ring_width] space strips
+    set pitch [expr {$bx2 - $bx1 + $space}]
+
+    # bus tracks, Metal2, 0.3 um wide on a 0.6 um pitch
+    set gap [ondril::iu 0.4]
+    set half [ondril::iu 0.15]
+    set track [ondril::iu 0.6]
+    set ports [dict get $nets ports]
+    set ybus [dict create]
+    foreach bus [dict get $nets below] t [lsearch -all [dict get $nets below] *] {
+        dict set ybus bot.$bus [expr {$by1 - $gap - $half - $t * $track}]
+    }
+    foreach bus [dict get $nets above] t [lsearch -all [dict get $nets above] *] {
+        dict set ybus top.$bus [expr {$by2 + $gap + $half + $t * $track}]
+    }
+    set source [dict get $nets source]
+    set drain [dict get $nets drain]
+    set gate [dict get $nets gate]
+
+    # units and their Metal1 risers
+    set taps [dict create]
+    set count [dict create]
+    set side [ondril::iu 0.11]
+    set strip [ondril::iu 0.05]
+    lassign [dict get $unit left] lx1 ly1 lx2 ly2
+    lassign [dict get $unit right] rx1 ry1 rx2 ry2
+    lassign [dict get $unit gatecontact] gx1 gy1 gx2 gy2
+    foreach role $row i [lsearch -all $row *] {
+        set x [expr {$i * $pitch - $bx1}]
+        dict incr count $role
+        ondril::place $unit $role[dict get $count $role] $x 0
+
+        set down [list $lx1 $lx2 $ly1 [dict get $source $role]]
+        if {$role in $diodes} {
+            # The drain contact sits 0.08 um from the gate contact's Metal1, under the
+            # M1 spacing, so the diode strap joins the two above the diffusion.
+            ondril::paint metal1 [expr {$x + $gx2}] [expr {$ry2 - $strip}] [expr {$x + $rx2 + $strip}] $gy2
+        } else {
+            lappend down $rx1 $rx2 $ry1 [dict get $drain $role]
+        }
+        foreach {cx1 cx2 cy1 net} $down {
+            set cx [expr {$x + ($cx1 + $cx2) / 2}]
+            set yv [dict get $ybus bot.$net]
+            ondril::paint metal1 [expr {$x + $cx1 - $strip}] [expr {$yv - $half}] [expr {$x + $cx2 + $strip}] [expr {$cy1 + $strip}]
+            ondril::via1 $cx $yv
+            dict lappend taps bot.$net $cx
+        }
+        set net [dict get $gate $role]
+        set cx [expr {$x + ($gx1 + $gx2) / 2}]
+        set yv [dict get $ybus top.$net]
+        ondril::paint metal1 [expr {$cx - $side}] $gy1 [expr {$cx + $side}] [expr {$yv + $half}]
+        ondril::via1 $cx $yv
+        dict lappend taps top.$net $cx
+    }
+
+    # tie strips in the gaps between tall units
+    if {$strips} {
+        set rails [list [dict get $ybus bot.B] [dict get $ybus top.B]]
+        for {set i 0} {$i < [llength $row] - 1} {incr i} {
+            set x [expr {$i * $pitch + $bx2 - $bx1 + $space / 2}]
+            ondril::ring::strip $ring $x $ring_width [list $by1 $by2] $rails
+        }
+    }
+
+    # signal buses, at least 0.6 um long for the Metal2 minimum area (M2.d)
+    dict for {key xs} $taps {
+        if {[string match *.B $key]} continue
+        set yv [dict get $ybus $key]
+        lassign [ondril::bus_span $xs $side] x1 x2
+        ondril::paint metal2 $x1 [expr {$yv - $half}] $x2 [expr {$yv + $half}]
+        set port [lindex [split $key .] 1]
+        set index [expr {[lsearch $ports $port] + 1}]
+        ondril::port $port metal2 $x1 [expr {$yv - $half}] $x2 [expr {$yv + $half}] $index
+    }
+
+    # ring around everything but the rail buses
+    set n [llength $row]
+    set xlast [expr {($n - 1) * $pitch + $bx2 - $bx1}]
+    set ylow [expr {[dict get $ybus bot.B] - $half}]
+    set yhigh [expr {[dict get $ybus top.B] + $half}]
+    set clear [ondril::iu 0.5]
+    set inner [list [expr {-$clear}] [expr {$ylow - $clear}] [expr {$xlast + $clear}] [expr {$yhigh + $clear}]]
+    set ringparams [dict create kind $ring box $inner width $ring_width net B index [llength $ports]]
+    set drawn [ondril::ring::draw $ringparams]
+
+    # rail buses reach the ring's Metal1 on both sides
+    lassign [dict get $drawn outer] ox1 oy1 ox2 oy2
+    set mid [expr {[dict get $drawn width] / 2}]
+    foreach key {bot.B top.B} {
+        set yv [dict get $ybus $key]
+        set x1 [expr {$ox1 + $mid}]
+        set x2 [expr {$ox2 - $mid}]
+        ondril::paint metal2 [expr {$x1 - $side}] [expr {$yv - $half}] [expr {$x2 + $side}] [expr {$yv + $half}]
+        ondril::via1 $x1 $yv
+        ondril::via1 $x2 $yv
+    }
+    ondril::save_cell $name
+    return [list $ringparams $drawn]
+}
+
 # SPICE subcircuit of a cell
 proc ondril::write_spice {name ports lines} {
     set out [open [file join $ondril::outdir $name.spice] w]
