@@ -314,10 +314,18 @@ proc sizing::loop_gate {side corner temp replica floating vout} {
 }
 
 # Split of the floating current that sinks a load current at the output; a
-# positive load current flows from the output into the load
+# positive load current flows from the output into the load. Each solve is kept,
+# because the rest point is asked for by the fold, the top stack and the supply.
 proc sizing::classab {corner temp currents vout load} {
+    variable solved
+    variable sizes
     set total [dict get $currents top_branch]
     set replica [dict get $currents replica]
+    set key [list $corner $temp $total $replica $vout $load \
+        [lmap entry {output_n output_p class_ab_n class_ab_p} {dict get $sizes $entry}]]
+    if {[info exists solved] && [dict exists $solved $key]} {
+        return [dict get $solved $key]
+    }
     set low [expr {1e-3 * $total}]
     set high [expr {$total - $low}]
     foreach pass [lrepeat 40 x] {
@@ -329,7 +337,8 @@ proc sizing::classab {corner temp currents vout load} {
         # and raises the PMOS output's drive
         if {$balance > 0} { set high $x } else { set low $x }
     }
-    return [dict create n $n p $p floating_n $x floating_p [expr {$total - $x}]]
+    dict set solved $key [dict create n $n p $p floating_n $x floating_p [expr {$total - $x}]]
+    return [dict get $solved $key]
 }
 
 # The replica current at tt, 27 C that gives the target quiescent current
@@ -425,16 +434,10 @@ proc sizing::top_stack {references condition} {
     return [list [expr {[dict get $rest p gate] - $cascode}] $cascode]
 }
 
-# Class-AB loop at rest, kept per condition
+# Class-AB loop at rest
 proc sizing::rest {references condition} {
-    variable rest_cache
-    variable sizes
     variable vdd
-    set key [list $condition [dict get $sizes replica_a]]
-    if {![info exists rest_cache] || ![dict exists $rest_cache $key]} {
-        dict set rest_cache $key [sizing::classab {*}$condition [sizing::currents $references $condition] [expr {$vdd / 2}] 0]
-    }
-    return [dict get $rest_cache $key]
+    return [sizing::classab {*}$condition [sizing::currents $references $condition] [expr {$vdd / 2}] 0]
 }
 
 # Raw offset
@@ -662,7 +665,6 @@ proc sizing::predict {corner temp references} {
 
     # supply, with the solved quiescent current and both replica stacks
     set rest [sizing::output $corner $temp $references $currents [expr {$vdd / 2}]]
-    sizing::rest $references $condition
     set quiescent [dict get $rest quiescent]
     set idd [expr {$quiescent + 2 * [dict get $currents replica]}]
     foreach name {ptat_core bias tail top tracker dac trim_inputs} {
