@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all cells signoff test unit pending clean tables tables-check sizes sizes-check
+.PHONY: all cells signoff test unit pending clean tables tables-check sizes sizes-check symbols symbols-check schematic
 
 all: signoff
 
@@ -29,7 +29,7 @@ pending:
 	@echo "signoff/pending, items not met yet:"
 	@cat signoff/pending
 
-test: unit tables-check sizes-check signoff pending
+test: unit tables-check sizes-check signoff symbols-check pending
 
 clean:
 	rm -rf build
@@ -51,3 +51,23 @@ sizes-check:
 	tclsh sizing/opamp.tcl -sizes build/sizing/opamp_sizes.tcl -doc build/sizing/sizing.md
 	diff sizing/opamp_sizes.tcl build/sizing/opamp_sizes.tcl
 	diff doc/sizing.md build/sizing/sizing.md
+
+# xschem symbols of the opamp_ cells, typed from the .subckt lines in build/cells
+symbols: cells
+	tclsh schematic/symbols.tcl
+
+symbols-check:
+	tclsh schematic/symbols.tcl -check
+
+# block schematics schematic/*.sch as subcircuits, testbenches schematic/benches/*.sch as decks
+BLOCKS := $(patsubst schematic/%.sch,build/schematic/%.spice,$(wildcard schematic/*.sch))
+BENCHES := $(patsubst schematic/benches/%.sch,build/benches/%.spice,$(wildcard schematic/benches/*.sch))
+SCHEMATIC_SOURCES := schematic/netlist.tcl $(wildcard schematic/*.sch schematic/*.sym schematic/*/*.sch schematic/*/*.sym)
+
+schematic: $(BLOCKS) $(BENCHES)
+
+build/schematic/%.spice: schematic/%.sch $(SCHEMATIC_SOURCES)
+	tclsh schematic/netlist.tcl -subckt $< $@
+
+build/benches/%.spice: schematic/benches/%.sch $(SCHEMATIC_SOURCES)
+	tclsh schematic/netlist.tcl $< $@

@@ -47,6 +47,9 @@ Everything is written under `build/`. Only a last line of `SIGNOFF PASS` from `s
 | `layout/flatten.tcl` | flat layout and flat extraction of every cell, for the geometry and rule checks |
 | `check/geometry.tcl` | centroid error, untied dummies, ratio error and ring gaps, a command bench of `signoff` |
 | `check/rules.tcl` | margins to LU.b and the wide-metal spacing rules, a command bench of `signoff` (the kit's DRC deck stays the verdict) |
+| `schematic/symbols.tcl` | one xschem symbol for every `opamp_` cell, typed from the `.subckt` line of its netlist in `build/cells` (`-check` only compares, and `make symbols-check` fails while they differ) |
+| `schematic/netlist.tcl` | netlists a schematic with the kit's xschemrc and `schematic/` on the library path, as a subcircuit (`-subckt`, for `schematic/*.sch`) or as a testbench deck (`schematic/benches/*.sch`), and fails on a missing symbol or schematic |
+| `schematic/primitives/` | the symbols of `schematic/symbols.tcl` (generated, committed), each a type=primitive subcircuit call whose body is the generator's netlist |
 | `signoff/` | configurations, the locked limits files and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs we write), `faults/` (deliberate-bug patches), `misses` (failing cases that stay in) |
 | `doc/` | design notes and the design review table |
