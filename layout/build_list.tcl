@@ -5,6 +5,7 @@ namespace eval ondril::build {
     variable procedures {
         pair   ondril::pair::draw
         mirror ondril::mirror::draw
+        device ondril::device::draw
         ring   ondril::ring::cell
         cmim   ondril::cmim::draw
         rppd   ondril::rppd::draw
@@ -46,6 +47,9 @@ proc ondril::build::samples {} {
         mirror_n_source_1to2 mirror {type n split source w 2.0 l 1.0 ratio 2 dummies 1 ring psub ring_width 0.34}
         mirror_p_source_1to1 mirror {type p split source w 2.0 l 1.0 ratio 1 dummies 1 ring nwell ring_width 0.34}
         mirror_p_w24_1to2    mirror {type p w 24.0 l 1.0 ratio 2 dummies 1 ring nwell ring_width 0.34}
+        device_n_1     device {type n w 2.0 l 1.0 units 1 dummies 1 ring psub ring_width 0.34}
+        device_p_3     device {type p w 2.0 l 1.0 units 3 dummies 1 ring nwell ring_width 0.34}
+        device_n_w24_2 device {type n w 24.0 l 1.0 units 2 dummies 1}
         ring_psub     ring   {kind psub width 0.34 net VSS device sg13_hv_nmos w 2.0 l 1.0}
         ring_nwell    ring   {kind nwell width 0.34 net NW device sg13_hv_pmos w 2.0 l 1.0}
         cmim_pair     cmim   {size 5.0 units {1 1} dummies 1}

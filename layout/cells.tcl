@@ -3,7 +3,7 @@
 # Magic reads this script on standard input, so paths are from the project root
 set here layout
 set sizes_path sizing/opamp_sizes.tcl
-foreach part {ondril ring pair mirror cmim_array rppd_array npn_array build_list} {
+foreach part {ondril ring pair mirror device cmim_array rppd_array npn_array build_list} {
     source [file join $here $part.tcl]
 }
 

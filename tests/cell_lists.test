@@ -57,7 +57,7 @@ test build-opamp-cells {each entry becomes opamp_ENTRY with its generator's keys
 
 test build-unknown-generator {an entry whose generator has no drawing procedure stops the build and is named} -body {
     ondril::build::opamp_cells {bias_dac {generator dac bits 4}}
-} -returnCodes error -result {ondril: sizes entry bias_dac names generator 'dac', which has no drawing procedure (pair, mirror, ring, cmim, rppd, npn)}
+} -returnCodes error -result {ondril: sizes entry bias_dac names generator 'dac', which has no drawing procedure (pair, mirror, device, ring, cmim, rppd, npn)}
 
 test build-no-generator {an entry without a generator stops the build and is named} -body {
     ondril::build::opamp_cells {input_p {type p w 125.0}}
@@ -78,7 +78,7 @@ test build-bad-name {an entry name that cannot name a cell is refused} -body {
 test build-samples-first {the samples come first, then the sizes cells in the file's order} -body {
     set names [ondril::build::names [ondril::build::cells $sample]]
     list [lindex $names 0] [lrange $names end-2 end] [llength $names]
-} -result {pair_p_4 {npn_pair_2x2 opamp_input_p opamp_tail} 36}
+} -result {pair_p_4 {npn_pair_2x2 opamp_input_p opamp_tail} 39}
 
 test build-read-missing {a missing sizes file is refused} -body {
     ondril::build::read_sizes [file join [temporaryDirectory] nothing_here.tcl]

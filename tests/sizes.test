@@ -4,13 +4,14 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {ondril ring pair mirror cmim_array rppd_array npn_array build_list} {
+foreach part {ondril ring pair mirror device cmim_array rppd_array npn_array build_list} {
     source [file join $root layout $part.tcl]
 }
 
 set checks {
     pair   ondril::pair::check
     mirror ondril::mirror::check
+    device ondril::device::check
     ring   ondril::ring::check
     cmim   ondril::cmim::check
     rppd   ondril::rppd::check

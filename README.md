@@ -38,6 +38,7 @@ Everything is written under `build/`. Only a last line of `SIGNOFF PASS` from `s
 | `layout/ring.tcl` | substrate (`psub`) and n-well guard rings, and the tie strips that go between units taller than 20 um (LU.a, LU.b) |
 | `layout/pair.tcl` | common-centroid pair in one ABBA row with dummies and a ring, tied at the source (ports DA DB GA GB S B) or at the gate for a cascode (DA DB G SA SB B) |
 | `layout/mirror.tcl` | interdigitated 1:N current mirror in one row, reference units at the centre, with dummies and a ring; the output may have its own gate (split gate, ports DR DO GO S B) or both sides their own sources (split source, DR DO SR SO B) |
+| `layout/device.tcl` | one transistor of 1 to 16 equal parallel units in a row with dummies and a ring, for the followers, current sources and diodes of the bias network (ports D G S B, a diode has D and G joined by the cell above) |
 | `layout/cmim_array.tcl` | common-centroid array of cap_cmim units for one or two capacitors, with a ring of dummy units |
 | `layout/rppd_array.tcl` | matched rppd resistors of 2 to 32 interleaved series segments in one row with dummies, Metal1 straps and a substrate ring |
 | `layout/npn_array.tcl` | arrays of the kit's npn13G2 cell on one emitter grid, with side buses and a substrate ring |
