@@ -388,13 +388,15 @@ proc ondril::npn::draw {name params} {
     set drawn [ondril::ring::draw $ringparams]
     ondril::save_cell $name
 
-    # netlist, one line per unit
+    # netlist, one line per unit. Self-heating is switched off: at under 1 uW a
+    # unit heats by a few mK, and with it on the amplifier's operating point
+    # fails to converge at -40 C and 125 C.
     set lines {}
     dict for {letter device} $devices {
         set nets [lmap key {collector base emitter} {dict get $device $key}]
         set unit_name [dict get $device name]
         for {set k 1} {$k <= [dict get $counts $unit_name]} {incr k} {
-            lappend lines "X${unit_name}_$k [join $nets] $substrate npn13G2 Nx=1"
+            lappend lines "X${unit_name}_$k [join $nets] $substrate npn13G2 Nx=1 selft=0"
         }
     }
     ondril::write_spice $name $ports $lines

@@ -15,10 +15,10 @@ namespace eval sizing {
     # replica stacks and the output stage are solved
     variable branches {
         ptat_core   4e-6   ptat
-        bias        4e-6   ptat
+        bias        7.7e-6 ptat
+        bias_flat   2.2e-6 flat
         tail        14e-6  ptat
         top         34e-6  ptat
-        tracker     3e-6   ptat
         dac         1e-6   flat
         trim_inputs 1.2e-6 flat
     }
@@ -49,6 +49,9 @@ namespace eval sizing {
     variable follower_gate 12e-12
     variable rload 20e3
     variable gbw_min 2.3e6
+    # the loop bench crosses about a fifth below gm1 / 2 pi Cc, so Cc is
+    # sized for 2.6 MHz to land above 2 MHz at ss, 125 C
+    variable gbw_target 2.6e6
     variable supply_max 150e-6
     variable vce_max 1.5
     variable vce_min 0.3
@@ -180,13 +183,18 @@ proc sizing::squares {entry} {
     return [expr {[dict get $entry segments] * [dict get $entry l] / [dict get $entry w]}]
 }
 
+proc sizing::device_entry {type w l units} {
+    return [dict create generator device type $type w $w l $l units $units dummies 1 \
+        ring [expr {$type eq "p" ? "nwell" : "psub"}] ring_width 0.34]
+}
+
 proc sizing::npn_entry {rows columns assign devices {ratio {}}} {
     return [dict create generator npn rows $rows columns $columns assign $assign devices $devices \
         ratio $ratio substrate SUB ring_width 0.34]
 }
 
 proc sizing::cmim_entry {size units} {
-    return [dict create generator cmim size $size units [list $units] dummies 1]
+    return [dict create generator cmim size $size units $units dummies 1]
 }
 
 # Drawn widths of a mirror's reference and output sides
@@ -507,13 +515,68 @@ proc sizing::offsets {corner temp references gm1 currents} {
         mirror_rel [expr {sqrt(2) * sqrt($area ** 2 + $resistor ** 2)}]]
 }
 
+# Bias network, in units of the PTAT mirror's 1 uA unit at tt, 27 C. The
+# cascode gates come from replicas of the output devices at about a tenth of
+# their density, so the cascodes keep their margin as the output gates move
+# with corner and temperature. Widths marked as trimmed were set from the
+# operating point of the amplifier at tt, 27 C.
+proc sizing::bias_entries {} {
+    variable sizes
+    set unit [dict get $sizes ptat_mirror]
+    set pw [dict get $unit w]
+    set pl [dict get $unit l]
+    set output_n [dict get $sizes output_n]
+    set output_p [dict get $sizes output_p]
+    set top [dict get $sizes top_source]
+    set cascode [dict get $sizes top_cascode]
+    set top_finger [expr {[sizing::branch top] / 2 / [dict get $top fingers]}]
+
+    # start-up: the trickle holds the injector on until the core conducts
+    dict set sizes startup_trickle [sizing::device_entry p 0.5 100 1]
+    dict set sizes startup_detector [sizing::device_entry n 9.0 4 1]
+    dict set sizes startup_injector [sizing::device_entry n 9.0 2 2]
+
+    # NMOS PTAT reference and the sinks it feeds
+    dict set sizes bias_n_feed [sizing::device_entry p $pw $pl 1]
+    dict set sizes bias_n [sizing::device_entry n 9.0 4 1]
+    # l 5 takes out the 20 % that the tail mirror gains at its high Vds (trimmed)
+    dict set sizes tail_reference [sizing::device_entry n 9.0 5 2]
+    dict set sizes top_reference [sizing::device_entry n 9.0 4 1]
+    dict set sizes top_bias [sizing::device_entry p [sizing::grid_w [expr {1.06 * [dict get $top w] * 1e-6 / $top_finger}]] [dict get $top l] 1]
+
+    # base-current helper, limited so that a saturated mirror cannot draw more
+    dict set sizes helper_limit [sizing::device_entry p $pw $pl 2]
+    dict set sizes helper_sink [sizing::device_entry n 9.0 4 1]
+
+    # cascode gates
+    dict set sizes ncas_feed [sizing::device_entry p $pw $pl 1]
+    dict set sizes ncas_shift [sizing::device_entry n 9.0 1 1]
+    dict set sizes ncas_replica [sizing::device_entry n [dict get $output_n w] [dict get $output_n l] 2]
+    dict set sizes pcas_replica [sizing::device_entry p [dict get $output_p w] [dict get $output_p l] 9]
+    dict set sizes pcas_shift [sizing::device_entry p [sizing::grid_w [expr {2 * [dict get $cascode fingers] * [dict get $cascode w] * 1e-6 / ([sizing::branch top] / 2) / 2}]] [dict get $cascode l] 1]
+    dict set sizes pcas_sink [sizing::device_entry n 9.0 4 1]
+
+    # flat reference, the Vbe part through the follower and the PTAT part from the NMOS reference
+    dict set sizes flat_follower [sizing::device_entry n 9.0 2 1]
+    dict set sizes flat_ptat [sizing::device_entry n 9.0 9 1]
+    dict set sizes flat_p [sizing::device_entry p $pw $pl 1]
+    dict set sizes flat_n_feed [sizing::device_entry p $pw $pl 1]
+    dict set sizes flat_n [sizing::device_entry n 9.0 4 1]
+
+    # class-AB replica stacks, 2 uA PTAT and a flat part each (flat part trimmed)
+    dict set sizes replica_sink_ptat [sizing::device_entry n 9.0 4 2]
+    dict set sizes replica_sink_flat [sizing::device_entry n 11.5 4 1]
+    dict set sizes replica_source_ptat [sizing::device_entry p $pw $pl 2]
+    dict set sizes replica_source_flat [sizing::device_entry p 14.6 4 1]
+}
+
 # The device list, sized at tt, 27 C
 proc sizing::size {references} {
     variable sizes
     variable vre
     variable cload
     variable follower_gate
-    variable gbw_min
+    variable gbw_target
     variable mim_density
     variable mim_factor
     variable mim_unit_um
@@ -556,7 +619,7 @@ proc sizing::size {references} {
         A {name QA collector CA base B emitter EA}
         B {name QB collector CB base B emitter EB}}]
     dict set sizes npn_degeneration [sizing::rppd_entry $re_width [expr {$vre / $bottom / $sheet}] 2]
-    dict set sizes base_helper [sizing::mirror_entry n [sizing::width_for sg13_hv_nmos 1 0.8 0.5 1e-6 12] 1 1]
+    dict set sizes helper [sizing::device_entry n [sizing::width_for sg13_hv_nmos 1 0.8 0.5 1e-6 12] 1 1]
 
     # output stage: output devices N times their replicas, floating class-AB
     # devices M times theirs
@@ -568,11 +631,12 @@ proc sizing::size {references} {
         dict set sizes class_ab_$side [sizing::mirror_entry $side [sizing::grid_w [sizing::floor_w $unit]] 1 $class_ab_ratio source]
     }
 
-    # tails, common-mode tracker and switch
+    # tails and the handover switch
     dict set sizes tail [sizing::mirror_entry p [sizing::width_for sg13_hv_pmos 4 0.3 0 2e-6 8] 4 7]
     dict set sizes tail_n [sizing::mirror_entry n [sizing::width_for sg13_hv_nmos 4 0.3 0 $tail 8] 4 1]
-    dict set sizes cm_switch [sizing::pair_entry p [sizing::pair_fingers [sizing::width_for sg13_hv_pmos 1 0.8 0 $tail 10] 2] 1 2]
-    dict set sizes cm_tracker [sizing::pair_entry p [sizing::pair_fingers [sizing::width_for sg13_hv_pmos 2 0.8 0 [expr {[sizing::branch tracker] / 2}] 15] 2] 2 2]
+    # the switch gate is the PMOS cascode gate; L = 2 um puts the handover
+    # near 2.0 V common mode at tt, 27 C
+    dict set sizes cm_switch [sizing::pair_entry p [sizing::pair_fingers [sizing::width_for sg13_hv_pmos 1 0.8 0 $tail 10] 2] 2 2]
 
     # PTAT core and flat reference
     set design [dict get $references design]
@@ -582,7 +646,8 @@ proc sizing::size {references} {
     dict set sizes ptat_resistor [sizing::rppd_entry 1 [dict get $design squares] 1]
     dict set sizes flat_resistor [sizing::rppd_entry 0.5 [dict get $design flat_squares] 1]
     dict set sizes ptat_mirror [sizing::mirror_entry p [sizing::width_for sg13_hv_pmos 4 0.8 0 2e-6 8] 4 1]
-    dict set sizes startup [sizing::mirror_entry n [sizing::floor_w 0.3] 8 1]
+    dict set sizes ptat_cascode [sizing::pair_entry n 9.0 2 1 gate]
+    sizing::bias_entries
 
     # class-AB replica current for the target quiescent current
     sizing::solve_replica $references
@@ -590,15 +655,17 @@ proc sizing::size {references} {
     # compensation from the slow, hot corner, at the common mode of least gm
     variable cm_points
     set gm1 [tcl::mathfunc::min {*}[lmap cm $cm_points {sizing::gm_input ss 125 $references $cm}]]
-    set cc_wcs [expr {$gm1 / (2 * 3.141592653589793 * $gbw_min)}]
+    set cc_wcs [expr {$gm1 / (2 * 3.141592653589793 * $gbw_target)}]
     set unit [expr {$mim_density * $mim_unit_um * $mim_unit_um}]
-    set units [expr {int(floor($cc_wcs / [dict get $mim_factor ss] / $unit))}]
-    dict set sizes miller_cap [sizing::cmim_entry $mim_unit_um $units]
-    set cc [expr {$units * $unit}]
+    # one half of Cc to each output gate, each half an even count of units
+    set half [expr {2 * int(floor($cc_wcs / [dict get $mim_factor ss] / $unit / 4))}]
+    dict set sizes miller_cap [sizing::cmim_entry $mim_unit_um [list $half $half]]
+    set cc [expr {2 * $half * $unit}]
     set currents [sizing::currents $references {tt 27}]
     set out [sizing::output tt 27 $references $currents 1.65]
     set rz [expr {(1 + ($cload + $follower_gate) / $cc) / [dict get $out gm2]}]
-    dict set sizes nulling_res [sizing::rppd_entry 1 [expr {$rz / $sheet}] 1]
+    # each half of Cc has its own resistor of twice the single-capacitor value
+    dict set sizes nulling_res [sizing::rppd_entry 1 [expr {2 * $rz / $sheet}] 2]
 
     # trim DAC, binary-weighted units of a flat current; its generator comes with the trim
     set lsb [expr {$step_target * [sizing::gm1 tt 27 $references]}]
@@ -667,7 +734,7 @@ proc sizing::predict {corner temp references} {
     set rest [sizing::output $corner $temp $references $currents [expr {$vdd / 2}]]
     set quiescent [dict get $rest quiescent]
     set idd [expr {$quiescent + 2 * [dict get $currents replica]}]
-    foreach name {ptat_core bias tail top tracker dac trim_inputs} {
+    foreach name {ptat_core bias bias_flat tail top dac trim_inputs} {
         set idd [expr {$idd + [dict get $currents $name]}]
         dict set f current.$name [dict get $currents $name]
     }
@@ -696,14 +763,14 @@ proc sizing::predict {corner temp references} {
     dict set f gm1 $gm1
 
     # loop
-    set cc [expr {[lindex [dict get $sizes miller_cap units] 0] * $mim_density * $mim_unit_um * $mim_unit_um * [dict get $mim_factor $corner]}]
+    set cc [expr {[tcl::mathop::+ {*}[dict get $sizes miller_cap units]] * $mim_density * $mim_unit_um * $mim_unit_um * [dict get $mim_factor $corner]}]
     dict set f cc $cc
     set gbw [expr {$gm1 / (2 * $pi * $cc)}]
     dict set f gbw $gbw
     set gm2 [dict get $rest gm2]
     dict set f gm2 $gm2
     set p2 [expr {$gm2 / (2 * $pi * ($cload + $follower_gate))}]
-    set rz [expr {[sizing::squares [dict get $sizes nulling_res]] * $sheet}]
+    set rz [expr {[sizing::squares [dict get $sizes nulling_res]] * $sheet / 2}]
     set zero [expr {1.0 / (2 * $pi * $cc * ($rz - 1.0 / $gm2))}]
     set c1 [expr {[dict get $rest p cgg] + [dict get $rest n cgg]}]
     set p3 [expr {1.0 / (2 * $pi * $rz * $c1)}]
@@ -844,6 +911,9 @@ proc sizing::area {} {
             }
             cmim {
                 set devices [expr {$devices + 1.3 * [tcl::mathop::+ {*}[dict get $size units]] * pow([dict get $size size], 2) / $area_overhead}]
+            }
+            device {
+                set devices [expr {$devices + ([dict get $size units] + 2 * [dict get $size dummies]) * [dict get $size w] * [dict get $size l]}]
             }
             npn {
                 set devices [expr {$devices + [dict get $size rows] * [dict get $size columns] * 25.0}]

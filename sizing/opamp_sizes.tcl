@@ -9,23 +9,47 @@ set ondril_sizes {
         A {name QA collector CA base B emitter EA}
         B {name QB collector CB base B emitter EB}} ratio {} substrate SUB ring_width 0.34}
     npn_degeneration   {generator rppd w 4 l 35.2 segments 2 resistors 2 dummies 1 ring_width 0.34}
-    base_helper        {generator mirror type n split none w 9.0 l 1 ratio 1 dummies 1 ring psub ring_width 0.34}
+    helper             {generator device type n w 9.0 l 1 units 1 dummies 1 ring psub ring_width 0.34}
     output_p           {generator mirror type p split gate w 9.0 l 1 ratio 8 dummies 1 ring nwell ring_width 0.34}
     class_ab_p         {generator mirror type p split source w 14.87 l 1 ratio 4 dummies 1 ring nwell ring_width 0.34}
     output_n           {generator mirror type n split gate w 9.0 l 4 ratio 8 dummies 1 ring psub ring_width 0.34}
     class_ab_n         {generator mirror type n split source w 9.0 l 1 ratio 4 dummies 1 ring psub ring_width 0.34}
     tail               {generator mirror type p split none w 11.52 l 4 ratio 7 dummies 1 ring nwell ring_width 0.34}
     tail_n             {generator mirror type n split none w 24.97 l 4 ratio 1 dummies 1 ring psub ring_width 0.34}
-    cm_switch          {generator pair type p tie source w 16.0 l 1 fingers 2 dummies 1 ring nwell ring_width 0.34}
-    cm_tracker         {generator pair type p tie source w 11.78 l 2 fingers 2 dummies 1 ring nwell ring_width 0.34}
+    cm_switch          {generator pair type p tie source w 16.0 l 2 fingers 2 dummies 1 ring nwell ring_width 0.34}
     ptat_npn           {generator npn rows 3 columns 3 assign AAAABAAAA devices {
         A {name Q8 collector C8 base B emitter E8}
         B {name Q1 collector C1 base B emitter E1}} ratio {{Q8 Q1 8}} substrate SUB ring_width 0.34}
     ptat_resistor      {generator rppd w 1 l 52.89 segments 2 resistors 1 dummies 1 ring_width 0.34}
     flat_resistor      {generator rppd w 0.5 l 75.13 segments 28 resistors 1 dummies 1 ring_width 0.34}
     ptat_mirror        {generator mirror type p split none w 11.45 l 4 ratio 1 dummies 1 ring nwell ring_width 0.34}
-    startup            {generator mirror type n split none w 9.0 l 8 ratio 1 dummies 1 ring psub ring_width 0.34}
-    miller_cap         {generator cmim size 10 units 50 dummies 1}
-    nulling_res        {generator rppd w 1 l 23.97 segments 2 resistors 1 dummies 1 ring_width 0.34}
+    ptat_cascode       {generator pair type n tie gate w 9.0 l 2 fingers 1 dummies 1 ring psub ring_width 0.34}
+    startup_trickle    {generator device type p w 0.5 l 100 units 1 dummies 1 ring nwell ring_width 0.34}
+    startup_detector   {generator device type n w 9.0 l 4 units 1 dummies 1 ring psub ring_width 0.34}
+    startup_injector   {generator device type n w 9.0 l 2 units 2 dummies 1 ring psub ring_width 0.34}
+    bias_n_feed        {generator device type p w 11.45 l 4 units 1 dummies 1 ring nwell ring_width 0.34}
+    bias_n             {generator device type n w 9.0 l 4 units 1 dummies 1 ring psub ring_width 0.34}
+    tail_reference     {generator device type n w 9.0 l 5 units 2 dummies 1 ring psub ring_width 0.34}
+    top_reference      {generator device type n w 9.0 l 4 units 1 dummies 1 ring psub ring_width 0.34}
+    top_bias           {generator device type p w 12.44 l 8 units 1 dummies 1 ring nwell ring_width 0.34}
+    helper_limit       {generator device type p w 11.45 l 4 units 2 dummies 1 ring nwell ring_width 0.34}
+    helper_sink        {generator device type n w 9.0 l 4 units 1 dummies 1 ring psub ring_width 0.34}
+    ncas_feed          {generator device type p w 11.45 l 4 units 1 dummies 1 ring nwell ring_width 0.34}
+    ncas_shift         {generator device type n w 9.0 l 1 units 1 dummies 1 ring psub ring_width 0.34}
+    ncas_replica       {generator device type n w 9.0 l 4 units 2 dummies 1 ring psub ring_width 0.34}
+    pcas_replica       {generator device type p w 9.0 l 1 units 9 dummies 1 ring nwell ring_width 0.34}
+    pcas_shift         {generator device type p w 9.37 l 1 units 1 dummies 1 ring nwell ring_width 0.34}
+    pcas_sink          {generator device type n w 9.0 l 4 units 1 dummies 1 ring psub ring_width 0.34}
+    flat_follower      {generator device type n w 9.0 l 2 units 1 dummies 1 ring psub ring_width 0.34}
+    flat_ptat          {generator device type n w 9.0 l 9 units 1 dummies 1 ring psub ring_width 0.34}
+    flat_p             {generator device type p w 11.45 l 4 units 1 dummies 1 ring nwell ring_width 0.34}
+    flat_n_feed        {generator device type p w 11.45 l 4 units 1 dummies 1 ring nwell ring_width 0.34}
+    flat_n             {generator device type n w 9.0 l 4 units 1 dummies 1 ring psub ring_width 0.34}
+    replica_sink_ptat  {generator device type n w 9.0 l 4 units 2 dummies 1 ring psub ring_width 0.34}
+    replica_sink_flat  {generator device type n w 11.5 l 4 units 1 dummies 1 ring psub ring_width 0.34}
+    replica_source_ptat {generator device type p w 11.45 l 4 units 2 dummies 1 ring nwell ring_width 0.34}
+    replica_source_flat {generator device type p w 14.6 l 4 units 1 dummies 1 ring nwell ring_width 0.34}
+    miller_cap         {generator cmim size 10 units {22 22} dummies 1}
+    nulling_res        {generator rppd w 1 l 53.76 segments 2 resistors 2 dummies 1 ring_width 0.34}
     trim_dac           {generator dac type n w 9.0 l 8 bits 6 lsb_a 1.406e-08}
 }
