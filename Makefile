@@ -64,10 +64,29 @@ BLOCKS := $(patsubst schematic/%.sch,build/schematic/%.spice,$(wildcard schemati
 BENCHES := $(patsubst schematic/benches/%.sch,build/benches/%.spice,$(wildcard schematic/benches/*.sch))
 SCHEMATIC_SOURCES := schematic/netlist.tcl $(wildcard schematic/*.sch schematic/*.sym schematic/*/*.sch schematic/*/*.sym)
 
-schematic: $(BLOCKS) $(BENCHES)
+schematic: $(BLOCKS) $(BENCHES) build/schematic/opamp_full.spice
 
 build/schematic/%.spice: schematic/%.sch $(SCHEMATIC_SOURCES)
 	tclsh schematic/netlist.tcl -subckt $< $@
 
 build/benches/%.spice: schematic/benches/%.sch $(SCHEMATIC_SOURCES)
 	tclsh schematic/netlist.tcl $< $@
+
+# amplifier netlist for the sign-off, opamp.spice followed by every primitive cell it calls.
+# A call found neither among the .subckts of opamp.spice nor in build/cells stops the
+# rule, to avoid handing on a file that only fails later inside the sign-off.
+build/schematic/opamp_full.spice: build/schematic/opamp.spice $(wildcard build/cells/opamp_*.spice)
+	@rm -f $@
+	@called=$$(awk 'tolower($$1) ~ /^x/ { print $$NF }' $< | sort -u); \
+	defined=$$(awk 'tolower($$1) == ".subckt" { print $$2 }' $<); \
+	cells=""; \
+	for cell in $$called; do \
+		case " $$(echo $$defined) " in *" $$cell "*) continue ;; esac; \
+		if [ ! -f build/cells/$$cell.spice ]; then \
+			echo "$<: $$cell is neither a .subckt here nor a netlist build/cells/$$cell.spice (make cells)"; exit 1; \
+		fi; \
+		cells="$$cells build/cells/$$cell.spice"; \
+	done; \
+	{ echo "* opamp.spice and the primitive cells it calls, written by make from build/schematic and build/cells"; \
+	  cat $<; \
+	  for path in $$cells; do echo; cat $$path; done; } > $@.tmp && mv $@.tmp $@

@@ -80,7 +80,7 @@ test netlist-deck-instances {every primitive and the nested block is called with
     set out [file join $scratch deck top.spice]
     lassign [netlist [file join $cases top.sch] $out] status said
     list $status [instance_lines $out]
-} -result {0 {{X1 OUTA OUTB IREF INN TAIL VDD opamp_input_p} {X2 OUTB OUT opamp_miller_cap} {X3 VDD IREF TAIL bias} {X1 IREF IOUT VDD VDD opamp_tail}}}
+} -result {0 {{X1 OUTA OUTB IREF INN TAIL VDD opamp_input_p} {X2 OUTA OUTB OUT opamp_miller_cap} {X3 VDD IREF TAIL case_bias} {X1 IREF IOUT VDD VDD opamp_tail}}}
 
 test netlist-deck-form {a deck opens with its title line, keeps the control block and closes with .end} -body {
     set out [file join $scratch form top.spice]
@@ -94,14 +94,14 @@ test netlist-nested-block {the block below its own .sym is written as a .subckt 
     set out [file join $scratch nested top.spice]
     netlist [file join $cases top.sch] $out
     lsearch -all -inline [cards $out] {.subckt *}
-} -result {{.subckt bias VDD IREF IOUT}}
+} -result {{.subckt case_bias VDD IREF IOUT}}
 
 test netlist-subckt {-subckt writes the block itself as a .subckt, ports in the order of its .sym} -body {
-    set out [file join $scratch subckt bias.spice]
-    lassign [netlist -subckt [file join $cases bias.sch] $out] status
+    set out [file join $scratch subckt case_bias.spice]
+    lassign [netlist -subckt [file join $cases case_bias.sch] $out] status
     set cards [cards $out]
     list $status [lindex $cards 0] [lindex $cards end] [expr {".end" in $cards}]
-} -result {0 {.subckt bias VDD IREF IOUT} .ends 0}
+} -result {0 {.subckt case_bias VDD IREF IOUT} .ends 0}
 
 test netlist-subckt-no-ports {-subckt on a schematic with no ipin, opin or iopin fails} -body {
     netlist -subckt [file join $cases top.sch] [file join $scratch noports top.spice]
@@ -125,9 +125,9 @@ test netlist-missing-schematic {a schematic that does not exist fails and is nam
 test netlist-missing-block-schematic {a subcircuit symbol without its schematic fails, though xschem exits 0} -body {
     set dir [file join $scratch orphan]
     file mkdir $dir
-    file copy [file join $cases top.sch] [file join $cases bias.sym] $dir
+    file copy [file join $cases top.sch] [file join $cases case_bias.sym] $dir
     netlist [file join $dir top.sch] [file join $dir top.spice]
-} -match glob -result "1 {netlist: *orphan/top.sch: xschem could not open *orphan/bias.sch}"
+} -match glob -result "1 {netlist: *orphan/top.sch: xschem could not open *orphan/case_bias.sch}"
 
 test netlist-failed-output-removed {a failed run leaves no netlist behind, neither its own nor an earlier one} -body {
     set out [file join $scratch stale missing.spice]
