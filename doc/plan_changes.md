@@ -38,3 +38,18 @@ These changes came from repairing the sizing against findings E1 to E7 of the re
 | R5 | The npn13G2 folding mirror has 64 units a side, each its own instance, on an 8 by 16 array in alternating ABBA and BAAB rows, with 0.11 V of degeneration at tt, 27 C in rppd resistors 4 um wide. | Every npn13G2 instance draws its own 10 % emitter area (E1), and the degeneration is held to 0.15 V at 125 C by the stack of R4, so only the unit count is left to average the mismatch. The predicted raw offset is 0.55 to 0.91 mV one sigma, which the trim range covers 3.77 times or more. |
 | R6 | The PMOS input pair is 8 fingers of 62.5 um at L = 4 um (2,000 um2 a side, was 8,000), and the NMOS pair is sized for the PMOS pair's gm/ID at the same current rather than given a scaled tail. | The same W/L keeps gm/ID, so gm1, Cc and the offset barely move, while the pair's area falls by 12,000 um2 (E6). Matching gm/ID in the table gives equal gm without a tail ratio that no 1:N mirror can draw. The ends then match within a few %, but at the handover both pairs run in moderate inversion on half the tail, and the gm spread reads 17 to 19 %, so the 15 % stretch row stays unmet, as do the area and 0.1 to 10 Hz noise rows. |
 | R7 | The sizing stops where the trim range covers less than 3.5 times the predicted raw sigma at any condition. The step target stays at 105 uV. | A step target of 112 uV was tried first and left 2 % to the 120 uV limit (review finding F2), while 105 uV already covers 3.77 sigma. |
+
+## Amplifier as drawn
+
+These changes came from bringing up the amplifier at transistor level, on the schematic that signoff/opamp.toml holds to the specification. The figures quoted are from `signoff sim signoff/opamp.toml BENCH --corner tt --schematic` at the commit that holds them, unless another run is named.
+
+| # | change | reason |
+|---|---|---|
+| D1 | The bias network is drawn from single devices (the `device` generator) and one gate-tied pair, in 1 uA units of the PTAT mirror at tt, 27 C. An NMOS PTAT reference feeds the tail reference (2 uA), the top-source reference (1 uA into a diode of one top-source finger at about 1/4.25 of its current) and the sinks of the helper, the cascode-gate replicas and the class-AB replica stacks. The budget row for bias becomes 7.7 uA PTAT and 2.2 uA flat. | Every bias current needs its own drain, which a pair or a mirror cannot give without a spare reference unit. |
+| D2 | The Miller capacitance is split into two equal halves, one from OUT to each output gate, each through its own nulling resistor of twice the single-capacitor value. Cc is sized for a 2.6 MHz hand-model crossing at ss, wcs, 125 C (6.6 pF at tt), while the sizing still stops under 2.3 MHz. | With one capacitor on the NMOS gate, the PMOS output device sits outside the Miller loop when it carries the load at 3.0 V common mode, and the loop crossed at 11 MHz with a negative phase margin there. The split loop crosses 2.4 to 4.5 MHz with 61 degrees or more at tt. The loop bench crosses about a fifth below gm1 / 2 pi Cc, so Cc is sized for 2.6 MHz to stay above 2 MHz. |
+| D3 | There is no separate common-mode tracker. The handover switch (a PMOS pair with both halves in parallel, L = 2 um) senses the PMOS pair's common source against the PMOS cascode gate, and the tail moves to the NMOS pair's mirror when the common source rises above it. The 3 uA tracker branch is removed from the budget. | The common source already follows the input common mode at one Vsg above it. A tracker whose output sits a Vsg above the common mode cannot drive a PMOS switch within the supply. At L = 2 um the handover is half done at 1.95 V at tt, 27 C and near 2.2 V at 125 C, and the switch carries under 0.01 uA at 1.65 V. |
+| D4 | The cascode gates come from replicas of the output devices. The NMOS cascode gate is one NMOS-output unit pair at 1 uA (about a twentieth of the output device's density at rest) under a diode of the cascode's own L. The PMOS cascode gate is nine PMOS-output units at 1 uA above a diode at the PMOS cascode's density, and it is also the handover switch's gate. | This is plan change R4 as built. At tt, 27 C it leaves the NMOS cascode 0.21 V and the PMOS cascode 0.24 V of Vds, and the npn13G2 0.46 V of Vce. |
+| D5 | The base-current helper is fed through a PMOS limit of two PTAT units, and sinks one unit. | With the helper's drain on VDD, the mirror has a second stable state: the folding mirror saturated, the helper sourcing over 100 uA into the bases, and the output stuck low. The limit removes it. |
+| D6 | The start-up branch is a 0.5/100 um PMOS trickle, a detector on the npn13G2 base that pulls the trickle node low once the core conducts, and an injector on the PMOS mirror's diode. | The detector on the NMOS reference gate left the operating point unable to converge at 125 C. On the base it converges, and the trickle draws 0.35 to 0.5 uA. |
+| D7 | The npn13G2 netlists switch self-heating off (`selft=0`), and every bench starts its operating point from the nodesets in benches/nodeset.inc, with `rshunt=1e12`. | With self-heating on, the operating point of the whole amplifier failed to converge at -40 C and 125 C (the kit's thermal limiting function receives NaN). Each unit dissipates under 1 uW, a few mK. The nodesets come from continuation runs at tt, in temperature and common mode (benches/nodeset.tcl). The extracted netlist will not carry `selft=0`, which the layout issue must take up. |
+| D8 | The flat reference is a Vbe over rppd current through a follower gated by the PTAT core's NMOS gate, plus a PTAT part from the NMOS reference, summed in a PMOS diode. | The follower's source sits near the npn13G2 base, so no amplifier is needed. It runs at a quarter of the core device's current, so its source sits about 40 mV above Vbe, which the PTAT part absorbs. |
