@@ -1,0 +1,112 @@
+# Second simulation of the loop bench at tt, 27 C and 1.65 V: the open-loop gain
+# with DC feedback through a large inductor, against the Middlebrook probe of
+# benches/loop.sch. Gain within 1 dB, crossing within 5 %, phase within 3 degrees.
+#
+#   tclsh benches/loop_check.tcl [-netlist build/schematic/opamp_full.spice] [-work build/loop_check]
+
+proc fail {message} {
+    puts stderr "loop_check: $message"
+    exit 1
+}
+
+proc ngspice {work name lines} {
+    set folder [file join $work $name]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
+    set out [open [file join $folder deck.sp] w]
+    puts $out [join $lines \n]
+    close $out
+    set ::env(PDK) ihp-sg13g2
+    set ::env(OMP_NUM_THREADS) 1
+    if {[catch {exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"} message]} {
+        fail "ngspice failed on $name: $message (see $folder/run.log)"
+    }
+    set in [open [file join $folder run.log]]
+    set log [read $in]
+    close $in
+    if {[regexp -line {^\s*Error.*$} $log line]} {
+        fail "$name: $line"
+    }
+    set values [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> key value] && [string is double -strict $value]} {
+            dict set values $key $value
+        }
+    }
+    foreach key {g10 cross phase_cross} {
+        if {![dict exists $values $key]} {
+            fail "$name printed no $key (see $folder/run.log)"
+        }
+    }
+    return $values
+}
+
+# Figures from one deck: gain at 10 Hz, 0 dB crossing and the phase there
+proc measures {} {
+    return [list "let mag = db(t)" "let phase = 180/pi*cph(t)" "meas ac g10 find mag at=10" \
+        "meas ac cross when mag=0" "meas ac phase_cross find phase at=cross"]
+}
+
+proc run {netlist work} {
+    if {![file exists $netlist]} {
+        fail "no netlist $netlist"
+    }
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set header [list ".lib cornerMOShv.lib mos_tt" ".lib cornerHBT.lib hbt_typ" ".lib cornerRES.lib res_typ" \
+        ".lib cornerCAP.lib cap_typ" ".include [file normalize $netlist]" ".include [file join $root benches nodeset.inc]" \
+        ".option rshunt=1e12" ".temp 27" ".nodeset v(out)=1.65" \
+        "vdd VDD 0 3.3" "vtrim TRIM5 0 1.08" "rl OUT mid 20k" "cl OUT 0 50p" "vmid mid 0 1.65"]
+
+    # Middlebrook probe, as in the loop bench
+    set probe [list "* loop gain by Middlebrook injection" {*}$header \
+        "vinp INP 0 1.65" "X1 VDD 0 INP FB OUT 0 0 0 0 0 TRIM5 opamp" "vinj OUT N dc 0 ac 1" "vy N FB 0" \
+        ".include [file join $root benches nodeset_x2.inc]" ".nodeset v(out2)=1.65" \
+        "X2 VDD 0 INP FB2 OUT2 0 0 0 0 0 TRIM5 opamp" "vinj2 OUT2 N2 dc 0" "iinj2 0 N2 dc 0 ac 1" "vy2 N2 FB2 0" \
+        "rl2 OUT2 mid 20k" "cl2 OUT2 0 50p" ".control" "ac dec 20 1 100meg" \
+        "let tv = -v(out)/v(fb)" "let ti = -i(vinj2)/i(vy2)" "let t = (tv*ti - 1)/(tv + ti + 2)" {*}[measures] \
+        "print g10 cross phase_cross" ".endc" ".end"]
+    set middlebrook [ngspice $work probe $probe]
+
+    # open loop: 1 GH from OUT to INN closes the loop at DC only, and 1 F drives
+    # INN. A second amplifier, held at the same operating point by a DC-only
+    # servo on its INP, puts its INN on OUT as the follower's own INN would.
+    set open [list "* open-loop gain with DC feedback through an inductor" {*}$header \
+        "vinp INP 0 1.65" "X1 VDD 0 INP INN OUT 0 0 0 0 0 TRIM5 opamp" "lfeedback OUT INN 1g" "cdrive INN DRIVE 1" \
+        "vdrive DRIVE 0 dc 0 ac 1" \
+        ".include [file join $root benches nodeset_x2.inc]" ".nodeset v(out2)=1.65" \
+        "X2 VDD 0 INP2 OUT OUT2 0 0 0 0 0 TRIM5 opamp" "rl2 OUT2 mid 20k" "cl2 OUT2 0 50p" \
+        "lservo OUT2 SERVO 1g" "cservo SERVO 0 1" "eservo INP2 0 vol='3.3 - v(SERVO)'" \
+        ".control" "ac dec 20 1 100meg" "let t = -v(out)/v(inn)" {*}[measures] \
+        "print g10 cross phase_cross" ".endc" ".end"]
+    set inductor [ngspice $work open $open]
+
+    set gain [expr {abs([dict get $middlebrook g10] - [dict get $inductor g10])}]
+    set crossing [expr {abs([dict get $middlebrook cross] / [dict get $inductor cross] - 1)}]
+    set phase [expr {abs([dict get $middlebrook phase_cross] - [dict get $inductor phase_cross])}]
+    puts [format "loop_check: gain %.2f and %.2f dB, crossing %.4g and %.4g Hz, phase %.2f and %.2f deg" \
+        [dict get $middlebrook g10] [dict get $inductor g10] [dict get $middlebrook cross] [dict get $inductor cross] \
+        [dict get $middlebrook phase_cross] [dict get $inductor phase_cross]]
+    set problems {}
+    if {$gain > 1.0} { lappend problems [format "gain differs by %.2f dB" $gain] }
+    if {$crossing > 0.05} { lappend problems [format "crossing differs by %.1f %%" [expr {100 * $crossing}]] }
+    if {$phase > 3.0} { lappend problems [format "phase differs by %.2f deg" $phase] }
+    if {[llength $problems]} {
+        fail [join $problems ", "]
+    }
+    puts "loop_check: the probe and the open-loop run agree"
+}
+
+set netlist build/schematic/opamp_full.spice
+set work build/loop_check
+foreach {key value} $argv {
+    switch -- $key {
+        -netlist { set netlist $value }
+        -work { set work $value }
+        default { fail "unknown option $key" }
+    }
+}
+if {![info exists ::env(PDK_ROOT)]} {
+    fail "PDK_ROOT is not set"
+}
+run $netlist $work
