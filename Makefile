@@ -59,9 +59,9 @@ symbols: cells
 symbols-check:
 	tclsh schematic/symbols.tcl -check
 
-# block schematics schematic/*.sch as subcircuits, testbenches schematic/benches/*.sch as decks
+# block schematics schematic/*.sch as subcircuits, testbenches benches/*.sch as decks
 BLOCKS := $(patsubst schematic/%.sch,build/schematic/%.spice,$(wildcard schematic/*.sch))
-BENCHES := $(patsubst schematic/benches/%.sch,build/benches/%.spice,$(wildcard schematic/benches/*.sch))
+BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))
 SCHEMATIC_SOURCES := schematic/netlist.tcl $(wildcard schematic/*.sch schematic/*.sym schematic/*/*.sch schematic/*/*.sym)
 
 schematic: $(BLOCKS) $(BENCHES) build/schematic/opamp_full.spice
@@ -69,7 +69,7 @@ schematic: $(BLOCKS) $(BENCHES) build/schematic/opamp_full.spice
 build/schematic/%.spice: schematic/%.sch $(SCHEMATIC_SOURCES)
 	tclsh schematic/netlist.tcl -subckt $< $@
 
-build/benches/%.spice: schematic/benches/%.sch $(SCHEMATIC_SOURCES)
+build/benches/%.spice: benches/%.sch $(SCHEMATIC_SOURCES)
 	tclsh schematic/netlist.tcl $< $@
 
 # amplifier netlist for the sign-off, opamp.spice followed by every primitive cell it calls.

@@ -1,0 +1,98 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Common-mode range of the follower: offset and loop crossing across the handover} -440 -440 0 0 0.4 0.4 {}
+N 0 -190 0 -160 {lab=VDD}
+N 0 160 0 180 {lab=0}
+N -140 20 -100 20 {lab=0}
+N -140 40 -100 40 {lab=0}
+N -140 60 -100 60 {lab=0}
+N -140 80 -100 80 {lab=0}
+N -140 100 -100 100 {lab=0}
+N -140 20 -140 40 {lab=0}
+N -140 40 -140 60 {lab=0}
+N -140 60 -140 80 {lab=0}
+N -140 80 -140 100 {lab=0}
+N -170 60 -140 60 {lab=0}
+N 100 -80 180 -80 {lab=OUT}
+N 180 -120 180 -80 {lab=OUT}
+N 180 -320 180 -180 {lab=FB}
+N -180 -320 180 -320 {lab=FB}
+N -180 -320 -180 -60 {lab=FB}
+N -180 -60 -140 -60 {lab=FB}
+N -140 -60 -100 -60 {lab=FB}
+N 180 -80 260 -80 {lab=OUT}
+N 260 -80 360 -80 {lab=OUT}
+N 360 -80 420 -80 {lab=OUT}
+N 360 -20 360 0 {lab=mid}
+N -400 270 -400 300 {lab=VDD}
+N -220 270 -220 300 {lab=INP}
+N -40 270 -40 300 {lab=TRIM5}
+N 140 270 140 300 {lab=mid}
+C {opamp.sym} 0 0 0 0 {name=X1}
+C {devices/lab_pin.sym} 0 -190 0 0 {name=p1 sig_type=std_logic lab=VDD}
+C {devices/gnd.sym} 0 180 0 0 {name=l2 lab=0}
+C {devices/lab_pin.sym} -100 -100 0 0 {name=p3 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} -100 120 0 0 {name=p4 sig_type=std_logic lab=TRIM5}
+C {devices/gnd.sym} -170 60 1 0 {name=l5 lab=0}
+C {devices/lab_pin.sym} -140 -60 0 0 {name=p6 sig_type=std_logic lab=FB}
+C {devices/vsource.sym} 180 -150 2 0 {name=vinj value="dc 0 ac 1"}
+C {devices/capa.sym} 260 -50 0 0 {name=cl value=50p}
+C {devices/gnd.sym} 260 -20 0 0 {name=l7 lab=0}
+C {devices/res.sym} 360 -50 0 0 {name=rl value=20k}
+C {devices/lab_pin.sym} 360 0 0 1 {name=p8 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 420 -80 0 1 {name=p9 sig_type=std_logic lab=OUT}
+C {devices/vsource.sym} -400 330 0 0 {name=vdd value="\{vdd\}"}
+C {devices/lab_pin.sym} -400 270 0 0 {name=p10 sig_type=std_logic lab=VDD}
+C {devices/gnd.sym} -400 360 0 0 {name=l11 lab=0}
+C {devices/vsource.sym} -220 330 0 0 {name=vinp value="\{vcm\}"}
+C {devices/lab_pin.sym} -220 270 0 0 {name=p12 sig_type=std_logic lab=INP}
+C {devices/gnd.sym} -220 360 0 0 {name=l13 lab=0}
+C {devices/vsource.sym} -40 330 0 0 {name=vtrim value=1.08}
+C {devices/lab_pin.sym} -40 270 0 0 {name=p14 sig_type=std_logic lab=TRIM5}
+C {devices/gnd.sym} -40 360 0 0 {name=l15 lab=0}
+C {devices/vsource.sym} 140 330 0 0 {name=vmid value=1.65}
+C {devices/lab_pin.sym} 140 270 0 0 {name=p16 sig_type=std_logic lab=mid}
+C {devices/gnd.sym} 140 360 0 0 {name=l17 lab=0}
+C {devices/code_shown.sym} 640 -440 0 0 {name=NGSPICE only_toplevel=true
+value="
+.include $ROOT/benches/nodeset.inc
+.option rshunt=1e12
+.nodeset v(out)=\{vcm\}
+.control
+alterparam tnode=$temp
+* loop crossing, which follows the input stage's gm, at six points
+let low = 1e12
+let high = 0
+foreach cm 0.3 1.0 1.65 2.0 2.2 3.0
+  alterparam vcm=$cm
+  reset
+  ac dec 10 100k 100meg
+  let tv = -v(out)/v(fb)
+  let mag = db(tv)
+  meas ac cross when mag=0
+  echo \\"point $cm V: crossing $&cross Hz\\"
+  if cross < low
+    let low = cross
+  end
+  if cross > high
+    let high = cross
+  end
+end
+let gm_step_pct = (high - low)/low*100
+print gm_step_pct
+* offset from 0.1 V to 3.2 V, the rejection worst between neighbouring points
+alterparam vcm=0.1
+reset
+dc vinp 0.1 3.2 0.1
+let offset = v(out) - v(inp)
+let count = length(offset)
+let step = offset[1,count-1] - offset[0,count-2]
+let rejection = 20*log10(0.1/(abs(step) + 1e-12))
+let cmrr_min_db = minimum(rejection)
+print cmrr_min_db
+.endc
+"}

@@ -1,0 +1,25 @@
+* input-referred noise of the follower at 1.65 V
+.include $ROOT/benches/nodeset.inc
+.option rshunt=1e12
+.nodeset v(out)={vcm}
+X1 VDD 0 INP OUT OUT 0 0 0 0 0 TRIM5 opamp
+vdd VDD 0 {vdd}
+vtrim TRIM5 0 1.08
+vinp INP 0 dc {vcm} ac 1
+rl OUT mid 20k
+cl OUT 0 50p
+vmid mid 0 1.65
+.control
+alterparam tnode=$temp
+reset
+* 0.1 to 10 Hz, integrated, times 6.6 for peak to peak
+noise v(out) vinp dec 10 0.1 10
+let en_pp_uv = 6.6*inoise_total*1e6
+print en_pp_uv
+* spot density at 10 kHz
+noise v(out) vinp lin 1 10k 10k
+setplot noise3
+let en_10k_nv = inoise_spectrum*1e9
+print en_10k_nv
+.endc
+.end

@@ -1,0 +1,20 @@
+* supply rejection of the follower at 1 kHz
+.include $ROOT/benches/nodeset.inc
+.option rshunt=1e12
+.nodeset v(out)={vcm}
+X1 VDD 0 INP OUT OUT 0 0 0 0 0 TRIM5 opamp
+vdd VDD 0 dc {vdd} ac 1
+vtrim TRIM5 0 1.08
+vinp INP 0 {vcm}
+rl OUT mid 20k
+cl OUT 0 50p
+vmid mid 0 1.65
+.control
+alterparam tnode=$temp
+reset
+ac dec 10 100 10k
+let rejection = -db(v(out)/v(vdd))
+meas ac psrr_1k_db find rejection at=1k
+print psrr_1k_db
+.endc
+.end

@@ -1,0 +1,33 @@
+* supply current of the follower: current into VDD less what OUT sources into the load
+.include $ROOT/benches/nodeset.inc
+.option rshunt=1e12
+.nodeset v(out)={vcm}
+X1 VDD 0 INP OUT OUT 0 0 0 0 0 TRIM5 opamp
+vdd VDD 0 {vdd}
+vtrim TRIM5 0 1.08
+vinp INP 0 {vcm}
+vload OUT LOAD 0
+rl LOAD mid 20k
+cl OUT 0 50p
+vmid mid 0 1.65
+.control
+alterparam tnode=$temp
+let worst = 0
+foreach cm 0.3 1.65 2.1 3.0
+  alterparam vcm=$cm
+  reset
+  op
+  let sourced = i(vload)
+  if sourced < 0
+    let sourced = 0
+  end
+  let own = -i(vdd) - sourced
+  echo "point $cm V: into VDD $&i(vdd) A, sourced into the load $&sourced A, own $&own A"
+  if own > worst
+    let worst = own
+  end
+end
+let idd_ua = worst*1e6
+print idd_ua
+.endc
+.end

@@ -49,8 +49,9 @@ Everything is written under `build/`. Only a last line of `SIGNOFF PASS` from `s
 | `check/geometry.tcl` | centroid error, untied dummies, ratio error and ring gaps, a command bench of `signoff` |
 | `check/rules.tcl` | margins to LU.b and the wide-metal spacing rules, a command bench of `signoff` (the kit's DRC deck stays the verdict) |
 | `schematic/symbols.tcl` | one xschem symbol for every `opamp_` cell, typed from the `.subckt` line of its netlist in `build/cells` (`-check` only compares, and `make symbols-check` fails while they differ) |
-| `schematic/netlist.tcl` | netlists a schematic with the kit's xschemrc and `schematic/` on the library path, as a subcircuit (`-subckt`, for `schematic/*.sch`) or as a testbench deck (`schematic/benches/*.sch`), and fails on a missing symbol or schematic |
+| `schematic/netlist.tcl` | netlists a schematic with the kit's xschemrc and `schematic/` on the library path, as a subcircuit (`-subckt`, for `schematic/*.sch`) or as a testbench deck (`benches/*.sch`), and fails on a missing symbol or schematic |
 | `schematic/primitives/` | the symbols of `schematic/symbols.tcl` (generated, committed), each a type=primitive subcircuit call whose body is the generator's netlist |
+| `benches/` | the amplifier's testbenches (loop, supply, swing, noise, psrr, cmrange) drawn in xschem around `opamp.sym`, which `make schematic` netlists to the decks in `build/benches/` that `signoff/opamp.toml` runs. The starting voltages that they include are written to `nodeset.inc` by `nodeset.tcl` |
 | `signoff/` | configurations, the locked limits files and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs we write), `faults/` (deliberate-bug patches), `misses` (failing cases that stay in) |
 | `doc/` | design notes and the design review table |
