@@ -2,9 +2,9 @@
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/opamp.toml
 
-.PHONY: all cells signoff test unit pending clean tables tables-check sizes sizes-check symbols symbols-check schematic
+.PHONY: all cells signoff test bench-checks unit pending clean tables tables-check sizes sizes-check symbols symbols-check schematic
 
 all: signoff
 
@@ -16,7 +16,7 @@ cells: $(wildcard layout/*.tcl) sizing/opamp_sizes.tcl
 	$(MAGIC) < layout/flatten.tcl > build/flatten.log 2>&1 || { tail -n 20 build/flatten.log; exit 1; }
 
 # only a last line of SIGNOFF PASS is signed off; OPEN means every failure is pending
-signoff: cells
+signoff: cells schematic
 	@for config in $(CONFIGS); do \
 		signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
 		tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
@@ -29,7 +29,7 @@ pending:
 	@echo "signoff/pending, items not met yet:"
 	@cat signoff/pending
 
-test: unit tables-check sizes-check signoff symbols-check pending
+test: unit tables-check sizes-check signoff symbols-check bench-checks pending
 
 clean:
 	rm -rf build
@@ -90,3 +90,7 @@ build/schematic/opamp_full.spice: build/schematic/opamp.spice $(wildcard build/c
 	{ echo "* opamp.spice and the primitive cells it calls, written by make from build/schematic and build/cells"; \
 	  cat $<; \
 	  for path in $$cells; do echo; cat $$path; done; } > $@.tmp && mv $@.tmp $@
+
+# second simulation of the loop bench's figures on the schematic netlist
+bench-checks: schematic
+	tclsh benches/loop_check.tcl

@@ -30,7 +30,8 @@ foreach cm 0.3 1.65 2.1 3.0
   reset
   ac dec 10 1 100meg
   let tv = -v(out)/v(fb)
-  let ti = i(vinj2)/i(vy2)
+  * current probe: minus the current into OUT over the current into INN
+  let ti = -i(vinj2)/i(vy2)
   let t = (tv*ti - 1)/(tv + ti + 2)
   let mag = db(t)
   let phase = 180/pi*cph(t)
