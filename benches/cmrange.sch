@@ -63,6 +63,8 @@ value="
 .option rshunt=1e12
 .nodeset v(out)=\{vcm\}
 .control
+* no transient fallback for the operating point: its 10 us result is not settled
+optran 1 1 1 0 0 0
 alterparam tnode=$temp
 * loop crossing, which follows the input stage's gm, at six points
 let low = 1e12

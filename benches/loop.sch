@@ -113,6 +113,8 @@ value="
 .option rshunt=1e12
 .nodeset v(out)=\{vcm\} v(out2)=\{vcm\}
 .control
+* no transient fallback for the operating point: its 10 us result is not settled
+optran 1 1 1 0 0 0
 alterparam tnode=$temp
 let gain = 1000
 let ugf = 1e12

@@ -59,6 +59,8 @@ value="
 .option rshunt=1e12
 .nodeset v(out)=\{vcm\}
 .control
+* no transient fallback for the operating point: its 10 us result is not settled
+optran 1 1 1 0 0 0
 alterparam tnode=$temp
 reset
 * 0.1 to 10 Hz, integrated, times 6.6 for peak to peak

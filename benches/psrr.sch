@@ -59,6 +59,8 @@ value="
 .option rshunt=1e12
 .nodeset v(out)=\{vcm\}
 .control
+* no transient fallback for the operating point: its 10 us result is not settled
+optran 1 1 1 0 0 0
 alterparam tnode=$temp
 reset
 ac dec 10 100 10k

@@ -63,6 +63,8 @@ value="
 .option rshunt=1e12
 .nodeset v(out)=\{vcm\}
 .control
+* no transient fallback for the operating point: its 10 us result is not settled
+optran 1 1 1 0 0 0
 alterparam tnode=$temp
 let worst = 0
 foreach cm 0.3 1.65 2.1 3.0

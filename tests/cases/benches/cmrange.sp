@@ -11,6 +11,8 @@ vtrim TRIM5 0 1.08
 vinp INP 0 {vcm}
 vmid mid 0 1.65
 .control
+* no transient fallback for the operating point: its 10 us result is not settled
+optran 1 1 1 0 0 0
 alterparam tnode=$temp
 * loop crossing, which follows the input stage's gm, at six points
 let low = 1e12

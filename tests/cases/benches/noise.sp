@@ -10,6 +10,8 @@ rl OUT mid 20k
 cl OUT 0 50p
 vmid mid 0 1.65
 .control
+* no transient fallback for the operating point: its 10 us result is not settled
+optran 1 1 1 0 0 0
 alterparam tnode=$temp
 reset
 * 0.1 to 10 Hz, integrated, times 6.6 for peak to peak

@@ -11,6 +11,8 @@ rl LOAD mid 20k
 cl OUT 0 50p
 vmid mid 0 1.65
 .control
+* no transient fallback for the operating point: its 10 us result is not settled
+optran 1 1 1 0 0 0
 alterparam tnode=$temp
 let worst = 0
 foreach cm 0.3 1.65 2.1 3.0

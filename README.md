@@ -6,8 +6,8 @@ Ondril is a library of matched-layout primitives drawn by Magic Tcl procedures o
 
 | command | what it does |
 |---|---|
-| `make` | draws every primitive sample cell and one cell for every sizes entry, with their netlists, flattens and extracts them, and runs `signoff run` on every configuration |
-| `make test` | runs our tcltest suite, regenerates the gm/ID tables and the sizes and fails where they differ from the committed ones, then runs the same build and sign-off and prints `signoff/pending` |
+| `make` | draws every primitive sample cell and one cell for every sizes entry, with their netlists, flattens and extracts them, netlists the amplifier's schematic and testbenches, and runs `signoff run` on every configuration (`signoff/primitives.toml`, then `signoff/opamp.toml`) |
+| `make test` | runs our tcltest suite, regenerates the gm/ID tables and the sizes and fails where they differ from the committed ones, then runs the same build and sign-off, compares the committed symbols, runs the loop bench's second simulation and prints `signoff/pending` |
 
 Everything is written under `build/`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every item that failed is on `signoff/pending`, the list of what is not met yet.
 
@@ -18,7 +18,7 @@ Everything is written under `build/`. Only a last line of `SIGNOFF PASS` from `s
 | Magic 8.3 with the kit's tech file and device generators (`$PDK_ROOT/ihp-sg13g2/libs.tech/magic`) | layout generators, flattening and extraction |
 | netgen | LVS, called by `signoff` |
 | KLayout | the kit's DRC deck, called by `signoff` |
-| xschem | schematics and testbenches (amplifier, later) |
+| xschem 3.4 with the kit's xschemrc | the amplifier's schematic and its testbenches |
 | ngspice 45 with the kit's `.spiceinit` | simulation |
 | OpenVAF | the amplifier's Verilog-A model (later) |
 | tclsh 8.6 with tcltest and tcllib | checks, sizing and tests |
@@ -51,7 +51,9 @@ Everything is written under `build/`. Only a last line of `SIGNOFF PASS` from `s
 | `schematic/symbols.tcl` | one xschem symbol for every `opamp_` cell, typed from the `.subckt` line of its netlist in `build/cells` (`-check` only compares, and `make symbols-check` fails while they differ) |
 | `schematic/netlist.tcl` | netlists a schematic with the kit's xschemrc and `schematic/` on the library path, as a subcircuit (`-subckt`, for `schematic/*.sch`) or as a testbench deck (`benches/*.sch`), and fails on a missing symbol or schematic |
 | `schematic/primitives/` | the symbols of `schematic/symbols.tcl` (generated, committed), each a type=primitive subcircuit call whose body is the generator's netlist |
+| `schematic/*.sch` | the amplifier (`opamp.sch`) and its four blocks, drawn on the primitive symbols, with their block symbols |
 | `benches/` | the amplifier's testbenches (loop, supply, swing, noise, psrr, cmrange) drawn in xschem around `opamp.sym`, which `make schematic` netlists to the decks in `build/benches/` that `signoff/opamp.toml` runs. The starting voltages that they include are written to `nodeset.inc` by `nodeset.tcl` |
 | `signoff/` | configurations, the locked limits files and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs we write), `faults/` (deliberate-bug patches), `misses` (failing cases that stay in) |
-| `doc/` | design notes and the design review table |
+| `benches/operating_point.tcl`, `benches/loop_check.tcl` | the operating point of every transistor group for `doc/opamp.md`, and the loop bench's figures against an open-loop run with inductor feedback (`make bench-checks`) |
+| `doc/` | the amplifier (`opamp.md`), the sizing predictions, the plan changes and the design review table |
