@@ -23,7 +23,7 @@ Review of the architecture
      - sg13_hv_pmos tops out near 24 /V of gm/ID at 27 C and 17 /V at 125 C. At ss, wcs, 125 C the pair gives 0.12 to 0.13 mS, so with Cc of 10 pF the crossing is 1.7 to 1.9 MHz against the 2 MHz row.
      - high
      - Tail and Cc sized from the gm/ID tables at ss, wcs, 125 C with MIM at wcs, for a 2.3 MHz crossing. Phase margin checked at ff, bcs, -40 C.
-     - ``sizing/opamp.tcl`` sizes Cc from gm1 at ss, wcs, 125 C and stops under a 2.3 MHz crossing there (``tests/sizing.test``: check-crossing-under, check-crossing-over). gm1 of the sized pair from the table against an AC run of the pair (pair-gm1-ac) and the sized device at its current against ngspice (sized-device-op). The loop bench over corners is not built yet (amplifier).
+     - ``sizing/opamp.tcl`` sizes Cc from gm1 at ss, wcs, 125 C and stops under a 2.3 MHz crossing there (``tests/sizing.test``: check-crossing-under, check-crossing-over). gm1 of the sized pair from the table against an AC run of the pair (pair-gm1-ac) and the sized device at its current against ngspice (sized-device-op). The loop bench (benches/loop.sch, ``spec:ugf`` on the schematic in ``signoff run signoff/opamp.toml``) crosses 2.57 MHz or more at the seven conditions it measures; ss and tt at 125 C are not measured yet (review G1, pending row ``opamp:spec:ugf/schematic``).
    * - 2
      - Top sources smaller than the tail let an npn13G2 pass 1.5 V
      - With 8 uA top sources and a 12 uA tail, a 1 V follower step cuts off one summing branch and its folding node climbs to 2.2 to 2.7 V.
@@ -35,7 +35,7 @@ Review of the architecture
      - A follower at 3.0 V sources 67.5 uA into the load, so I(VDD) read 155 uA at tt although the amplifier's own current meets 150 uA.
      - high
      - ``supply.idd_ua`` is the current into VDD less the current OUT sources into the load.
-     - Supply bench with a hand check of the subtraction. Not built yet (amplifier benches).
+     - Supply bench (benches/supply.sch, ``spec:idd`` on the schematic), which subtracts the current that OUT sources into the load at every common-mode point and prints each term. The hand check at 3.0 V is in opamp.md: the bench subtracts 67.50 uA, which is (3.0 - 1.65) V over 20 kOhm. The two readings do not agree within the tracker's change, because the NMOS output device's current falls at 3.0 V (opamp.md).
    * - 4
      - The trim search could not tell the DAC's polarity
      - A search that keeps a bit whenever the offset has not changed sign found code 37 and +30 uV with the steering swapped.
@@ -71,7 +71,7 @@ Review of the architecture
      - With the well on the sources, Vsg at 125 C is 0.36 to 0.41 V, so with drains at 0.5 V the pair leaves saturation below 0.23 to 0.28 V of common mode.
      - low
      - The pair's n-well is tied to VDD. The pair generator brings the well out as its own port B for this.
-     - ``doc/sizing.md`` predicts the pair's Vsd margin at 0.1 V of common mode with the well on VDD at every condition, smallest at ff, 125 C (0.69 V). The common-mode sweep bench is not built yet (``cmrange``).
+     - ``doc/sizing.md`` predicts the pair's Vsd margin at 0.1 V of common mode with the well on VDD at every condition, smallest at ff, 125 C (0.69 V). The cmrange bench (benches/cmrange.sch) sweeps the follower from 0.1 V to 3.2 V at all nine conditions with nominal devices, and its offset steps give 91 dB or more of rejection where it converges.
    * - 10
      - The 2 uVpp low-frequency stretch bound did not fit the area row
      - 2 uVpp needs about 48,000 um2 of gate per device, more than the 0.08 mm2 area row.
@@ -279,13 +279,13 @@ These are the findings E1 to E9 of the review made after the primitives and the 
      - With 1:1 replicas and class-AB devices sized for 2 uA while 8.5 uA flowed in each, the loop set about 0.15 uA at tt, 27 C.
      - high
      - Output devices 8 times their replicas and floating devices 4 times theirs (R3), the replica current solved for 36 uA at tt, 27 C, and the loop solved at all nine conditions with the floating current split to balance the output (R2). The supply total uses the solved current.
-     - ``tests/sizing.test``: subblock-classab holds the solved quiescent current to 10 % of an ngspice operating point of the class-AB stage with its replica stacks.
+     - ``tests/sizing.test``: subblock-classab holds the solved quiescent current to 10 % of an ngspice operating point of the class-AB stage with its replica stacks. In the amplifier the output devices carry 38.4 uA at tt, 27 C (``benches/operating_point.tcl``, table in opamp.md), and the supply bench holds the total.
    * - E3
      - Open-loop gain at 0.3 V common mode was about 81 dB
      - In the follower at 0.3 V the NMOS output device sank the load's 67.5 uA below its Vdsat, and the output stage's gain fell from 9.3 to 2.9.
      - high
      - The sizing predicts the gain at 0.3, 1.65 and 3.0 V with the load current, with the floating split solved for the load and the PMOS drive passed through the floating pair's follow ratio. The output devices are sized for the headroom of the stack under them (R3), and the folding level follows the NMOS output device's gate (R4).
-     - ``tests/sizing.test``: subblock-output-gain holds the output stage's gain at 0.3 V and the NMOS output current there to 10 % of an AC run of the stage, and check-gain-under and check-gain-over hold the 85 dB limit. The loop bench at the four common-mode points waits for the amplifier.
+     - ``tests/sizing.test``: subblock-output-gain holds the output stage's gain at 0.3 V and the NMOS output current there to 10 % of an AC run of the stage, and check-gain-under and check-gain-over hold the 85 dB limit. The loop bench reads the gain at 0.3, 1.65, 2.1 and 3.0 V at every condition (``spec:gain`` on the schematic), 106.6 dB or more where it converges.
    * - E4
      - The generators could not read the sizes file
      - The sizes rows used keys the generators did not have, and every generator merged its defaults and dropped the rest, so the Miller capacitor was drawn with 5 um units.
@@ -309,7 +309,7 @@ These are the findings E1 to E9 of the review made after the primitives and the 
      - The tail headroom took Vsb = 0 with the pair's well on VDD, the follower's inverting gate added about 12 pF to the load, and the TRIM input stage had no branch.
      - medium
      - The headroom solves the pair's source with its real Vsb, the output pole takes 62 pF, and a 1.2 uA flat branch feeds the TRIM inputs (R2).
-     - ``doc/sizing.md`` (tail headroom, output pole, supply rows). The loop, cmrange and supply benches wait for the amplifier.
+     - ``doc/sizing.md`` (tail headroom, output pole, supply rows). The loop bench carries the follower's own INN gate as a second amplifier in its checks (``benches/loop_check.tcl``), the cmrange bench sweeps the handover, and the supply bench counts the TRIM input stage once the trim exists.
    * - E8
      - The ring check missed two kinds of break
      - Bands meeting at a corner point, and a cut Metal1 strap over a whole tap.
@@ -419,13 +419,13 @@ The plan changes D1 to D8 were given to a reviewer who had no part in them, with
      - The supply bench at ss, wcs, 125 C prints ``idd_ua = 107.0``. Its 1.65 V point reads 71.8 uA, while a single operating point from the same nodesets and a DC sweep from 1.65 V both give 118.5 uA. At tt, 125 C its 3.0 V point reads 83.1 uA against 127.3 uA from the sweep. Single operating points that took the same fallback read 171.0 uA (tt, 125 C, 3.0 V) and 160.4 uA (ss, 125 C, 2.1 V) against 127.3 and 114.1 uA. The node voltages look right, but the branch currents still hold charging currents (the trickle read 11.8 uA against 0.46 uA). The loop bench at tt and ss, 125 C reads 90.2 and 91.3 dB at 2.1 V from such points, against 105 to 111 dB at every other point. The log only says "Transient op finished successfully".
      - high
      - Every bench fails a run whose log shows the transient operating point or failed stepping. The benches reach each common-mode point by a DC sweep from a converged 1.65 V point rather than ``reset`` and ``op`` from the tt table, and the nodesets are tabulated per corner.
-     - Not built yet (a log check in each bench). ``build/helper-benches/supply.sp`` at ss, 125 C shows it.
+     - Done in part: every bench turns the transient fallback off (``optran 1 1 1 0 0 0``), so such a run reports no figure and its row is not measured there (pending rows ``opamp:spec:*/schematic``). The DC-sweep start and per-corner nodesets are not built yet.
    * - G2
      - The split Miller loop has too little phase margin at 0.3 V
      - With the corrected probe the loop bench reads 47.8 degrees at ff, -40 C, 49.0 at ss, -40 C, 49.9 at tt, -40 C, 50.9 at ff, 27 C and 53.6 at tt, 27 C, all at 0.3 V, against the 55 degree row. The crossing there is 3.9 to 4.6 MHz, against 2.7 to 3.1 MHz at 1.65 V. The margin at 1.65 V is 57.0 to 67.0 degrees, so the 61 degrees of D2 holds only at mid-supply.
      - high
      - Keep the NMOS half of the Miller capacitance in the loop at 0.3 V (more headroom for the NMOS output device there, or a larger half on that side), or raise Cc and the tail together, and size for the margin at 0.3 V at ff, -40 C.
-     - Loop bench at all nine conditions, ``spec:pm``.
+     - Loop bench at all nine conditions, ``spec:pm`` on the schematic. Open: pending row ``opamp:spec:pm/schematic``, and ``miller_cap_third`` stays off the configuration until the clean design passes.
    * - G3
      - The handover point moves by 0.65 V over the conditions, so the benches' fixed 1.65 V and 2.1 V points do not sample what they are meant to
      - The switch carries half the tail at 1.59 V at ss, -40 C, 1.73 V at tt, -40 C, 1.95 V at tt, 27 C, 2.12 V at ss, 125 C and 2.25 V at tt, 125 C (DC sweeps of the follower). At 1.65 V and ss, -40 C it already carries 6.87 of 8.67 uA, so the PMOS trim search planned at 1.65 V (A4) would run with 79 % of the tail in the NMOS pair. The point the benches call the handover, 2.1 V, is fully handed over at ss, -40 C and only 15 % handed over at tt, 125 C (2.38 of 16.05 uA). Even at tt, 27 C the switch carried 0.052 uA at 1.65 V, not the "under 0.01 uA" of D3.

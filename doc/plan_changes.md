@@ -46,8 +46,8 @@ These changes came from bringing up the amplifier at transistor level, on the sc
 | # | change | reason |
 |---|---|---|
 | D1 | The bias network is drawn from single devices (the `device` generator) and one gate-tied pair, in 1 uA units of the PTAT mirror at tt, 27 C. An NMOS PTAT reference feeds the tail reference (2 uA), the top-source reference (1 uA into a diode of one top-source finger at about 1/4.25 of its current) and the sinks of the helper, the cascode-gate replicas and the class-AB replica stacks. The budget row for bias becomes 7.7 uA PTAT and 2.2 uA flat. | Every bias current needs its own drain, which a pair or a mirror cannot give without a spare reference unit. |
-| D2 | The Miller capacitance is split into two equal halves, one from OUT to each output gate, each through its own nulling resistor of twice the single-capacitor value. Cc is sized for a 2.6 MHz hand-model crossing at ss, wcs, 125 C (6.6 pF at tt), while the sizing still stops under 2.3 MHz. | With one capacitor on the NMOS gate, the PMOS output device sits outside the Miller loop when it carries the load at 3.0 V common mode, and the loop crossed at 11 MHz with a negative phase margin there. The split loop crosses 2.4 to 4.5 MHz with 61 degrees or more at tt. The loop bench crosses about a fifth below gm1 / 2 pi Cc, so Cc is sized for 2.6 MHz to stay above 2 MHz. |
-| D3 | There is no separate common-mode tracker. The handover switch (a PMOS pair with both halves in parallel, L = 2 um) senses the PMOS pair's common source against the PMOS cascode gate, and the tail moves to the NMOS pair's mirror when the common source rises above it. The 3 uA tracker branch is removed from the budget. | The common source already follows the input common mode at one Vsg above it. A tracker whose output sits a Vsg above the common mode cannot drive a PMOS switch within the supply. At L = 2 um the handover is half done at 1.95 V at tt, 27 C and near 2.2 V at 125 C, and the switch carries under 0.01 uA at 1.65 V. |
+| D2 | The Miller capacitance is split into two equal halves, one from OUT to each output gate, each through its own nulling resistor of twice the single-capacitor value. Cc is sized for a 2.6 MHz hand-model crossing at ss, wcs, 125 C (6.6 pF at tt), while the sizing still stops under 2.3 MHz. | With one capacitor on the NMOS gate, the PMOS output device sits outside the Miller loop when it carries the load at 3.0 V common mode, and the loop crossed at 11 MHz with a negative phase margin there. With the split, the loop crosses 2.7 to 5.2 MHz at tt, 27 C, with 62.5 degrees at 1.65 V but 53.6 degrees at 0.3 V, and the margin at 0.3 V misses 55 degrees at five conditions (review G2, still open). The loop bench crosses about a fifth below gm1 / 2 pi Cc, so Cc is sized for 2.6 MHz to stay above 2 MHz. |
+| D3 | There is no separate common-mode tracker. The handover switch (a PMOS pair with both halves in parallel, L = 2 um) senses the PMOS pair's common source against the PMOS cascode gate, and the tail moves to the NMOS pair's mirror when the common source rises above it. The 3 uA tracker branch is removed from the budget. | The common source already follows the input common mode at one Vsg above it. A tracker whose output sits a Vsg above the common mode cannot drive a PMOS switch within the supply. At L = 2 um the handover is half done at 1.95 V at tt, 27 C and near 2.2 V at 125 C, and the switch carries about 0.03 uA at 1.65 V there. It moves to 1.59 V at ss, -40 C (review G3). |
 | D4 | The cascode gates come from replicas of the output devices. The NMOS cascode gate is one NMOS-output unit pair at 1 uA (about a twentieth of the output device's density at rest) under a diode of the cascode's own L. The PMOS cascode gate is nine PMOS-output units at 1 uA above a diode at the PMOS cascode's density, and it is also the handover switch's gate. | This is plan change R4 as built. At tt, 27 C it leaves the NMOS cascode 0.21 V and the PMOS cascode 0.24 V of Vds, and the npn13G2 0.46 V of Vce. |
 | D5 | The base-current helper is fed through a PMOS limit of two PTAT units, and sinks one unit. | With the helper's drain on VDD, the mirror has a second stable state: the folding mirror saturated, the helper sourcing over 100 uA into the bases, and the output stuck low. The limit removes it. |
 | D6 | The start-up branch is a 0.5/100 um PMOS trickle, a detector on the npn13G2 base that pulls the trickle node low once the core conducts, and an injector on the PMOS mirror's diode. | The detector on the NMOS reference gate left the operating point unable to converge at 125 C. On the base it converges, and the trickle draws 0.35 to 0.5 uA. |
