@@ -9,34 +9,15 @@ proc fail {message} {
     exit 1
 }
 
-proc ngspice {work name lines} {
-    set folder [file join $work $name]
-    file delete -force $folder
-    file mkdir $folder
-    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
-    set out [open [file join $folder deck.sp] w]
-    puts $out [join $lines \n]
-    close $out
-    set ::env(PDK) ihp-sg13g2
-    set ::env(OMP_NUM_THREADS) 1
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"} message]} {
-        fail "ngspice failed on $name: $message (see $folder/run.log)"
-    }
-    set in [open [file join $folder run.log]]
-    set log [read $in]
-    close $in
-    if {[regexp -line {^\s*Error.*$} $log line]} {
-        fail "$name: $line"
-    }
-    set values [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> key value] && [string is double -strict $value]} {
-            dict set values $key $value
-        }
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech ngspice.tcl]
+
+proc measure {work name lines} {
+    if {[catch {ngspice::values [ngspice::run $work $name [join $lines \n]]} values]} {
+        fail $values
     }
     foreach key {g10 cross phase_cross} {
         if {![dict exists $values $key]} {
-            fail "$name printed no $key (see $folder/run.log)"
+            fail "$name printed no $key (see $work/$name/run.log)"
         }
     }
     return $values
@@ -46,6 +27,28 @@ proc ngspice {work name lines} {
 proc measures {} {
     return [list "let mag = db(t)" "let phase = 180/pi*cph(t)" "meas ac g10 find mag at=10" \
         "meas ac cross when mag=0" "meas ac phase_cross find phase at=cross"]
+}
+
+# Differences past the tolerances: 1 dB of gain, 5 % of crossing, 3 degrees
+proc compare {middlebrook inductor} {
+    foreach figures [list $middlebrook $inductor] {
+        foreach key {g10 cross phase_cross} {
+            if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]] || [regexp -nocase {nan|inf} [dict get $figures $key]]} {
+                error "loop_check: no number for $key"
+            }
+        }
+    }
+    if {[dict get $inductor cross] <= 0} {
+        error "loop_check: the open-loop run has no crossing"
+    }
+    set gain [expr {abs([dict get $middlebrook g10] - [dict get $inductor g10])}]
+    set crossing [expr {abs([dict get $middlebrook cross] / [dict get $inductor cross] - 1)}]
+    set phase [expr {abs([dict get $middlebrook phase_cross] - [dict get $inductor phase_cross])}]
+    set problems {}
+    if {$gain > 1.0} { lappend problems [format "gain differs by %.2f dB" $gain] }
+    if {$crossing > 0.05} { lappend problems [format "crossing differs by %.1f %%" [expr {100 * $crossing}]] }
+    if {$phase > 3.0} { lappend problems [format "phase differs by %.2f deg" $phase] }
+    return $problems
 }
 
 proc run {netlist work} {
@@ -66,7 +69,7 @@ proc run {netlist work} {
         "rl2 OUT2 mid 20k" "cl2 OUT2 0 50p" ".control" "ac dec 20 1 100meg" \
         "let tv = -v(out)/v(fb)" "let ti = -i(vinj2)/i(vy2)" "let t = (tv*ti - 1)/(tv + ti + 2)" {*}[measures] \
         "print g10 cross phase_cross" ".endc" ".end"]
-    set middlebrook [ngspice $work probe $probe]
+    set middlebrook [measure $work probe $probe]
 
     # open loop: 1 GH from OUT to INN closes the loop at DC only, and 1 F drives
     # INN. A second amplifier, held at the same operating point by a DC-only
@@ -79,24 +82,21 @@ proc run {netlist work} {
         "lservo OUT2 SERVO 1g" "cservo SERVO 0 1" "eservo INP2 0 vol='3.3 - v(SERVO)'" \
         ".control" "ac dec 20 1 100meg" "let t = -v(out)/v(inn)" {*}[measures] \
         "print g10 cross phase_cross" ".endc" ".end"]
-    set inductor [ngspice $work open $open]
+    set inductor [measure $work open $open]
 
-    set gain [expr {abs([dict get $middlebrook g10] - [dict get $inductor g10])}]
-    set crossing [expr {abs([dict get $middlebrook cross] / [dict get $inductor cross] - 1)}]
-    set phase [expr {abs([dict get $middlebrook phase_cross] - [dict get $inductor phase_cross])}]
     puts [format "loop_check: gain %.2f and %.2f dB, crossing %.4g and %.4g Hz, phase %.2f and %.2f deg" \
         [dict get $middlebrook g10] [dict get $inductor g10] [dict get $middlebrook cross] [dict get $inductor cross] \
         [dict get $middlebrook phase_cross] [dict get $inductor phase_cross]]
-    set problems {}
-    if {$gain > 1.0} { lappend problems [format "gain differs by %.2f dB" $gain] }
-    if {$crossing > 0.05} { lappend problems [format "crossing differs by %.1f %%" [expr {100 * $crossing}]] }
-    if {$phase > 3.0} { lappend problems [format "phase differs by %.2f deg" $phase] }
+    set problems [compare $middlebrook $inductor]
     if {[llength $problems]} {
         fail [join $problems ", "]
     }
     puts "loop_check: the probe and the open-loop run agree"
 }
 
+if {[info exists argv0] && [file normalize $argv0] ne [file normalize [info script]]} {
+    return
+}
 set netlist build/schematic/opamp_full.spice
 set work build/loop_check
 foreach {key value} $argv {

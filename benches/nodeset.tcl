@@ -10,8 +10,9 @@
 #
 #   tclsh benches/nodeset.tcl -netlist build/schematic/opamp_full.spice -out benches/nodeset.inc
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech ngspice.tcl]
+
 namespace eval nodeset {
-    variable kit ihp-sg13g2
     variable grid {0.0 0.3 1.0 1.65 1.9 2.0 2.1 2.2 2.5 3.0 3.3}
     variable temps {-40 27 125}
     variable prefixes {x1 x2}
@@ -36,26 +37,10 @@ proc nodeset::fail {message} {
 }
 
 proc nodeset::ngspice {work name deck} {
-    variable kit
-    set folder [file join $work $name]
-    file delete -force $folder
-    file mkdir $folder
-    file copy [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
-    set out [open [file join $folder deck.sp] w]
-    puts $out $deck
-    close $out
-    set ::env(PDK) $kit
-    set ::env(OMP_NUM_THREADS) 1
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"} message]} {
-        nodeset::fail "ngspice failed on $name: $message (see $folder/run.log)"
+    if {[catch {ngspice::run $work $name $deck} message]} {
+        nodeset::fail $message
     }
-    set in [open [file join $folder run.log]]
-    set log [read $in]
-    close $in
-    if {[regexp -line {^\s*Error.*$} $log line]} {
-        nodeset::fail "$name: $line"
-    }
-    return $folder
+    return [file join $work $name]
 }
 
 # Columns of an ngspice wrdata file with vector names: a dict of name to list

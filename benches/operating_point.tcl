@@ -3,6 +3,8 @@
 #
 #   tclsh benches/operating_point.tcl [-netlist build/schematic/opamp_full.spice] [-work build/operating_point]
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech ngspice.tcl]
+
 proc fail {message} {
     puts stderr "operating_point: $message"
     exit 1
@@ -77,23 +79,10 @@ proc run {netlist work} {
         ".option rshunt=1e12" ".temp 27" ".nodeset v(out)=1.65" \
         "X1 VDD 0 INP OUT OUT 0 0 0 0 0 TRIM5 opamp" "vdd VDD 0 3.3" "vtrim TRIM5 0 1.08" \
         "vinp INP 0 1.65" "rl OUT mid 20k" "vmid mid 0 1.65" ".control" "op" {*}$queries ".endc" ".end"]
-    file delete -force $work
-    file mkdir $work
-    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $work .spiceinit]
-    set out [open [file join $work deck.sp] w]
-    puts $out [join $deck \n]
-    close $out
-    set ::env(PDK) ihp-sg13g2
-    set ::env(OMP_NUM_THREADS) 1
-    if {[catch {exec sh -c "cd '$work' && ngspice -b deck.sp > run.log 2>&1"} message]} {
-        fail "ngspice failed: $message (see $work/run.log)"
+    if {[catch {ngspice::run [file dirname $work] [file tail $work] [join $deck \n]} log]} {
+        fail $log
     }
-    set in [open [file join $work run.log]]
-    set log [read $in]
-    close $in
-    if {[regexp -line {^\s*Error.*$} $log line]} {
-        fail $line
-    }
+
     # table
     set lines [list "| block | instance | group | units | model | current (uA) | Vgs or Vbe (V) | Vds or Vce (V) | gm/ID (1/V) |" \
         "|---|---|---|---|---|---|---|---|---|"]

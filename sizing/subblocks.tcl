@@ -4,57 +4,20 @@
 # the kit's devices one unit an instance, with ideal sources standing in for the
 # rest of the amplifier. They are checks of the sizing, never signed-off circuits.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech ngspice.tcl]
+
 namespace eval subblocks {
-    variable kit ihp-sg13g2
     variable seed 1
     variable samples 40
 }
 
-# Runs one deck in its own folder beside the kit's .spiceinit; returns its name = value lines
+# Runs one deck and returns its name = value lines
 proc subblocks::ngspice {work name deck} {
-    variable kit
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "subblocks: PDK_ROOT is not set"
-    }
-    set spiceinit [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
-    if {![file exists $spiceinit]} {
-        error "subblocks: no kit $kit under PDK_ROOT (missing $spiceinit)"
-    }
-    if {[auto_execok ngspice] eq ""} {
-        error "subblocks: ngspice is not on PATH"
-    }
-    set folder [file join $work $name]
-    file delete -force $folder
-    file mkdir $folder
-    file copy $spiceinit [file join $folder .spiceinit]
-    set out [open [file join $folder deck.sp] w]
-    puts $out $deck
-    close $out
-    set ::env(PDK) $kit
-    set ::env(OMP_NUM_THREADS) 1
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"} message]} {
-        error "subblocks: ngspice failed on $name: $message (see [file join $folder run.log])"
-    }
-    set in [open [file join $folder run.log]]
-    set log [read $in]
-    close $in
-    if {[regexp -nocase -line {^\s*(error|fatal).*$} $log line]} {
-        error "subblocks: $name: $line"
-    }
-    return [subblocks::values $log]
+    return [subblocks::values [ngspice::run $work $name $deck]]
 }
 
 proc subblocks::values {log} {
-    set values [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value]} {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-                error "subblocks: $key = $value is not a number"
-            }
-            dict set values $key $value
-        }
-    }
-    return $values
+    return [ngspice::values $log]
 }
 
 proc subblocks::need {values keys name} {
