@@ -31,6 +31,7 @@ Everything is written under `build/`. Only a last line of `SIGNOFF PASS` from `s
 | path | contents |
 |---|---|
 | `tech/sweep.tcl` | gm/ID characterisation of sg13_hv_nmos, sg13_hv_pmos, npn13G2 and rppd at every corner, and the check of narrower and wider gates against the W 10 um tables (`width.tsv`), written to `tech/gmid/` (generated, committed) |
+| `tech/ngspice.tcl` | one ngspice run in its own folder beside the kit's `.spiceinit`, shared by the sizing checks and the bench scripts |
 | `tech/gmid.tcl` | table lookups by interpolation, and the width floor under which a gate is not sized from the tables |
 | `sizing/opamp.tcl` | device sizes of the amplifier from the tables, written to `sizing/opamp_sizes.tcl` with predictions in `doc/sizing.md` (both generated, committed), stopping where a budget does not close. It solves the class-AB loop, predicts the raw offset of every matched group from the kit's mismatch libraries and the gain at three common modes |
 | `sizing/subblocks.tcl` | ngspice runs of the class-AB stage, the output stage at 0.3 V and the npn13G2 mirror over 40 fixed seeds, whose figures `doc/sizing.md` shows beside the predictions |
