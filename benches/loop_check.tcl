@@ -56,8 +56,7 @@ proc run {netlist work} {
         fail "no netlist $netlist"
     }
     set root [file dirname [file dirname [file normalize [info script]]]]
-    set header [list ".lib cornerMOShv.lib mos_tt" ".lib cornerHBT.lib hbt_typ" ".lib cornerRES.lib res_typ" \
-        ".lib cornerCAP.lib cap_typ" ".include [file normalize $netlist]" ".include [file join $root benches nodeset.inc]" \
+    set header [list {*}[ngspice::typical] ".include [file normalize $netlist]" ".include [file join $root benches nodeset.inc]" \
         ".option rshunt=1e12" ".temp 27" ".nodeset v(out)=1.65" \
         "vdd VDD 0 3.3" "vtrim TRIM5 0 1.08" "rl OUT mid 20k" "cl OUT 0 50p" "vmid mid 0 1.65"]
 
@@ -105,8 +104,5 @@ foreach {key value} $argv {
         -work { set work $value }
         default { fail "unknown option $key" }
     }
-}
-if {![info exists ::env(PDK_ROOT)]} {
-    fail "PDK_ROOT is not set"
 }
 run $netlist $work

@@ -109,8 +109,7 @@ proc nodeset::run {netlist out work} {
     variable grid
     variable temps
     variable prefixes
-    set corner_lines [list ".lib cornerMOShv.lib mos_tt" ".lib cornerHBT.lib hbt_typ" \
-        ".lib cornerRES.lib res_typ" ".lib cornerCAP.lib cap_typ"]
+    set corner_lines [ngspice::typical]
     set netlist [file normalize $netlist]
     if {![file exists $netlist]} {
         nodeset::fail "no netlist $netlist"
@@ -225,9 +224,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             -work { set work $value }
             default { nodeset::fail "unknown option $key" }
         }
-    }
-    if {![info exists ::env(PDK_ROOT)]} {
-        nodeset::fail "PDK_ROOT is not set"
     }
     nodeset::run $netlist $out $work
 }

@@ -74,7 +74,7 @@ proc run {netlist work} {
         }
     }
     set deck [list "* operating point of the amplifier, follower at 1.65 V" \
-        ".lib cornerMOShv.lib mos_tt" ".lib cornerHBT.lib hbt_typ" ".lib cornerRES.lib res_typ" ".lib cornerCAP.lib cap_typ" \
+        {*}[ngspice::typical] \
         ".include [file normalize $netlist]" ".include [file join $root benches nodeset.inc]" \
         ".option rshunt=1e12" ".temp 27" ".nodeset v(out)=1.65" \
         "X1 VDD 0 INP OUT OUT 0 0 0 0 0 TRIM5 opamp" "vdd VDD 0 3.3" "vtrim TRIM5 0 1.08" \
@@ -122,8 +122,5 @@ foreach {key value} $argv {
         -work { set work $value }
         default { fail "unknown option $key" }
     }
-}
-if {![info exists ::env(PDK_ROOT)]} {
-    fail "PDK_ROOT is not set"
 }
 run $netlist $work

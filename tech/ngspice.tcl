@@ -39,6 +39,12 @@ proc ngspice::run {work name deck} {
     return $log
 }
 
+# Model lines of the typical corner, for the bench scripts' own decks
+proc ngspice::typical {} {
+    return [list ".lib cornerMOShv.lib mos_tt" ".lib cornerHBT.lib hbt_typ" ".lib cornerRES.lib res_typ" \
+        ".lib cornerCAP.lib cap_typ"]
+}
+
 # The "name = value" lines of a log; a value that is not a number is an error
 proc ngspice::values {log} {
     set values [dict create]
