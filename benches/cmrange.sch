@@ -65,13 +65,16 @@ value="
 .control
 * no transient fallback for the operating point: its 10 us result is not settled
 optran 1 1 1 0 0 0
-alterparam tnode=$temp
+* every point is reached by continuation from tt, 27 C, 1.65 V (benches/nodeset.tcl)
+* the extreme figures live in the const plot, which every analysis sees
+setplot const
 * loop crossing, which follows the input stage's gm, at six points
 let low = 1e12
 let high = 0
 foreach cm 0.3 1.0 1.65 2.0 2.2 3.0
-  alterparam vcm=$cm
-  reset
+.include $ROOT/benches/settle_point.inc
+  op
+.include $ROOT/benches/settle_check.inc
   ac dec 10 100k 100meg
   let tv = -v(out)/v(fb)
   let mag = db(tv)
@@ -86,15 +89,30 @@ foreach cm 0.3 1.0 1.65 2.0 2.2 3.0
 end
 let gm_step_pct = (high - low)/low*100
 print gm_step_pct
-* offset from 0.1 V to 3.2 V, the rejection worst between neighbouring points
-alterparam vcm=0.1
-reset
-dc vinp 0.1 3.2 0.1
-let offset = v(out) - v(inp)
-let count = length(offset)
-let step = offset[1,count-1] - offset[0,count-2]
-let rejection = 20*log10(0.1/(abs(step) + 1e-12))
-let cmrr_min_db = minimum(rejection)
+* offset from 1.65 V down to 0.1 V and up to 3.2 V in 2 mV steps at the run's
+* temperature, the rejection worst between points 0.1 V apart
+set cm = 1.65
+.include $ROOT/benches/settle_point.inc
+setplot const
+let cmrr = 1000
+foreach stop 0.1 3.2
+  if $stop < 1.65
+    dc vinp 1.65 $stop -0.002
+  else
+    dc vinp 1.65 $stop 0.002
+  end
+  let offset = v(out) - v(inp)
+  let count = length(offset)
+  let gap = floor(0.1/abs(v(inp)[1] - v(inp)[0]) + 0.5)
+  let step = offset[gap,count-1] - offset[0,count-1-gap]
+  let rejection = 20*log10(0.1/(abs(step) + 1e-12))
+  let low = minimum(rejection)
+  echo \\"sweep to $stop V: rejection $&low dB or more\\"
+  if low < cmrr
+    let cmrr = low
+  end
+end
+let cmrr_min_db = cmrr
 print cmrr_min_db
 .endc
 "}

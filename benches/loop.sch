@@ -115,13 +115,16 @@ value="
 .control
 * no transient fallback for the operating point: its 10 us result is not settled
 optran 1 1 1 0 0 0
-alterparam tnode=$temp
+* every point is reached by continuation from tt, 27 C, 1.65 V (benches/nodeset.tcl)
+* the worst figures live in the const plot, which every analysis sees
+setplot const
 let gain = 1000
 let ugf = 1e12
 let pm = 1000
 foreach cm 0.3 1.65 2.1 3.0
-  alterparam vcm=$cm
-  reset
+.include $ROOT/benches/settle_point_x2.inc
+  op
+.include $ROOT/benches/settle_check_x2.inc
   ac dec 10 1 100meg
   let tv = -v(out)/v(fb)
   * current probe: minus the current into OUT over the current into INN

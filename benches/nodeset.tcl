@@ -1,25 +1,42 @@
-# Starting voltages for the amplifier's operating point, as functions of the
-# temperature (tnode) and the follower's input common mode (vcm)
+# Starting voltages for the amplifier's operating point, and the control
+# fragments by which every bench reaches its points by continuation
 #
-# The operating point of the whole amplifier does not converge from ngspice's
-# own start at -40 C and 125 C, nor away from mid-supply. The benches therefore
-# start it from these nodesets, which come from continuation runs at tt: a
-# supply ramp at 27 C and 1.65 V, sweeps of the common mode from there, and
-# sweeps of the temperature from each common-mode point. Corners are not
-# tabulated, because the tt values at the same temperature are close enough.
+# An operating point of the whole amplifier converges from nodesets at 27 C
+# but often not at 125 C, not even from the exact solution, while DC sweeps in
+# small steps do (review G1). So every bench starts from one point that does
+# converge, tt at 27 C and 1.65 V, written here as nodesets on every net of the
+# amplifier, and goes on by sweeps in settle_point.inc:
+#
+# - the input from 1.65 V to $cm at 27 C, in steps of `step`;
+# - then the temperature from 27 C to the run's own in `temp_steps` steps;
+# - every net is held at the end of each sweep (held = 1).
+#
+# After the fragment the current plot is the sweep that ends at the point, so
+# a DC figure is read from its last row, a true DC solution. An AC or noise
+# figure comes from the bench's own operating point at the held nodesets, and
+# settle_check.inc voids the run (an ngspice error) when that operating point
+# failed or landed more than `tolerance` from the continuation. The benches
+# refuse ngspice's transient fallback (optran 1 1 1 0 0 0), whose result is
+# not settled (review G1), so a point where Newton's method and its stepping
+# fail from the held nodesets reports no figure.
+#
+# The _x2 files do the same for the loop bench's second copy of the amplifier.
 #
 #   tclsh benches/nodeset.tcl -netlist build/schematic/opamp_full.spice -out benches/nodeset.inc
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] tech ngspice.tcl]
 
 namespace eval nodeset {
-    variable grid {0.0 0.3 1.0 1.65 1.9 2.0 2.1 2.2 2.5 3.0 3.3}
-    variable temps {-40 27 125}
     variable prefixes {x1 x2}
-
-    # a start at tt, 27 C and 1.65 V, read from the first operating point of
-    # the amplifier; ngspice converges from it where a supply ramp does not
-    # (the start-up branch makes the ramp jump)
+    # common-mode step of the continuation sweeps (V)
+    variable step 0.002
+    # temperature steps from 27 C to the run's temperature
+    variable temp_steps 10
+    # largest distance of a block-level net of the operating point from the
+    # end of the continuation (V). Both converge only within ngspice's reltol
+    # of 1e-3 (2.5 mV at 2.5 V), so this guards against the operating point
+    # landing on another solution, not against that tolerance.
+    variable tolerance 0.01
     variable seed {
         bhd 3.256 bp 2.488 bn 0.789 fl 0.574 fr 0.568 nc 1.368 pc 1.794 pt 2.424 ptail 2.503
         qb 0.757 rp 1.442 rn 1.625 ta 2.726 tb 2.728
@@ -68,11 +85,25 @@ proc nodeset::table {path} {
     return $columns
 }
 
-# Block-level nets of the amplifier instance x1, not the nets inside a primitive
-proc nodeset::nets {columns} {
+proc nodeset::header {netlist corner_lines temp} {
+    return [list "* continuation run for the amplifier's nodesets" {*}$corner_lines \
+        ".include $netlist" ".option rshunt=1e12" ".temp $temp" \
+        "X1 VDD 0 INP OUT OUT 0 0 0 0 0 TRIM5 opamp" \
+        "vdd VDD 0 3.3" "vtrim TRIM5 0 1.08" "vinp INP 0 1.65" "rl OUT mid 20k" "vmid mid 0 1.65"]
+}
+
+# Nets of the amplifier instance x1 in a wrdata output. held: every net that a
+# nodeset can reach (not the models' internal nodes, which carry a #);
+# block: the nets of the four blocks, not those inside a primitive
+proc nodeset::nets {columns kind} {
     set nets {}
     foreach name [dict keys $columns] {
-        if {[regexp {^x1\.x[a-z_]+\.[a-z0-9_]+$} $name] || [regexp {^x1\.[a-z0-9_]+$} $name]} {
+        switch -- $kind {
+            held { set keep [regexp {^x1\.[a-z0-9_.]+$} $name] }
+            block { set keep [expr {[regexp {^x1\.x[a-z_]+\.[a-z0-9_]+$} $name] || [regexp {^x1\.[a-z0-9_]+$} $name]}] }
+            default { nodeset::fail "unknown kind of net $kind" }
+        }
+        if {$keep} {
             lappend nets $name
         }
     }
@@ -82,42 +113,111 @@ proc nodeset::nets {columns} {
     return [lsort $nets]
 }
 
-proc nodeset::header {netlist corner_lines temp} {
-    return [list "* continuation run for the amplifier's nodesets" {*}$corner_lines \
-        ".include $netlist" ".option rshunt=1e12" ".temp $temp" \
-        "X1 VDD 0 INP OUT OUT 0 0 0 0 0 TRIM5 opamp" \
-        "vdd VDD 0 3.3" "vtrim TRIM5 0 1.08" "vinp INP 0 1.65" "rl OUT mid 20k" "vmid mid 0 1.65"]
+# Parameter name of a net, checked to be unique over the nets
+proc nodeset::names {nets} {
+    set names [dict create]
+    set seen [dict create]
+    foreach net $nets {
+        set name [string map {. _} $net]
+        if {[dict exists $seen $name]} {
+            nodeset::fail "nets $net and [dict get $seen $name] share the parameter name $name"
+        }
+        dict set seen $name $net
+        dict set names $net $name
+    }
+    return $names
 }
 
-proc nodeset::start {values} {
+# The nodeset lines of one copy: the start value while held = 0, the point
+# while held = 1
+proc nodeset::include_lines {values prefix} {
     set lines {}
+    set names [nodeset::names [lmap net [dict keys $values] {string cat $prefix [string range $net 2 end]}]]
     dict for {net value} $values {
-        lappend lines ".nodeset v($net)=$value"
+        set net $prefix[string range $net 2 end]
+        set name [dict get $names $net]
+        lappend lines ".param h_$name=0"
+        lappend lines ".nodeset v($net)=\{held>0.5?h_$name:[format %.6g $value]\}"
     }
     return $lines
 }
 
-proc nodeset::last {columns nets} {
-    set values [dict create]
-    foreach net $nets {
-        dict set values $net [lindex [dict get $columns $net] end]
+# Control lines that hold every net at the last row of the current plot. The
+# block-level nets are also kept in control variables for the check.
+proc nodeset::capture_lines {held block prefixes kind} {
+    set lines {}
+    foreach prefix $prefixes {
+        set all [lmap net $held {string cat $prefix [string range $net 2 end]}]
+        set names [nodeset::names $all]
+        foreach net $all {
+            set name [dict get $names $net]
+            lappend lines "let settle_hold = v($net)\[length(v($net))-1\]" "alterparam ${kind}_$name=\$&settle_hold"
+        }
+        foreach net $block {
+            set net $prefix[string range $net 2 end]
+            set name [dict get $names $net]
+            lappend lines "let settle_hold = v($net)\[length(v($net))-1\]" "set ${kind}v_$name = \$&settle_hold"
+        }
     }
-    return $values
+    return $lines
+}
+
+# Control lines that stop the run with an ngspice error, after saying why
+proc nodeset::void {reason} {
+    return [list "echo \"settle: $reason\"" "let settle_void = settle_run_is_void"]
+}
+
+proc nodeset::fragments {held block prefixes} {
+    variable step
+    variable temp_steps
+    variable tolerance
+    set point [list "* generated by benches/nodeset.tcl, do not edit" \
+        "* the point \$cm: the input swept from 1.65 V at 27 C in $step V steps" \
+        "alterparam held=0" "alterparam vcm=1.65" "reset" \
+        "* at 1.65 V itself, two rows from 28 C down to 27 C, which start where the others do" \
+        "if \$cm = 1.65" "dc temp 28 27 -1" "end" \
+        "if \$cm < 1.65" "dc vinp 1.65 \$cm -$step temp 27 27 1" "end" \
+        "if \$cm > 1.65" "dc vinp 1.65 \$cm $step temp 27 27 1" "end" \
+        "if abs(v(inp)\[length(v(inp))-1\] - \$cm) > 1e-6" {*}[nodeset::void "the sweep to \$cm V stopped short"] "end" \
+        {*}[nodeset::capture_lines $held $block $prefixes h] \
+        "alterparam held=1" "alterparam vcm=\$cm" "reset" \
+        "* then the temperature swept from 27 C to the run's own in $temp_steps steps" \
+        "if \$temp <> 27" "let settle_step = (\$temp - 27) / $temp_steps" "dc temp 27 \$temp \$&settle_step" \
+        "if length(v(inp)) <> [expr {$temp_steps + 1}]" {*}[nodeset::void "the temperature sweep stopped short"] "end" \
+        {*}[nodeset::capture_lines $held $block $prefixes h] \
+        "reset" "end"]
+    set check [list "* generated by benches/nodeset.tcl, do not edit" \
+        "* after the bench's op: every block-level net within $tolerance V of the continuation" \
+        "if length(v(inp)) <> 1" {*}[nodeset::void "the bench's operating point did not converge"] "end" \
+        "let settle_worst = 0"]
+    foreach prefix $prefixes {
+        foreach net $block {
+            set net $prefix[string range $net 2 end]
+            set name [string map {. _} $net]
+            lappend check "let settle_d = abs(v($net) - \$hv_$name)" "if settle_d > settle_worst" "let settle_worst = settle_d" "end"
+        }
+    }
+    lappend check "echo \"settle: operating point within \$&settle_worst V of the continuation\"" \
+        "if settle_worst > $tolerance" {*}[nodeset::void "the operating point is off the continuation"] "end"
+    return [dict create settle_point $point settle_check $check]
+}
+
+proc nodeset::write {path lines} {
+    set file [open $path w]
+    puts $file [join $lines \n]
+    close $file
 }
 
 proc nodeset::run {netlist out work} {
-    variable grid
-    variable temps
     variable prefixes
-    set corner_lines [ngspice::typical]
+    variable seed
     set netlist [file normalize $netlist]
     if {![file exists $netlist]} {
         nodeset::fail "no netlist $netlist"
     }
 
-    # first operating point at 27 C and 1.65 V, from the seed
-    variable seed
-    set lines [nodeset::header $netlist $corner_lines 27]
+    # the operating point at tt, 27 C and 1.65 V, from the seed
+    set lines [nodeset::header $netlist [ngspice::typical] 27]
     foreach {net value} $seed {
         lappend lines ".nodeset v(x1.$net)=$value"
     }
@@ -125,92 +225,27 @@ proc nodeset::run {netlist out work} {
     lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "dc vinp 1.65 1.65 0.1" "wrdata first.txt all" ".endc" ".end"
     set folder [nodeset::ngspice $work first [join $lines \n]]
     set columns [nodeset::table [file join $folder first.txt]]
-    set nets [nodeset::nets $columns]
-    set centre [nodeset::last $columns $nets]
     if {abs([lindex [dict get $columns out] end] - 1.65) > 1e-3} {
         nodeset::fail "the follower settles at [lindex [dict get $columns out] end] V"
     }
-
-    # common-mode sweeps from mid-supply, both ways
-    set at27 [dict create]
-    foreach {from to step} {1.65 3.3 0.05 1.65 0.0 -0.05} {
-        set lines [nodeset::header $netlist $corner_lines 27]
-        lappend lines {*}[nodeset::start $centre]
-        lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "dc vinp $from $to $step" "wrdata cm.txt all" ".endc" ".end"
-        set folder [nodeset::ngspice $work cm_$to [join $lines \n]]
-        set columns [nodeset::table [file join $folder cm.txt]]
-        set sweep [dict get $columns v-sweep]
-        foreach cm $grid {
-            set index -1
-            foreach value $sweep k [lsearch -all $sweep *] {
-                if {abs($value - $cm) < 1e-6} { set index $k }
-            }
-            if {$index < 0} continue
-            foreach net $nets {
-                dict set at27 $cm $net [lindex [dict get $columns $net] $index]
-            }
-        }
+    set held [nodeset::nets $columns held]
+    set block [nodeset::nets $columns block]
+    set values [dict create]
+    foreach net $held {
+        dict set values $net [lindex [dict get $columns $net] end]
     }
 
-    # temperature sweeps from each common-mode point
-    set table [dict create]
-    foreach cm $grid {
-        if {![dict exists $at27 $cm]} {
-            nodeset::fail "no 27 C point at $cm V"
-        }
-        foreach net $nets {
-            dict set table $net $cm 27 [dict get $at27 $cm $net]
-        }
-        foreach end {125 -40} step {1 -1} {
-            set lines [nodeset::header $netlist $corner_lines 27]
-            lset lines [lsearch $lines "vinp *"] "vinp INP 0 $cm"
-            lappend lines {*}[nodeset::start [dict get $at27 $cm]]
-            lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "dc temp 27 $end $step" "wrdata t.txt all" ".endc" ".end"
-            set folder [nodeset::ngspice $work t_${cm}_$end [join $lines \n]]
-            set columns [nodeset::table [file join $folder t.txt]]
-            foreach net $nets {
-                dict set table $net $cm $end [lindex [dict get $columns $net] end]
-            }
+    set base [file rootname $out]
+    set dir [file dirname $out]
+    set top [list "* generated by benches/nodeset.tcl from [file tail $netlist] at tt, 27 C, 1.65 V, do not edit" ".param vcm=1.65 held=0"]
+    nodeset::write $out [concat $top [nodeset::include_lines $values x1]]
+    nodeset::write ${base}_x2.inc [concat [lrange $top 0 0] [nodeset::include_lines $values x2]]
+    foreach copies [list x1 $prefixes] suffix {{} _x2} {
+        dict for {name text} [nodeset::fragments $held $block $copies] {
+            nodeset::write [file join $dir $name$suffix.inc] $text
         }
     }
-
-    # piecewise-linear expressions in vcm, and in tnode either side of 27 C
-    set by_prefix [dict create]
-    set out_lines [list "* generated by benches/nodeset.tcl from [file tail $netlist] at tt, do not edit" ".param tnode=27 vcm=1.65"]
-    foreach net $nets {
-        set v27 [nodeset::pwl [lmap cm $grid {dict get $table $net $cm 27}]]
-        set cold [nodeset::pwl [lmap cm $grid {expr {([dict get $table $net $cm -40] - [dict get $table $net $cm 27]) / -67.0}}]]
-        set hot [nodeset::pwl [lmap cm $grid {expr {([dict get $table $net $cm 125] - [dict get $table $net $cm 27]) / 98.0}}]]
-        set name [string range $net 3 end]
-        foreach prefix $prefixes {
-            dict lappend by_prefix $prefix ".nodeset v($prefix.$name)=\{$v27+(tnode<27?$cold:$hot)*(tnode-27)\}"
-        }
-    }
-
-    # x1 in its own file; the loop bench's second copy x2 in one beside it
-    foreach prefix $prefixes {
-        set path [expr {$prefix eq "x1" ? $out : "[file rootname $out]_$prefix.inc"}]
-        set file [open $path w]
-        puts $file [join [concat [lrange $out_lines 0 0] [expr {$prefix eq "x1" ? [lrange $out_lines 1 end] : {}}] [dict get $by_prefix $prefix]] \n]
-        close $file
-    }
-    puts "nodeset: [llength $nets] nets at [llength $grid] common-mode points written to $out"
-}
-
-# Nested conditional of a piecewise-linear function of vcm over the grid
-proc nodeset::pwl {values} {
-    variable grid
-    set expression [format %.5g [lindex $values end]]
-    for {set k [expr {[llength $grid] - 2}]} {$k >= 0} {incr k -1} {
-        set x0 [lindex $grid $k]
-        set x1 [lindex $grid [expr {$k + 1}]]
-        set y0 [lindex $values $k]
-        set y1 [lindex $values [expr {$k + 1}]]
-        set slope [expr {($y1 - $y0) / ($x1 - $x0)}]
-        set segment [format "%.5g+%.5g*(vcm-%g)" $y0 $slope $x0]
-        set expression "(vcm<$x1?$segment:$expression)"
-    }
-    return $expression
+    puts "nodeset: [llength $held] nets held, [llength $block] checked, written beside $out"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

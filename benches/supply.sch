@@ -65,18 +65,21 @@ value="
 .control
 * no transient fallback for the operating point: its 10 us result is not settled
 optran 1 1 1 0 0 0
-alterparam tnode=$temp
+* every point is reached by continuation from tt, 27 C, 1.65 V (benches/nodeset.tcl)
+* the worst figure lives in the const plot, which every analysis sees
+setplot const
 let worst = 0
 foreach cm 0.3 1.65 2.1 3.0
-  alterparam vcm=$cm
-  reset
-  op
-  let sourced = i(vload)
+.include $ROOT/benches/settle_point.inc
+  * the last row of the sweep that ends at the point, a DC solution
+  let last = length(v(inp)) - 1
+  let into = i(vdd)[last]
+  let sourced = i(vload)[last]
   if sourced < 0
     let sourced = 0
   end
-  let own = -i(vdd) - sourced
-  echo \\"point $cm V: into VDD $&i(vdd) A, sourced into the load $&sourced A, own $&own A\\"
+  let own = -into - sourced
+  echo \\"point $cm V: into VDD $&into A, sourced into the load $&sourced A, own $&own A\\"
   if own > worst
     let worst = own
   end

@@ -1,4 +1,4 @@
-# The benches' nodeset tables: wrdata parsing and the piecewise-linear expressions
+# The benches' nodesets and continuation fragments
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches nodeset.tcl]
@@ -24,23 +24,83 @@ test table-garbled {a value that is not a number fails} -body {
     table_file " v-sweep x1.pb\n 1.0 abc"
 } -returnCodes error -match glob -result {*x1.pb = abc is not a number*}
 
-proc at {expression vcm} {
-    return [expr [string map [list vcm $vcm] $expression]]
-}
+test nets-held {held nets leave out the models' internal nodes and the bench's own} -body {
+    set columns [dict create v-sweep 1 out 1.65 x1.bp 2.5 x1.xbias.xflat_resistor.r1_1 0.7 n.x1.xa.nsg13_hv_nmos#DI 0.1]
+    foreach k [lsearch -all [lrepeat 20 x] x] { dict set columns x1.n$k 1.0 }
+    set nets [nodeset::nets $columns held]
+    list [expr {"x1.bp" in $nets}] [expr {"x1.xbias.xflat_resistor.r1_1" in $nets}] [expr {"out" in $nets}] [llength [lsearch -all $nets *#*]]
+} -result {1 1 0 0}
 
-test pwl-points {the expression passes through every grid point} -body {
-    set values [lmap cm $nodeset::grid {expr {$cm * $cm}}]
-    set expression [nodeset::pwl $values]
-    lmap cm $nodeset::grid { format %.4f [at $expression $cm] }
-} -result [lmap cm $nodeset::grid { format %.4f [expr {$cm * $cm}] }]
+test nets-block {block nets leave out the nets inside a primitive} -body {
+    set columns [dict create x1.bp 2.5 x1.xbias.nb 0.6 x1.xbias.xflat_resistor.r1_1 0.7]
+    foreach k [lsearch -all [lrepeat 20 x] x] { dict set columns x1.n$k 1.0 }
+    set nets [nodeset::nets $columns block]
+    list [expr {"x1.xbias.nb" in $nets}] [expr {"x1.xbias.xflat_resistor.r1_1" in $nets}]
+} -result {1 0}
 
-test pwl-between {between two grid points it interpolates} -body {
-    set values [lmap cm $nodeset::grid {expr {2.0 * $cm + 1}}]
-    format %.4f [at [nodeset::pwl $values] 1.3]
-} -result 3.6000
+test nets-unknown-kind {an unknown kind of net fails} -body {
+    nodeset::nets [dict create x1.bp 2.5] every
+} -returnCodes error -match glob -result {*unknown kind of net every*}
 
 test too-few-nets {an output with few amplifier nets fails} -body {
-    nodeset::nets [dict create v-sweep {1} x1.pb {2.5} out {1.65}]
+    nodeset::nets [dict create v-sweep {1} x1.pb {2.5} out {1.65}] held
 } -returnCodes error -match glob -result {*only 1 amplifier nets*}
+
+test names-clash {two nets that map to one parameter name fail} -body {
+    nodeset::names {x1.xbias.nb x1.xbias_nb}
+} -returnCodes error -match glob -result {*share the parameter name x1_xbias_nb*}
+
+test include-lines {the start value holds until held is set} -body {
+    nodeset::include_lines [dict create x1.xbias.nb 0.645321] x2
+} -result {{.param h_x2_xbias_nb=0} {.nodeset v(x2.xbias.nb)={held>0.5?h_x2_xbias_nb:0.645321}}}
+
+test capture-both-copies {the loop bench's fragment holds both copies} -body {
+    set lines [nodeset::capture_lines {x1.bp x1.xbias.r1_1} {x1.bp} {x1 x2} h]
+    list [llength [lsearch -all $lines "alterparam h_x2_*"]] [llength [lsearch -all $lines "set hv_*"]]
+} -result {2 2}
+
+# The fragments on a divider standing in for the amplifier, in ngspice
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] nodeset_test_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+proc divider_run {name temp shift} {
+    set held {x1.m x1.xa.t}
+    set fragments [nodeset::fragments $held {x1.m} x1]
+    foreach key {settle_point settle_check} {
+        set out [open [file join $::scratch $name.$key.inc] w]
+        puts $out [join [dict get $fragments $key] \n]
+        close $out
+    }
+    set deck [list "* divider" ".subckt part a b" "r1 a t 1k" "r2 t b 1k" ".ends" \
+        ".subckt amp a b" "xa a m part" "r3 m b 2k" ".ends" \
+        "x1 inp 0 amp" "vinp inp 0 {vcm}" ".temp $temp" ".param vcm=1.65 held=0" \
+        {*}[nodeset::include_lines [dict create x1.m 0.82 x1.xa.t 1.2] x1] \
+        ".control" "set cm = 2.0" ".include [file join $::scratch $name.settle_point.inc]" \
+        "alterparam vcm=[expr {2.0 + $shift}]" "reset" "op" \
+        ".include [file join $::scratch $name.settle_check.inc]" "print v(x1.m)" ".endc" ".end"]
+    return [ngspice::run $::scratch $name [join $deck \n]]
+}
+
+test divider-at-27 {the point is reached and the op agrees with it} -body {
+    regexp {operating point within (\S+) V} [divider_run at27 27 0] -> worst
+    expr {$worst < 1e-6}
+} -result 1
+
+test divider-hot {the temperature sweep runs and the op agrees with it} -body {
+    regexp {operating point within (\S+) V} [divider_run hot 85 0] -> worst
+    expr {$worst < 1e-6}
+} -result 1
+
+test divider-inside {an op 9.9 mV from the continuation passes} -body {
+    regexp {operating point within (\S+) V} [divider_run inside 27 0.0198] -> worst
+    format %.4f $worst
+} -result 0.0099
+
+test divider-past {an op 10.1 mV from the continuation voids the run} -body {
+    divider_run past 27 0.0202
+} -returnCodes error -match glob -result {*settle_run_is_void*}
+
+file delete -force $scratch
 
 cleanupTests

@@ -12,15 +12,17 @@ vmid mid 0 1.65
 .control
 * no transient fallback for the operating point: its 10 us result is not settled
 optran 1 1 1 0 0 0
-alterparam tnode=$temp
-reset
+* every point is reached by continuation from tt, 27 C, 1.65 V (benches/nodeset.tcl)
+set cm = 1.65
+.include $ROOT/benches/settle_point.inc
+op
+.include $ROOT/benches/settle_check.inc
 * 0.1 to 10 Hz, integrated, times 6.6 for peak to peak
 noise v(out) vinp dec 10 0.1 10
 let en_pp_uv = 6.6*inoise_total*1e6
 print en_pp_uv
 * spot density at 10 kHz
 noise v(out) vinp lin 1 10k 10k
-setplot noise3
 let en_10k_nv = inoise_spectrum*1e9
 print en_10k_nv
 .endc

@@ -12,8 +12,11 @@ vmid mid 0 1.65
 .control
 * no transient fallback for the operating point: its 10 us result is not settled
 optran 1 1 1 0 0 0
-alterparam tnode=$temp
-reset
+* every point is reached by continuation from tt, 27 C, 1.65 V (benches/nodeset.tcl)
+set cm = 1.65
+.include $ROOT/benches/settle_point.inc
+op
+.include $ROOT/benches/settle_check.inc
 ac dec 10 100 10k
 let rejection = -db(v(out)/v(vdd))
 meas ac psrr_1k_db find rejection at=1k

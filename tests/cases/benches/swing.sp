@@ -12,16 +12,17 @@ vmid mid 0 1.65
 .control
 * no transient fallback for the operating point: its 10 us result is not settled
 optran 1 1 1 0 0 0
-alterparam tnode=$temp
-alterparam vcm=3.3
-reset
-op
-let voh_drop_mv = (v(vdd) - v(out))*1000
+* every point is reached by continuation from tt, 27 C, 1.65 V (benches/nodeset.tcl)
+* each figure from the last row of the sweep that ends at the point
+set cm = 3.3
+.include $ROOT/benches/settle_point.inc
+let last = length(v(inp)) - 1
+let voh_drop_mv = (v(vdd)[last] - v(out)[last])*1000
 print voh_drop_mv
-alterparam vcm=0
-reset
-op
-let vol_mv = v(out)*1000
+set cm = 0
+.include $ROOT/benches/settle_point.inc
+let last = length(v(inp)) - 1
+let vol_mv = v(out)[last]*1000
 print vol_mv
 .endc
 .end
