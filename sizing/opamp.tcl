@@ -33,7 +33,7 @@ namespace eval sizing {
     variable class_ab_ratio 4
     variable replica_kind half
     variable output_gm_id {n 8 p 8}
-    variable output_l {n 4 p 1}
+    variable output_l {n 2 p 1}
 
     # npn13G2 folding mirror: array size (half the units a side), degeneration
     # drop at tt, 27 C, and the NMOS cascode's margin over its Vdsat
@@ -54,7 +54,7 @@ namespace eval sizing {
     variable gbw_target 2.6e6
     variable supply_max 150e-6
     variable vce_max 1.5
-    variable vce_min 0.3
+    variable vce_min 0.25
     variable step_max 120e-6
     variable step_target 105e-6
     variable coverage_min 3.5

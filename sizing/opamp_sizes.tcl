@@ -12,7 +12,7 @@ set ondril_sizes {
     helper             {generator device type n w 9.0 l 1 units 1 dummies 1 ring psub ring_width 0.34}
     output_p           {generator mirror type p split gate w 9.0 l 1 ratio 8 dummies 1 ring nwell ring_width 0.34}
     class_ab_p         {generator mirror type p split source w 14.87 l 1 ratio 4 dummies 1 ring nwell ring_width 0.34}
-    output_n           {generator mirror type n split gate w 9.0 l 4 ratio 8 dummies 1 ring psub ring_width 0.34}
+    output_n           {generator mirror type n split gate w 9.0 l 2 ratio 8 dummies 1 ring psub ring_width 0.34}
     class_ab_n         {generator mirror type n split source w 9.0 l 1 ratio 4 dummies 1 ring psub ring_width 0.34}
     tail               {generator mirror type p split none w 11.52 l 4 ratio 7 dummies 1 ring nwell ring_width 0.34}
     tail_n             {generator mirror type n split none w 24.97 l 4 ratio 1 dummies 1 ring psub ring_width 0.34}
@@ -36,7 +36,7 @@ set ondril_sizes {
     helper_sink        {generator device type n w 9.0 l 4 units 1 dummies 1 ring psub ring_width 0.34}
     ncas_feed          {generator device type p w 11.45 l 4 units 1 dummies 1 ring nwell ring_width 0.34}
     ncas_shift         {generator device type n w 9.0 l 1 units 1 dummies 1 ring psub ring_width 0.34}
-    ncas_replica       {generator device type n w 9.0 l 4 units 2 dummies 1 ring psub ring_width 0.34}
+    ncas_replica       {generator device type n w 9.0 l 2 units 2 dummies 1 ring psub ring_width 0.34}
     pcas_replica       {generator device type p w 9.0 l 1 units 9 dummies 1 ring nwell ring_width 0.34}
     pcas_shift         {generator device type p w 9.37 l 1 units 1 dummies 1 ring nwell ring_width 0.34}
     pcas_sink          {generator device type n w 9.0 l 4 units 1 dummies 1 ring psub ring_width 0.34}
@@ -50,6 +50,6 @@ set ondril_sizes {
     replica_source_ptat {generator device type p w 11.45 l 4 units 2 dummies 1 ring nwell ring_width 0.34}
     replica_source_flat {generator device type p w 14.6 l 4 units 1 dummies 1 ring nwell ring_width 0.34}
     miller_cap         {generator cmim size 10 units {22 22} dummies 1}
-    nulling_res        {generator rppd w 1 l 53.76 segments 2 resistors 2 dummies 1 ring_width 0.34}
+    nulling_res        {generator rppd w 1 l 43.37 segments 2 resistors 2 dummies 1 ring_width 0.34}
     trim_dac           {generator dac type n w 9.0 l 8 bits 6 lsb_a 1.406e-08}
 }
