@@ -64,7 +64,12 @@ BLOCKS := $(patsubst schematic/%.sch,build/schematic/%.spice,$(wildcard schemati
 BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))
 SCHEMATIC_SOURCES := schematic/netlist.tcl $(wildcard schematic/*.sch schematic/*.sym schematic/*/*.sch schematic/*/*.sym)
 
-schematic: $(BLOCKS) $(BENCHES) build/schematic/opamp_full.spice
+schematic: $(BLOCKS) $(BENCHES) build/schematic/opamp_full.spice build/benches/nodeset.inc
+
+# the benches' nodesets and continuation fragments, from the netlist as built, so a
+# fault's patched netlist gets its own
+build/benches/nodeset.inc: build/schematic/opamp_full.spice benches/nodeset.tcl tech/ngspice.tcl
+	tclsh benches/nodeset.tcl -netlist $< -out $@ -work build/nodeset
 
 build/schematic/%.spice: schematic/%.sch $(SCHEMATIC_SOURCES)
 	tclsh schematic/netlist.tcl -subckt $< $@

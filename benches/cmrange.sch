@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 140 270 0 0 {name=p16 sig_type=std_logic lab=mid}
 C {devices/gnd.sym} 140 360 0 0 {name=l17 lab=0}
 C {devices/code_shown.sym} 640 -440 0 0 {name=NGSPICE only_toplevel=true
 value="
-.include $ROOT/benches/nodeset.inc
+.include $ROOT/build/benches/nodeset.inc
 .option rshunt=1e12
 .nodeset v(out)=\{vcm\}
 .control
@@ -72,9 +72,9 @@ setplot const
 let low = 1e12
 let high = 0
 foreach cm 0.3 1.0 1.65 2.0 2.2 3.0
-.include $ROOT/benches/settle_point.inc
+.include $ROOT/build/benches/settle_point.inc
   op
-.include $ROOT/benches/settle_check.inc
+.include $ROOT/build/benches/settle_check.inc
   ac dec 10 100k 100meg
   let tv = -v(out)/v(fb)
   let mag = db(tv)
@@ -92,7 +92,7 @@ print gm_step_pct
 * offset from 1.65 V down to 0.1 V and up to 3.2 V in 2 mV steps at the run's
 * temperature, the rejection worst between points 0.1 V apart
 set cm = 1.65
-.include $ROOT/benches/settle_point.inc
+.include $ROOT/build/benches/settle_point.inc
 setplot const
 let cmrr = 1000
 foreach stop 0.1 3.2

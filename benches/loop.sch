@@ -108,8 +108,8 @@ C {devices/lab_pin.sym} 140 970 0 0 {name=p28 sig_type=std_logic lab=mid}
 C {devices/gnd.sym} 140 1060 0 0 {name=l29 lab=0}
 C {devices/code_shown.sym} 640 -440 0 0 {name=NGSPICE only_toplevel=true
 value="
-.include $ROOT/benches/nodeset.inc
-.include $ROOT/benches/nodeset_x2.inc
+.include $ROOT/build/benches/nodeset.inc
+.include $ROOT/build/benches/nodeset_x2.inc
 .option rshunt=1e12
 .nodeset v(out)=\{vcm\} v(out2)=\{vcm\}
 .control
@@ -122,9 +122,9 @@ let gain = 1000
 let ugf = 1e12
 let pm = 1000
 foreach cm 0.3 1.65 2.1 3.0
-.include $ROOT/benches/settle_point_x2.inc
+.include $ROOT/build/benches/settle_point_x2.inc
   op
-.include $ROOT/benches/settle_check_x2.inc
+.include $ROOT/build/benches/settle_check_x2.inc
   ac dec 10 1 100meg
   let tv = -v(out)/v(fb)
   * current probe: minus the current into OUT over the current into INN

@@ -56,14 +56,14 @@ proc run {netlist work} {
         fail "no netlist $netlist"
     }
     set root [file dirname [file dirname [file normalize [info script]]]]
-    set header [list {*}[ngspice::typical] ".include [file normalize $netlist]" ".include [file join $root benches nodeset.inc]" \
-        ".option rshunt=1e12" ".temp 27" ".nodeset v(out)=1.65" \
+    set header [list {*}[ngspice::typical] ".include [file normalize $netlist]" ".include [file join $root build benches nodeset.inc]" \
+        ".option rshunt=1e12 itl1=1000" ".temp 27" ".nodeset v(out)=1.65" \
         "vdd VDD 0 3.3" "vtrim TRIM5 0 1.08" "rl OUT mid 20k" "cl OUT 0 50p" "vmid mid 0 1.65"]
 
     # Middlebrook probe, as in the loop bench
     set probe [list "* loop gain by Middlebrook injection" {*}$header \
         "vinp INP 0 1.65" "X1 VDD 0 INP FB OUT 0 0 0 0 0 TRIM5 opamp" "vinj OUT N dc 0 ac 1" "vy N FB 0" \
-        ".include [file join $root benches nodeset_x2.inc]" ".nodeset v(out2)=1.65" \
+        ".include [file join $root build benches nodeset_x2.inc]" ".nodeset v(out2)=1.65" \
         "X2 VDD 0 INP FB2 OUT2 0 0 0 0 0 TRIM5 opamp" "vinj2 OUT2 N2 dc 0" "iinj2 0 N2 dc 0 ac 1" "vy2 N2 FB2 0" \
         "rl2 OUT2 mid 20k" "cl2 OUT2 0 50p" ".control" "ac dec 20 1 100meg" \
         "let tv = -v(out)/v(fb)" "let ti = -i(vinj2)/i(vy2)" "let t = (tv*ti - 1)/(tv + ti + 2)" {*}[measures] \
@@ -76,7 +76,7 @@ proc run {netlist work} {
     set open [list "* open-loop gain with DC feedback through an inductor" {*}$header \
         "vinp INP 0 1.65" "X1 VDD 0 INP INN OUT 0 0 0 0 0 TRIM5 opamp" "lfeedback OUT INN 1g" "cdrive INN DRIVE 1" \
         "vdrive DRIVE 0 dc 0 ac 1" \
-        ".include [file join $root benches nodeset_x2.inc]" ".nodeset v(out2)=1.65" \
+        ".include [file join $root build benches nodeset_x2.inc]" ".nodeset v(out2)=1.65" \
         "X2 VDD 0 INP2 OUT OUT2 0 0 0 0 0 TRIM5 opamp" "rl2 OUT2 mid 20k" "cl2 OUT2 0 50p" \
         "lservo OUT2 SERVO 1g" "cservo SERVO 0 1" "eservo INP2 0 vol='3.3 - v(SERVO)'" \
         ".control" "ac dec 20 1 100meg" "let t = -v(out)/v(inn)" {*}[measures] \

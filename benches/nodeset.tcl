@@ -22,7 +22,7 @@
 #
 # The _x2 files do the same for the loop bench's second copy of the amplifier.
 #
-#   tclsh benches/nodeset.tcl -netlist build/schematic/opamp_full.spice -out benches/nodeset.inc
+#   tclsh benches/nodeset.tcl -netlist build/schematic/opamp_full.spice -out build/benches/nodeset.inc
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] tech ngspice.tcl]
 
@@ -250,7 +250,7 @@ proc nodeset::run {netlist out work} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set netlist build/schematic/opamp_full.spice
-    set out benches/nodeset.inc
+    set out build/benches/nodeset.inc
     set work build/nodeset
     foreach {key value} $argv {
         switch -- $key {

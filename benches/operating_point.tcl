@@ -75,7 +75,7 @@ proc run {netlist work} {
     }
     set deck [list "* operating point of the amplifier, follower at 1.65 V" \
         {*}[ngspice::typical] \
-        ".include [file normalize $netlist]" ".include [file join $root benches nodeset.inc]" \
+        ".include [file normalize $netlist]" ".include [file join $root build benches nodeset.inc]" \
         ".option rshunt=1e12" ".temp 27" ".nodeset v(out)=1.65" \
         "X1 VDD 0 INP OUT OUT 0 0 0 0 0 TRIM5 opamp" "vdd VDD 0 3.3" "vtrim TRIM5 0 1.08" \
         "vinp INP 0 1.65" "rl OUT mid 20k" "vmid mid 0 1.65" ".control" "op" {*}$queries ".endc" ".end"]

@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 140 270 0 0 {name=p15 sig_type=std_logic lab=mid}
 C {devices/gnd.sym} 140 360 0 0 {name=l16 lab=0}
 C {devices/code_shown.sym} 640 -440 0 0 {name=NGSPICE only_toplevel=true
 value="
-.include $ROOT/benches/nodeset.inc
+.include $ROOT/build/benches/nodeset.inc
 .option rshunt=1e12
 .nodeset v(out)=\{vcm\}
 .control
@@ -63,9 +63,9 @@ value="
 optran 1 1 1 0 0 0
 * every point is reached by continuation from tt, 27 C, 1.65 V (benches/nodeset.tcl)
 set cm = 1.65
-.include $ROOT/benches/settle_point.inc
+.include $ROOT/build/benches/settle_point.inc
 op
-.include $ROOT/benches/settle_check.inc
+.include $ROOT/build/benches/settle_check.inc
 ac dec 10 100 10k
 let rejection = -db(v(out)/v(vdd))
 meas ac psrr_1k_db find rejection at=1k

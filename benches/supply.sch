@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 140 270 0 0 {name=p16 sig_type=std_logic lab=mid}
 C {devices/gnd.sym} 140 360 0 0 {name=l17 lab=0}
 C {devices/code_shown.sym} 720 -440 0 0 {name=NGSPICE only_toplevel=true
 value="
-.include $ROOT/benches/nodeset.inc
+.include $ROOT/build/benches/nodeset.inc
 .option rshunt=1e12
 .nodeset v(out)=\{vcm\}
 .control
@@ -70,7 +70,7 @@ optran 1 1 1 0 0 0
 setplot const
 let worst = 0
 foreach cm 0.3 1.65 2.1 3.0
-.include $ROOT/benches/settle_point.inc
+.include $ROOT/build/benches/settle_point.inc
   * the last row of the sweep that ends at the point, a DC solution
   let last = length(v(inp)) - 1
   let into = i(vdd)[last]

@@ -1081,7 +1081,7 @@ variable sizing::rows {
         head_bottom "NMOS cascode margin at rest, by design (V)" 1 %.3f min
         head_bottom.0.3 "NMOS cascode margin, follower at 0.3 V (V)" 1 %.3f min
         head_bottom.3.0 "NMOS cascode margin, follower at 3.0 V (V)" 1 %.3f min
-        head_npn "npn13G2 Vce above 0.3 V (V)" 1 %.3f min}}
+        head_npn "npn13G2 Vce above the sizing floor vce_min (V)" 1 %.3f min}}
     {swing "Swing" {
         swing_high "drop from VDD at 72.5 uA (mV)" 1e3 %.1f max
         swing_low "rise from VSS at 72.5 uA (mV)" 1e3 %.1f max}}

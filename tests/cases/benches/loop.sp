@@ -1,6 +1,6 @@
 * loop gain of the follower, Middlebrook double injection between OUT and INN
-.include $ROOT/benches/nodeset.inc
-.include $ROOT/benches/nodeset_x2.inc
+.include $ROOT/build/benches/nodeset.inc
+.include $ROOT/build/benches/nodeset_x2.inc
 .option rshunt=1e12
 .nodeset v(out)={vcm} v(out2)={vcm}
 * voltage injection
@@ -30,9 +30,9 @@ let gain = 1000
 let ugf = 1e12
 let pm = 1000
 foreach cm 0.3 1.65 2.1 3.0
-.include $ROOT/benches/settle_point_x2.inc
+.include $ROOT/build/benches/settle_point_x2.inc
   op
-.include $ROOT/benches/settle_check_x2.inc
+.include $ROOT/build/benches/settle_check_x2.inc
   ac dec 10 1 100meg
   let tv = -v(out)/v(fb)
   * current probe: minus the current into OUT over the current into INN

@@ -1,5 +1,5 @@
 * input-referred noise of the follower at 1.65 V
-.include $ROOT/benches/nodeset.inc
+.include $ROOT/build/benches/nodeset.inc
 .option rshunt=1e12
 .nodeset v(out)={vcm}
 X1 VDD 0 INP OUT OUT 0 0 0 0 0 TRIM5 opamp
@@ -14,9 +14,9 @@ vmid mid 0 1.65
 optran 1 1 1 0 0 0
 * every point is reached by continuation from tt, 27 C, 1.65 V (benches/nodeset.tcl)
 set cm = 1.65
-.include $ROOT/benches/settle_point.inc
+.include $ROOT/build/benches/settle_point.inc
 op
-.include $ROOT/benches/settle_check.inc
+.include $ROOT/build/benches/settle_check.inc
 * 0.1 to 10 Hz, integrated, times 6.6 for peak to peak
 noise v(out) vinp dec 10 0.1 10
 let en_pp_uv = 6.6*inoise_total*1e6

@@ -1,5 +1,5 @@
 * supply rejection of the follower at 1 kHz
-.include $ROOT/benches/nodeset.inc
+.include $ROOT/build/benches/nodeset.inc
 .option rshunt=1e12
 .nodeset v(out)={vcm}
 X1 VDD 0 INP OUT OUT 0 0 0 0 0 TRIM5 opamp
@@ -14,9 +14,9 @@ vmid mid 0 1.65
 optran 1 1 1 0 0 0
 * every point is reached by continuation from tt, 27 C, 1.65 V (benches/nodeset.tcl)
 set cm = 1.65
-.include $ROOT/benches/settle_point.inc
+.include $ROOT/build/benches/settle_point.inc
 op
-.include $ROOT/benches/settle_check.inc
+.include $ROOT/build/benches/settle_check.inc
 ac dec 10 100 10k
 let rejection = -db(v(out)/v(vdd))
 meas ac psrr_1k_db find rejection at=1k

@@ -1,5 +1,5 @@
 * supply current of the follower: current into VDD less what OUT sources into the load
-.include $ROOT/benches/nodeset.inc
+.include $ROOT/build/benches/nodeset.inc
 .option rshunt=1e12
 .nodeset v(out)={vcm}
 X1 VDD 0 INP OUT OUT 0 0 0 0 0 TRIM5 opamp
@@ -18,7 +18,7 @@ optran 1 1 1 0 0 0
 setplot const
 let worst = 0
 foreach cm 0.3 1.65 2.1 3.0
-.include $ROOT/benches/settle_point.inc
+.include $ROOT/build/benches/settle_point.inc
   * the last row of the sweep that ends at the point, a DC solution
   let last = length(v(inp)) - 1
   let into = i(vdd)[last]

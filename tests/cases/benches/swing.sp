@@ -1,5 +1,5 @@
 * output swing of the follower with its input driven to each rail
-.include $ROOT/benches/nodeset.inc
+.include $ROOT/build/benches/nodeset.inc
 .option rshunt=1e12
 .nodeset v(out)={vcm}
 X1 VDD 0 INP OUT OUT 0 0 0 0 0 TRIM5 opamp
@@ -15,12 +15,12 @@ optran 1 1 1 0 0 0
 * every point is reached by continuation from tt, 27 C, 1.65 V (benches/nodeset.tcl)
 * each figure from the last row of the sweep that ends at the point
 set cm = 3.3
-.include $ROOT/benches/settle_point.inc
+.include $ROOT/build/benches/settle_point.inc
 let last = length(v(inp)) - 1
 let voh_drop_mv = (v(vdd)[last] - v(out)[last])*1000
 print voh_drop_mv
 set cm = 0
-.include $ROOT/benches/settle_point.inc
+.include $ROOT/build/benches/settle_point.inc
 let last = length(v(inp)) - 1
 let vol_mv = v(out)[last]*1000
 print vol_mv
