@@ -418,14 +418,14 @@ The plan changes D1 to D8 were given to a reviewer who had no part in them, with
      - Where the nodesets do not converge, ngspice falls back to its transient operating point without an error, and the benches read its currents as if they were settled
      - The supply bench at ss, wcs, 125 C prints ``idd_ua = 107.0``. Its 1.65 V point reads 71.8 uA, while a single operating point from the same nodesets and a DC sweep from 1.65 V both give 118.5 uA. At tt, 125 C its 3.0 V point reads 83.1 uA against 127.3 uA from the sweep. Single operating points that took the same fallback read 171.0 uA (tt, 125 C, 3.0 V) and 160.4 uA (ss, 125 C, 2.1 V) against 127.3 and 114.1 uA. The node voltages look right, but the branch currents still hold charging currents (the trickle read 11.8 uA against 0.46 uA). The loop bench at tt and ss, 125 C reads 90.2 and 91.3 dB at 2.1 V from such points, against 105 to 111 dB at every other point. The log only says "Transient op finished successfully".
      - high
-     - Every bench fails a run whose log shows the transient operating point or failed stepping. The benches reach each common-mode point by a DC sweep from a converged 1.65 V point rather than ``reset`` and ``op`` from the tt table, and the nodesets are tabulated per corner.
-     - Done in part: every bench turns the transient fallback off (``optran 1 1 1 0 0 0``), so such a run reports no figure and its row is not measured there (pending rows ``opamp:spec:*/schematic``). The DC-sweep start and per-corner nodesets are not built yet.
+     - Every bench refuses the transient fallback (``optran 1 1 1 0 0 0``) and reaches each point by continuation, not by ``reset`` and ``op`` from a table. From one start that converges everywhere (tt, 27 C, 1.65 V) it sweeps the input at 27 C in 2 mV steps and then the temperature in ten steps, and holds all 466 nets of the amplifier at the end of the sweep as nodesets. DC figures (supply current, swing) are read from the last row of that sweep. AC and noise figures come from the bench's own operating point at the held nodesets, which must agree with the sweep within 10 mV on every block-level net, or the run is void. Per-corner tables are not needed. An operating point at 125 C can still fail from the exact solution, because Newton's method starts the models' internal nodes cold, and such a point reports no figure.
+     - ``benches/nodeset.tcl`` writes ``benches/settle_point.inc`` and ``benches/settle_check.inc``. ``tests/nodeset.test`` runs both on a divider in ngspice: the point reached at 27 C and at 85 C, an operating point 9.9 mV from the sweep passing and one 10.1 mV from it voiding the run. The run of ``signoff run signoff/opamp.toml`` at 407961c measures supply and swing at all nine conditions. Loop, noise, PSRR and cmrange are measured at eight, and tt, 125 C stays open. There the operating point does not converge at 2.1 V in the loop bench, and at 1.65 V in the noise, PSRR and cmrange benches (pending rows ``opamp:spec:*/schematic``).
    * - G2
      - The split Miller loop has too little phase margin at 0.3 V
      - With the corrected probe the loop bench reads 47.8 degrees at ff, -40 C, 49.0 at ss, -40 C, 49.9 at tt, -40 C, 50.9 at ff, 27 C and 53.6 at tt, 27 C, all at 0.3 V, against the 55 degree row. The crossing there is 3.9 to 4.6 MHz, against 2.7 to 3.1 MHz at 1.65 V. The margin at 1.65 V is 57.0 to 67.0 degrees, so the 61 degrees of D2 holds only at mid-supply.
      - high
-     - Keep the NMOS half of the Miller capacitance in the loop at 0.3 V (more headroom for the NMOS output device there, or a larger half on that side), or raise Cc and the tail together, and size for the margin at 0.3 V at ff, -40 C.
-     - Loop bench at all nine conditions, ``spec:pm`` on the schematic. Open: pending row ``opamp:spec:pm/schematic``, and ``miller_cap_third`` stays off the configuration until the clean design passes.
+     - Plan change D9: the NMOS output device and its cascode-gate replica at L = 2 um instead of 4 um, so the output gate is a quarter of the capacitance behind the nulling resistor, and the nulling resistors re-sized by the sizing's rule (20 % smaller, because gm2 at rest rises). The NMOS output device is now saturated at 0.3 V (Vds 0.300 V against a Vdsat of 0.267 V at ff, 125 C, in the D9 review).
+     - Loop bench (``spec:pm`` on the schematic) in ``signoff run signoff/opamp.toml`` at 46ea63d: 62.5 degrees at worst (ff, -40 C, 0.3 V), 2.20 MHz lowest crossing (ss, 125 C, 1.65 V), 105.1 dB lowest gain, at eight conditions. tt, 125 C gives no figure at 1.65 and 2.1 V (G1), so ``opamp:spec:pm/schematic`` stays pending and ``miller_cap_third`` stays off the configuration, because the item it must fail does not pass yet. Planted by hand on D9, it reads 23.2 degrees at tt, 27 C and 16.5 at ff, -40 C (D9 review).
    * - G3
      - The handover point moves by 0.65 V over the conditions, so the benches' fixed 1.65 V and 2.1 V points do not sample what they are meant to
      - The switch carries half the tail at 1.59 V at ss, -40 C, 1.73 V at tt, -40 C, 1.95 V at tt, 27 C, 2.12 V at ss, 125 C and 2.25 V at tt, 125 C (DC sweeps of the follower). At 1.65 V and ss, -40 C it already carries 6.87 of 8.67 uA, so the PMOS trim search planned at 1.65 V (A4) would run with 79 % of the tail in the NMOS pair. The point the benches call the handover, 2.1 V, is fully handed over at ss, -40 C and only 15 % handed over at tt, 125 C (2.38 of 16.05 uA). Even at tt, 27 C the switch carried 0.052 uA at 1.65 V, not the "under 0.01 uA" of D3.
@@ -450,3 +450,50 @@ The plan changes D1 to D8 were given to a reviewer who had no part in them, with
      - low
      - None beyond the ramps of plan change A1.
      - Not built yet (step bench with the A1 ramps).
+
+
+Review of plan change D9
+------------------------
+
+Plan change D9 was given to a reviewer who had no part in it, with the specification, the plan changes, the study decks and the repository. It ran ngspice on copies of the signoff loop decks with the D9 cells, reached points by the benches' DC sweeps, and checked the margin, the crossing, the gain, the output device's region, the npn13G2 currents and Vce and the systematic offset. The phase margin is 62.5 degrees at worst (ff, -40 C, 0.3 V), the lowest crossing 2.204 MHz (ss, 125 C, 1.65 V, against 2.210 MHz before), the lowest gain 105.1 dB, the folding npn13G2 carry the same 33.7 uA at ff, 125 C as before, and the systematic offset is 6 uV or less. It also found that the study's ss, 125 C figures were left over from an earlier point and measured nothing there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 7 22 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - H1
+     - The supply current at ff, 125 C leaves no room for the trim DAC and the TRIM inputs
+     - The amplifier's own current is 148.7 uA at ff, 125 C, 1.65 V (146.1 uA before D9), because the quiescent current rises from 49.7 to 52.3 uA there. The DAC and TRIM input branches still to be drawn add about 2.6 uA at the flat reference's 1.17 times, about 151.3 uA against 150. The sizing re-solves the replica stacks to 3.28 uA but the drawn replica entries do not follow, so it predicts 144.0 uA and cannot see the rise.
+     - high
+     - Draw the replica stacks at the solved current and derive those entries from it in the sizing, together with G5.
+     - Open. ``signoff run signoff/opamp.toml`` at 46ea63d reads 148.67 uA at ff, 125 C without the DAC. Not built yet: the supply bench with the DAC drawn, and a sizing test that the drawn replica current is within 2 % of the solved one.
+   * - H2
+     - Several D9 points did not settle in the reviewer's decks
+     - In the reviewer's copies the sweep towards 0.3 V stopped at 1.626 V at ss and tt, 125 C lost 1.65 and 2.1 V. With ``itl1=1000 itl2=1000`` the ss conditions came through.
+     - high
+     - The benches' own continuation (2 mV steps at 27 C, then the temperature) reaches every ss point without more iterations. ``benches/loop_check.tcl`` needs ``itl1=1000`` for its servoed open-loop run with D9.
+     - ``signoff run signoff/opamp.toml`` at 46ea63d measures the loop at all three ss conditions. tt, 125 C still fails at 1.65 and 2.1 V (G1, pending). ``make bench-checks`` agrees again (108.41 dB and 2.72 MHz both ways).
+   * - H3
+     - The NMOS cascode margin halves at 125 C and 3.0 V
+     - Vds minus Vdsat is 34 mV at tt, 125 C (0.185 V against 0.151 V) and 36 mV at ff, 125 C, against 73 to 77 mV before D9, while the sizing predicts 45 to 48 mV. No row fails (the gain is 105.1 dB or more).
+     - medium
+     - Raise ``cascode_margin`` in the sizing to about 0.07 V.
+     - Open. Not built yet: a test of the drawn cascode's margin at 3.0 V at tt and ff, 125 C.
+   * - H4
+     - The npn13G2 Vce floor has little slack, and its label in the sizing report is stale
+     - The hand model leaves 5 mV above the new 0.25 V floor (0.255 V at ff, 125 C), and the lowest simulated Vce is 0.272 V on the FR side at ff, 125 C. doc/sizing.md still calls the row Vce above 0.3 V.
+     - low
+     - The report's row now reads as the margin over the sizing's floor ``vce_min``. Reporting both folding nodes is not done.
+     - ``make sizes-check`` holds doc/sizing.md to the sizing. Open: the second folding node in the report.
+   * - H5
+     - The miller_cap_third patch did not apply after D9
+     - Its context line held the old nulling resistor (l 53.76).
+     - low
+     - The patch was regenerated with D9 (46ea63d).
+     - ``patch --dry-run -p1`` on a copy of sizing/. The fault itself is still off the configuration (G2).

@@ -38,7 +38,7 @@ The bias block is a PTAT core (npn13G2 one against eight, with rppd) whose NMOS 
 
 ## Operating point
 
-The follower at 1.65 V with its load, tt, 27 C, from `tclsh benches/operating_point.tcl` at commit 5634cec. Each row is one unit of a group (the current is per unit, and units gives how many run in parallel). The npn13G2 rows give gm/IC in the last column. Dummies are left out.
+The follower at 1.65 V with its load, tt, 27 C, from `tclsh benches/operating_point.tcl` at commit 46ea63d. Each row is one unit of a group (the current is per unit, and units gives how many run in parallel). The npn13G2 rows give gm/IC in the last column. Dummies are left out.
 
 | block | instance | group | units | model | current (uA) | Vgs or Vbe (V) | Vds or Vce (V) | gm/ID (1/V) |
 |---|---|---|---|---|---|---|---|---|
@@ -58,9 +58,9 @@ The follower at 1.65 V with its load, tt, 27 C, from `tclsh benches/operating_po
 | bias | tail_reference | a | 2 | sg13_hv_nmos | 0.875 | 0.645 | 2.521 | 13.9 |
 | bias | helper_limit | a | 2 | sg13_hv_pmos | 0.544 | 0.793 | 0.043 | 7.7 |
 | bias | helper_sink | a | 1 | sg13_hv_nmos | 1.015 | 0.645 | 0.744 | 14.2 |
-| bias | ncas_feed | a | 1 | sg13_hv_pmos | 1.010 | 0.793 | 1.932 | 10.5 |
-| bias | ncas_shift | a | 1 | sg13_hv_nmos | 1.010 | 0.766 | 0.766 | 23.1 |
-| bias | ncas_replica | a | 2 | sg13_hv_nmos | 0.505 | 0.601 | 0.601 | 17.5 |
+| bias | ncas_feed | a | 1 | sg13_hv_pmos | 1.010 | 0.793 | 1.957 | 10.5 |
+| bias | ncas_shift | a | 1 | sg13_hv_nmos | 1.010 | 0.762 | 0.762 | 23.1 |
+| bias | ncas_replica | a | 2 | sg13_hv_nmos | 0.505 | 0.581 | 0.581 | 21.2 |
 | bias | pcas_replica | a | 9 | sg13_hv_pmos | 0.116 | 0.573 | 0.573 | 23.2 |
 | bias | pcas_shift | a | 1 | sg13_hv_pmos | 1.045 | 0.933 | 0.933 | 16.2 |
 | bias | pcas_sink | a | 1 | sg13_hv_nmos | 1.045 | 0.645 | 1.793 | 14.2 |
@@ -69,16 +69,16 @@ The follower at 1.65 V with its load, tt, 27 C, from `tclsh benches/operating_po
 | bias | flat_ptat | a | 1 | sg13_hv_nmos | 0.512 | 0.645 | 2.490 | 13.5 |
 | bias | flat_n_feed | a | 1 | sg13_hv_pmos | 1.204 | 0.810 | 2.642 | 9.8 |
 | bias | flat_n | a | 1 | sg13_hv_nmos | 1.204 | 0.658 | 0.658 | 13.5 |
-| bias | replica_source_ptat | a | 2 | sg13_hv_pmos | 1.010 | 0.793 | 1.681 | 10.5 |
-| bias | replica_source_flat | a | 1 | sg13_hv_pmos | 1.532 | 0.810 | 1.681 | 9.8 |
+| bias | replica_source_ptat | a | 2 | sg13_hv_pmos | 1.010 | 0.793 | 1.746 | 10.5 |
+| bias | replica_source_flat | a | 1 | sg13_hv_pmos | 1.532 | 0.810 | 1.746 | 9.8 |
 | bias | replica_sink_ptat | a | 2 | sg13_hv_nmos | 1.037 | 0.645 | 1.448 | 14.2 |
 | bias | replica_sink_flat | a | 1 | sg13_hv_nmos | 1.583 | 0.658 | 1.448 | 13.4 |
 | input_stage | tail | r | 2 | sg13_hv_pmos | 0.876 | 0.779 | 0.779 | 11.1 |
 | input_stage | tail | o | 14 | sg13_hv_pmos | 0.876 | 0.779 | 0.696 | 11.1 |
 | input_stage | cm_switch | a | 2 | sg13_hv_pmos | 0.013 | 0.811 | 2.169 | 27.3 |
 | input_stage | cm_switch | b | 2 | sg13_hv_pmos | 0.013 | 0.811 | 2.169 | 27.3 |
-| input_stage | input_p | a | 8 | sg13_hv_pmos | 0.763 | 0.954 | 2.028 | 19.6 |
-| input_stage | input_p | b | 8 | sg13_hv_pmos | 0.763 | 0.954 | 2.034 | 19.6 |
+| input_stage | input_p | a | 8 | sg13_hv_pmos | 0.763 | 0.954 | 2.048 | 19.6 |
+| input_stage | input_p | b | 8 | sg13_hv_pmos | 0.763 | 0.954 | 2.055 | 19.6 |
 | input_stage | input_n | a | 4 | sg13_hv_nmos | 0.007 | 0.659 | 1.732 | 31.1 |
 | input_stage | input_n | b | 4 | sg13_hv_nmos | 0.007 | 0.659 | 1.734 | 31.1 |
 | input_stage | tail_n | r | 2 | sg13_hv_nmos | 0.026 | 0.435 | 0.435 | 28.0 |
@@ -86,46 +86,48 @@ The follower at 1.65 V with its load, tt, 27 C, from `tclsh benches/operating_po
 | folded_cascode | top_source | a | 4 | sg13_hv_pmos | 4.234 | 0.869 | 0.576 | 8.0 |
 | folded_cascode | top_source | b | 4 | sg13_hv_pmos | 4.234 | 0.869 | 0.575 | 8.0 |
 | folded_cascode | top_cascode | a | 2 | sg13_hv_pmos | 8.455 | 0.930 | 1.191 | 16.3 |
-| folded_cascode | top_cascode | b | 2 | sg13_hv_pmos | 8.455 | 0.931 | 0.235 | 16.2 |
-| folded_cascode | nmos_cascode | a | 2 | sg13_hv_nmos | 8.455 | 0.792 | 0.957 | 20.0 |
-| folded_cascode | nmos_cascode | b | 2 | sg13_hv_nmos | 8.455 | 0.798 | 0.217 | 19.5 |
+| folded_cascode | top_cascode | b | 2 | sg13_hv_pmos | 8.455 | 0.931 | 0.242 | 16.2 |
+| folded_cascode | nmos_cascode | a | 2 | sg13_hv_nmos | 8.455 | 0.787 | 0.977 | 20.0 |
+| folded_cascode | nmos_cascode | b | 2 | sg13_hv_nmos | 8.455 | 0.794 | 0.179 | 19.3 |
 | folded_cascode | helper | a | 1 | sg13_hv_nmos | 1.088 | 0.789 | 2.513 | 23.4 |
-| folded_cascode | npn_mirror | qa | 64 | npn13G2 | 0.360 | 0.638 | 0.470 | 38.7 |
-| folded_cascode | npn_mirror | qb | 64 | npn13G2 | 0.360 | 0.638 | 0.464 | 38.7 |
+| folded_cascode | npn_mirror | qa | 64 | npn13G2 | 0.360 | 0.638 | 0.450 | 38.7 |
+| folded_cascode | npn_mirror | qb | 64 | npn13G2 | 0.360 | 0.638 | 0.443 | 38.7 |
 | output_stage | class_ab_p | r | 1 | sg13_hv_pmos | 3.657 | 1.069 | 1.069 | 12.4 |
-| output_stage | class_ab_p | o | 4 | sg13_hv_pmos | 2.252 | 1.042 | 1.702 | 14.7 |
+| output_stage | class_ab_p | o | 4 | sg13_hv_pmos | 1.981 | 1.036 | 1.755 | 15.3 |
 | output_stage | output_p | r | 1 | sg13_hv_pmos | 3.657 | 0.784 | 0.784 | 10.3 |
-| output_stage | output_p | o | 8 | sg13_hv_pmos | 4.798 | 0.810 | 1.650 | 9.3 |
-| output_stage | class_ab_n | r | 1 | sg13_hv_nmos | 3.551 | 0.864 | 0.864 | 16.5 |
-| output_stage | class_ab_n | o | 4 | sg13_hv_nmos | 1.975 | 0.832 | 1.702 | 20.0 |
-| output_stage | output_n | r | 1 | sg13_hv_nmos | 3.551 | 0.755 | 0.755 | 9.2 |
-| output_stage | output_n | o | 8 | sg13_hv_nmos | 4.798 | 0.787 | 1.650 | 8.2 |
+| output_stage | output_p | o | 8 | sg13_hv_pmos | 5.083 | 0.817 | 1.650 | 9.1 |
+| output_stage | class_ab_n | r | 1 | sg13_hv_nmos | 3.551 | 0.853 | 0.853 | 16.5 |
+| output_stage | class_ab_n | o | 4 | sg13_hv_nmos | 2.246 | 0.825 | 1.755 | 19.2 |
+| output_stage | output_n | r | 1 | sg13_hv_nmos | 3.551 | 0.701 | 0.701 | 12.1 |
+| output_stage | output_n | o | 8 | sg13_hv_nmos | 5.083 | 0.729 | 1.650 | 10.7 |
 
 ## Results on the schematic
 
-From `signoff run signoff/opamp.toml` at commit 57f2d3a, on the netlisted schematic, with every bench's common-mode points as listed below it. The 125 C runs at tt and ss (and the swing run at ss, 125 C) give no figure: their operating point converges only through ngspice's transient fallback, which leaves charging currents in the result (review G1), so the benches refuse it and the rows stay pending there. The run took 2 min 25 s on four cores.
+From `signoff run signoff/opamp.toml` at commit 46ea63d (plan change D9), on the netlisted schematic. Every bench reaches its points by continuation (benches/nodeset.tcl). It sweeps the input from 1.65 V at 27 C in 2 mV steps and then the temperature, and holds every net at the end as nodesets. Supply and swing figures are read from the last row of that sweep. The AC and noise figures come from the bench's own operating point at those nodesets (review G1). At tt, 125 C that operating point does not converge at 1.65 V, and not at 2.1 V in the loop bench, so those benches give no figure there and their rows stay pending. The run took 14 min 29 s on three cores.
 
 | row | limit | worst measured | where | conditions measured |
 |---|---|---|---|---|
-| `loop.gain_db` | min 85 | 106.6 dB | ss, 27 C | 7 of 9 |
-| `loop.ugf_mhz` | min 2 | 2.57 MHz | ss, 27 C | 7 of 9 |
-| `loop.pm_deg` | min 55 | 47.8 deg, missed | ff, -40 C, at 0.3 V | 7 of 9 |
-| `supply.idd_ua` | max 150 | 146.2 uA | ff, 125 C | 7 of 9 |
-| `swing.voh_drop_mv` | max 200 | 17.2 mV | tt, 125 C | 8 of 9 |
-| `swing.vol_mv` | max 200 | 21.4 mV | tt, 125 C | 8 of 9 |
-| `noise.en_10k_nv` | max 40 | 33.9 nV/rtHz | ff, 125 C | 7 of 9 |
-| `noise.en_pp_uv` (stretch) | max 5 | 23.4 uVpp, missed | ff, 125 C | 7 of 9 |
-| `psrr.psrr_1k_db` (stretch) | min 80 | 73.9 dB, missed | ss, 27 C | 7 of 9 |
-| `cmrange.cmrr_min_db` (stretch) | min 75 | 91.4 dB | ff, 125 C | 7 of 9 |
-| `cmrange.gm_step_pct` (stretch) | max 15 | 96.2 %, missed (the figure is wrong, see below) | ss, 27 C | 7 of 9 |
+| `loop.gain_db` | min 85 | 105.1 dB | ff, 125 C, 3.0 V | 8 of 9 |
+| `loop.ugf_mhz` | min 2 | 2.20 MHz | ss, 125 C, 1.65 V | 8 of 9 |
+| `loop.pm_deg` | min 55 | 62.5 deg | ff, -40 C, 0.3 V | 8 of 9 |
+| `supply.idd_ua` | max 150 | 148.7 uA | ff, 125 C | 9 of 9 |
+| `swing.voh_drop_mv` | max 200 | 19.6 mV | ss, 125 C | 9 of 9 |
+| `swing.vol_mv` | max 200 | 11.6 mV | ss, 125 C | 9 of 9 |
+| `noise.en_10k_nv` | max 40 | 37.6 nV/rtHz | ss, 125 C | 8 of 9 |
+| `noise.en_pp_uv` (stretch) | max 5 | 24.9 uVpp, missed | ss, 125 C | 8 of 9 |
+| `psrr.psrr_1k_db` (stretch) | min 80 | 73.1 dB, missed | ss, 125 C | 8 of 9 |
+| `cmrange.cmrr_min_db` (stretch) | min 75 | 90.3 dB | ff, 125 C | 8 of 9 |
+| `cmrange.gm_step_pct` (stretch) | max 15 | 76.2 %, missed (the figure is wrong, see below) | ss, -40 C | 8 of 9 |
 
-The loop bench takes the worst of 0.3, 1.65, 2.1 and 3.0 V. The phase margin misses only at 0.3 V, where the loop crosses at 3.9 to 4.6 MHz against 2.7 to 3.1 MHz at 1.65 V, and the NMOS output device works near its Vdsat. This is review finding G2, and it keeps `miller_cap_third` off the configuration, because a fault must turn a passing item into a failing one.
+The loop bench takes the worst of 0.3, 1.65, 2.1 and 3.0 V. Before D9 the margin missed at 0.3 V (47.8 degrees at ff, -40 C), where the NMOS output device carries the load current, gm2 rises above the nulling zero and the loop crossed at 3.9 to 4.6 MHz, with the pole of the nulling resistor and the large L = 4 um output gate taking the margin (review G2). With the output device at L = 2 um the margin at 0.3 V is 62.5 to 75.1 degrees. The supply current has 1.3 uA left at ff, 125 C before the trim DAC and its TRIM inputs are drawn, which is finding H1. `miller_cap_third` stays off the configuration until tt, 125 C measures, because a fault must turn a passing item into a failing one.
+
+The gm step is still taken from the loop crossing, which follows the split Miller capacitance and the output stage rather than gm1 (review G4).
 
 ## Checks of the benches
 
-The loop bench's probe is Middlebrook's double injection between OUT and INN, on two copies of the amplifier at the same operating point (one with the voltage source, one with the current source). Its sign convention was checked on a toy loop with a known gain (a 1000 V/V source behind 10 kOhm into 1 nF), where the formula agrees with the exact loop gain to 1e-13. `make bench-checks` then runs `benches/loop_check.tcl`, which compares the probe at tt, 27 C and 1.65 V with an open-loop run in which 1 GH closes the loop at DC and 1 F drives INN, and a second amplifier held at the same point by a DC-only servo puts its INN on OUT. Both give 108.32 dB at 10 Hz, a crossing of 2.691 MHz and -117.39 degrees there. Without the second amplifier the open-loop run crosses at 2.85 MHz, because OUT then misses the follower's own gate load.
+The loop bench's probe is Middlebrook's double injection between OUT and INN, on two copies of the amplifier at the same operating point (one with the voltage source, one with the current source). Its sign convention was checked on a toy loop with a known gain (a 1000 V/V source behind 10 kOhm into 1 nF), where the formula agrees with the exact loop gain to 1e-13. `make bench-checks` then runs `benches/loop_check.tcl`, which compares the probe at tt, 27 C and 1.65 V with an open-loop run in which 1 GH closes the loop at DC and 1 F drives INN, and a second amplifier held at the same point by a DC-only servo puts its INN on OUT. At 46ea63d both give 108.41 dB at 10 Hz, a crossing of 2.72 MHz and -110.44 degrees there (108.32 dB, 2.691 MHz and -117.39 degrees before plan change D9). Before D9, without the second amplifier, the open-loop run crossed at 2.85 MHz, because OUT then missed the follower's own gate load. The servoed run needs `itl1=1000` to converge with D9.
 
-The supply bench prints, at each common-mode point, the current into VDD, the current that OUT sources into the load and their difference. At tt, 27 C and 3.0 V it subtracts 67.50 uA, which is (3.0 - 1.65) V over 20 kOhm, from 169.95 uA, leaving 102.45 uA against 105.59 uA at 1.65 V. The 3.1 uA between them is the tail moving to the NMOS pair and the class-AB split moving with the load.
+The supply bench prints, at each common-mode point, the current into VDD, the current that OUT sources into the load and their difference, all from the last row of the continuation sweep. At tt, 27 C and 3.0 V in the run at 46ea63d it subtracts 67.50 uA, which is (3.0 - 1.65) V over 20 kOhm, from 174.19 uA, leaving 106.69 uA against 107.86 uA at 1.65 V. The 1.2 uA between them is the tail moving to the NMOS pair and the class-AB split moving with the load.
 
 The noise density at 10 kHz is 30.4 nV/rtHz at tt, 27 C, against 28.0 in the sizing, and 33.9 against 31.1 at ff, 125 C. The simulated figure is about 9 % higher, because the hand model adds only the pair, the npn13G2 mirror and the top sources, and leaves out the NMOS and PMOS cascodes, the tail and the class-AB stage, which the noise analysis includes.
 
@@ -133,7 +135,7 @@ The noise density at 10 kHz is 30.4 nV/rtHz at tt, 27 C, against 28.0 in the siz
 
 | figure | sizing (doc/sizing.md) | schematic | why |
 |---|---|---|---|
-| loop crossing at 0.3 V, tt, 27 C | 3.21 MHz (gm1 / 2 pi Cc) | 3.92 MHz, 22 % higher | At 0.3 V the NMOS output device works near its Vdsat, its gain falls, and the NMOS half of the Miller capacitance splits the poles less. The sizing model does not see this (review G2). |
+| loop crossing at 0.3 V, tt, 27 C | 3.21 MHz (gm1 / 2 pi Cc) | 4.70 MHz, 46 % higher | At 0.3 V the NMOS output device carries the load current, so the output pole moves above the nulling zero and the loop flattens before it crosses. The hand model takes the crossing as gm1 / 2 pi Cc and does not see this. The margin there is 68.5 degrees, so the sizing model is left as it is (review G2, plan change D9). |
 | open-loop gain | 109 to 131 dB | 105 to 111 dB | The hand model reads the npn13G2 at a Vce of 0.5 V, above its rest point, and leaves out the helper and the cascodes' own output conductance. Both are still far above 85 dB. |
 | PSRR at 1 kHz | not predicted | 74 to 77 dB | A stretch row with no prediction. |
 
