@@ -55,7 +55,7 @@ test include-lines {the start value holds until held is set} -body {
 } -result {{.param h_x2_xbias_nb=0} {.nodeset v(x2.xbias.nb)={held>0.5?h_x2_xbias_nb:0.645321}}}
 
 test capture-both-copies {the loop bench's fragment holds both copies} -body {
-    set lines [nodeset::capture_lines {x1.bp x1.xbias.r1_1} {x1.bp} {x1 x2} h]
+    set lines [nodeset::capture_lines {x1.bp x1.xbias.r1_1} {x1.bp} {x1 x2}]
     list [llength [lsearch -all $lines "alterparam h_x2_*"]] [llength [lsearch -all $lines "set hv_*"]]
 } -result {2 2}
 
@@ -64,18 +64,19 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file delete -force $scratch
 file mkdir $scratch
 
-proc divider_run {name temp shift} {
-    set held {x1.m x1.xa.t}
-    set fragments [nodeset::fragments $held {x1.m} x1]
+proc divider_run {name temp shift {block {x1.m x1.n}}} {
+    set held {x1.m x1.n x1.xa.t}
+    set fragments [nodeset::fragments $held $block x1]
     foreach key {settle_point settle_check} {
         set out [open [file join $::scratch $name.$key.inc] w]
         puts $out [join [dict get $fragments $key] \n]
         close $out
     }
+    # x1.m is half the input and x1.n a tenth, so a shifted input moves m five times as far
     set deck [list "* divider" ".subckt part a b" "r1 a t 1k" "r2 t b 1k" ".ends" \
-        ".subckt amp a b" "xa a m part" "r3 m b 2k" ".ends" \
+        ".subckt amp a b" "xa a m part" "r3 m b 2k" "r4 a n 9k" "r5 n b 1k" ".ends" \
         "x1 inp 0 amp" "vinp inp 0 {vcm}" ".temp $temp" ".param vcm=1.65 held=0" \
-        {*}[nodeset::include_lines [dict create x1.m 0.82 x1.xa.t 1.2] x1] \
+        {*}[nodeset::include_lines [dict create x1.m 0.82 x1.n 0.16 x1.xa.t 1.2] x1] \
         ".control" "set cm = 2.0" ".include [file join $::scratch $name.settle_point.inc]" \
         "alterparam vcm=[expr {2.0 + $shift}]" "reset" "op" \
         ".include [file join $::scratch $name.settle_check.inc]" "print v(x1.m)" ".endc" ".end"]
@@ -99,6 +100,35 @@ test divider-inside {an op 9.9 mV from the continuation passes} -body {
 
 test divider-past {an op 10.1 mV from the continuation voids the run} -body {
     divider_run past 27 0.0202
+} -returnCodes error -match glob -result {*settle_run_is_void*}
+
+test divider-past-first {the net off by 10.1 mV voids the run when it is checked first} -body {
+    divider_run first 27 0.0202 {x1.m x1.n}
+} -returnCodes error -match glob -result {*settle_run_is_void*}
+
+test divider-past-last {the net off by 10.1 mV voids the run when it is checked last} -body {
+    divider_run last 27 0.0202 {x1.n x1.m}
+} -returnCodes error -match glob -result {*settle_run_is_void*}
+
+test divider-worst-order {the worst of two unequal distances is reported in either order} -body {
+    set one [divider_run order_a 27 0.0198 {x1.m x1.n}]
+    set two [divider_run order_b 27 0.0198 {x1.n x1.m}]
+    regexp {operating point within (\S+) V} $one -> a
+    regexp {operating point within (\S+) V} $two -> b
+    list [format %.4f $a] [format %.4f $b]
+} -result {0.0099 0.0099}
+
+test divider-sweep-short {a point whose input the sweep does not reach voids the run} -body {
+    set fragments [nodeset::fragments {x1.m x1.n} {x1.m} x1]
+    set out [open [file join $::scratch short.settle_point.inc] w]
+    puts $out [join [dict get $fragments settle_point] \n]
+    close $out
+    # the input follows the swept source only up to 1.9 V, short of the 2.0 V point
+    set deck [list "* divider" ".subckt amp a b" "r1 a m 1k" "r2 m b 1k" "r4 a n 9k" "r5 n b 1k" ".ends" \
+        "x1 inp 0 amp" "vinp raw 0 {vcm}" "rraw raw 0 1k" "bclamp inp 0 v=min(v(raw), 1.9)" ".temp 27" ".param vcm=1.65 held=0" \
+        {*}[nodeset::include_lines [dict create x1.m 0.82 x1.n 0.16] x1] \
+        ".control" "set cm = 2.0" ".include [file join $::scratch short.settle_point.inc]" ".endc" ".end"]
+    ngspice::run $::scratch short [join $deck \n]
 } -returnCodes error -match glob -result {*settle_run_is_void*}
 
 file delete -force $scratch
