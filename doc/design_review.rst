@@ -478,7 +478,7 @@ Plan change D9 was given to a reviewer who had no part in it, with the specifica
      - In the reviewer's copies the sweep towards 0.3 V stopped at 1.626 V at ss and tt, 125 C lost 1.65 and 2.1 V. With ``itl1=1000 itl2=1000`` the ss conditions came through.
      - high
      - The benches' own continuation (2 mV steps at 27 C, then the temperature) reaches every ss point without more iterations. ``benches/loop_check.tcl`` needs ``itl1=1000`` for its servoed open-loop run with D9.
-     - ``signoff run signoff/opamp.toml`` at 46ea63d measures the loop at all three ss conditions. tt, 125 C still fails at 1.65 and 2.1 V (G1, pending). ``make bench-checks`` agrees again (108.41 dB and 2.72 MHz both ways).
+     - ``signoff run signoff/opamp.toml`` at 46ea63d on the development machine measures the loop at all three ss conditions, but the CI runs of ece82cc and 168fd75 on a clean clone did not: there the sweep toward 0.3 V stopped short at ss, -40, 27 and 125 C, so the finding stands open (pending rows). tt, 125 C still fails at 1.65 and 2.1 V (G1). ``make bench-checks`` agrees again (108.41 dB and 2.72 MHz both ways).
    * - H3
      - The NMOS cascode margin halves at 125 C and 3.0 V
      - Vds minus Vdsat is 34 mV at tt, 125 C (0.185 V against 0.151 V) and 36 mV at ff, 125 C, against 73 to 77 mV before D9, while the sizing predicts 45 to 48 mV. No row fails (the gain is 105.1 dB or more).
