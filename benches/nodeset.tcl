@@ -149,14 +149,13 @@ proc nodeset::capture_lines {held block prefixes} {
     foreach prefix $prefixes {
         set all [lmap net $held {string cat $prefix [string range $net 2 end]}]
         set names [nodeset::names $all]
+        set checked [lmap net $block {string cat $prefix [string range $net 2 end]}]
         foreach net $all {
             set name [dict get $names $net]
             lappend lines "let settle_hold = v($net)\[length(v($net))-1\]" "alterparam h_$name=\$&settle_hold"
-        }
-        foreach net $block {
-            set net $prefix[string range $net 2 end]
-            set name [dict get $names $net]
-            lappend lines "let settle_hold = v($net)\[length(v($net))-1\]" "set hv_$name = \$&settle_hold"
+            if {$net in $checked} {
+                lappend lines "set hv_$name = \$&settle_hold"
+            }
         }
     }
     return $lines
