@@ -51,6 +51,28 @@ proc compare {middlebrook inductor} {
     return $problems
 }
 
+# The benches' nodesets moved to the second amplifier X2 of the open-loop run
+proc second_copy {root work} {
+    set in [open [file join $root build benches nodeset.inc]]
+    set text [read $in]
+    close $in
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match {.param h_x1_*} $line] || [string match {.nodeset v(x1.*} $line]} {
+            lappend lines [string map {x1. x2. h_x1_ h_x2_} $line]
+        }
+    }
+    if {[llength $lines] < 20} {
+        fail "only [llength $lines] nodeset lines in build/benches/nodeset.inc"
+    }
+    file mkdir $work
+    set path [file normalize [file join $work nodeset_x2.inc]]
+    set out [open $path w]
+    puts $out [join $lines \n]
+    close $out
+    return $path
+}
+
 proc run {netlist work} {
     if {![file exists $netlist]} {
         fail "no netlist $netlist"
@@ -60,13 +82,13 @@ proc run {netlist work} {
         ".option rshunt=1e12 itl1=1000" ".temp 27" ".nodeset v(out)=1.65" \
         "vdd VDD 0 3.3" "vtrim TRIM5 0 1.08" "rl OUT mid 20k" "cl OUT 0 50p" "vmid mid 0 1.65"]
 
-    # Middlebrook probe, as in the loop bench
+    # Middlebrook probe, as in the loop bench: voltage injection, then current
+    # injection at the same operating point
     set probe [list "* loop gain by Middlebrook injection" {*}$header \
-        "vinp INP 0 1.65" "X1 VDD 0 INP FB OUT 0 0 0 0 0 TRIM5 opamp" "vinj OUT N dc 0 ac 1" "vy N FB 0" \
-        ".include [file join $root build benches nodeset_x2.inc]" ".nodeset v(out2)=1.65" \
-        "X2 VDD 0 INP FB2 OUT2 0 0 0 0 0 TRIM5 opamp" "vinj2 OUT2 N2 dc 0" "iinj2 0 N2 dc 0 ac 1" "vy2 N2 FB2 0" \
-        "rl2 OUT2 mid 20k" "cl2 OUT2 0 50p" ".control" "ac dec 20 1 100meg" \
-        "let tv = -v(out)/v(fb)" "let ti = -i(vinj2)/i(vy2)" "let t = (tv*ti - 1)/(tv + ti + 2)" {*}[measures] \
+        "vinp INP 0 1.65" "X1 VDD 0 INP FB OUT 0 0 0 0 0 TRIM5 opamp" "vinj OUT N dc 0 ac 1" "iinj 0 N dc 0 ac 0" "vy N FB 0" \
+        ".control" "ac dec 20 1 100meg" "let tv = -v(out)/v(fb)" "set voltage_plot = \$curplot" \
+        "alter vinj acmag=0" "alter iinj acmag=1" "ac dec 20 1 100meg" \
+        "let ti = -i(vinj)/i(vy)" "let tv = \{\$voltage_plot\}.tv" "let t = (tv*ti - 1)/(tv + ti + 2)" {*}[measures] \
         "print g10 cross phase_cross" ".endc" ".end"]
     set middlebrook [measure $work probe $probe]
 
@@ -76,7 +98,7 @@ proc run {netlist work} {
     set open [list "* open-loop gain with DC feedback through an inductor" {*}$header \
         "vinp INP 0 1.65" "X1 VDD 0 INP INN OUT 0 0 0 0 0 TRIM5 opamp" "lfeedback OUT INN 1g" "cdrive INN DRIVE 1" \
         "vdrive DRIVE 0 dc 0 ac 1" \
-        ".include [file join $root build benches nodeset_x2.inc]" ".nodeset v(out2)=1.65" \
+        ".include [second_copy $root $work]" ".nodeset v(out2)=1.65" \
         "X2 VDD 0 INP2 OUT OUT2 0 0 0 0 0 TRIM5 opamp" "rl2 OUT2 mid 20k" "cl2 OUT2 0 50p" \
         "lservo OUT2 SERVO 1g" "cservo SERVO 0 1" "eservo INP2 0 vol='3.3 - v(SERVO)'" \
         ".control" "ac dec 20 1 100meg" "let t = -v(out)/v(inn)" {*}[measures] \

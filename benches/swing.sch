@@ -59,9 +59,11 @@ value="
 .option rshunt=1e12
 .nodeset v(out)=\{vcm\}
 .control
+* one thread, because ngspice here runs two by default whatever OMP_NUM_THREADS says
+set num_threads=1
 * no transient fallback for the operating point: its 10 us result is not settled
 optran 1 1 1 0 0 0
-* every point is reached by continuation from tt, 27 C, 1.65 V (benches/nodeset.tcl)
+* every point is reached from an operating point at 0.3 V by a sweep at the run's own corner and temperature (benches/nodeset.tcl)
 * each figure from the last row of the sweep that ends at the point
 set cm = 3.3
 .include $ROOT/build/benches/settle_point.inc

@@ -5,6 +5,8 @@ namespace eval ngspice {
 }
 
 # Writes the deck to WORK/NAME/deck.sp, runs it on one thread and returns the log.
+# ngspice here runs two threads by default and ignores OMP_NUM_THREADS, so the
+# copy of the kit's .spiceinit beside the deck sets num_threads itself.
 # A missing kit or tool, a failed run or an Error line in the log is an error.
 proc ngspice::run {work name deck} {
     variable kit
@@ -22,11 +24,13 @@ proc ngspice::run {work name deck} {
     file delete -force $folder
     file mkdir $folder
     file copy $spiceinit [file join $folder .spiceinit]
+    set init [open [file join $folder .spiceinit] a]
+    puts $init "set num_threads=1"
+    close $init
     set out [open [file join $folder deck.sp] w]
     puts $out $deck
     close $out
     set ::env(PDK) $kit
-    set ::env(OMP_NUM_THREADS) 1
     if {[catch {exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"} message]} {
         error "ngspice: run $name failed: $message (see [file join $folder run.log])"
     }

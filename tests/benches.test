@@ -246,7 +246,7 @@ test compare-control-edited {a changed line of the control block is named} -body
     set edited [file join $scratch edited.sp]
     spit $edited [string map {{at=1k} {at=2k}} [slurp [file join $cases psrr.sp]]]
     compare [netlist [file join $root benches psrr.sch]] $edited
-} -result {{control block differs at its line 11: 'meas ac psrr_1k_db find rejection at=1k', reference 'meas ac psrr_1k_db find rejection at=2k'}}
+} -result {{control block differs at its line 13: 'meas ac psrr_1k_db find rejection at=1k', reference 'meas ac psrr_1k_db find rejection at=2k'}}
 
 test read-deck-unknown-element {an element line that cannot be read is an error, not skipped} -body {
     set deck [file join $scratch unknown.sp]

@@ -51,22 +51,22 @@ test names-clash {two nets that map to one parameter name fail} -body {
 } -returnCodes error -match glob -result {*share the parameter name x1_xbias_nb*}
 
 test include-lines {the start value holds until held is set} -body {
-    nodeset::include_lines [dict create x1.xbias.nb 0.645321] x2
-} -result {{.param h_x2_xbias_nb=0} {.nodeset v(x2.xbias.nb)={held>0.5?h_x2_xbias_nb:0.645321}}}
+    nodeset::include_lines [dict create x1.xbias.nb 0.645321]
+} -result {{.param h_x1_xbias_nb=0} {.nodeset v(x1.xbias.nb)={held>0.5?h_x1_xbias_nb:0.645321}}}
 
-test capture-both-copies {the loop bench's fragment holds both copies} -body {
-    set lines [nodeset::capture_lines {x1.bp x1.xbias.r1_1} {x1.bp} {x1 x2}]
-    list [llength [lsearch -all $lines "alterparam h_x2_*"]] [llength [lsearch -all $lines "set hv_*"]]
-} -result {2 2}
+test capture-checked {every held net is captured and only the block nets are kept for the check} -body {
+    set lines [nodeset::capture_lines {x1.bp x1.xbias.r1_1} {x1.bp}]
+    list [llength [lsearch -all $lines "alterparam h_x1_*"]] [lsearch -all -inline $lines "set hv_*"]
+} -result {2 {{set hv_x1_bp = $&settle_hold}}}
 
 # The fragments on a divider standing in for the amplifier, in ngspice
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] nodeset_test_[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
-proc divider_run {name temp shift {block {x1.m x1.n}}} {
+proc divider_run {name temp shift {block {x1.m x1.n}} {cm 2.0}} {
     set held {x1.m x1.n x1.xa.t}
-    set fragments [nodeset::fragments $held $block x1]
+    set fragments [nodeset::fragments $held $block]
     foreach key {settle_point settle_check} {
         set out [open [file join $::scratch $name.$key.inc] w]
         puts $out [join [dict get $fragments $key] \n]
@@ -76,9 +76,9 @@ proc divider_run {name temp shift {block {x1.m x1.n}}} {
     set deck [list "* divider" ".subckt part a b" "r1 a t 1k" "r2 t b 1k" ".ends" \
         ".subckt amp a b" "xa a m part" "r3 m b 2k" "r4 a n 9k" "r5 n b 1k" ".ends" \
         "x1 inp 0 amp" "vinp inp 0 {vcm}" ".temp $temp" ".param vcm=1.65 held=0" \
-        {*}[nodeset::include_lines [dict create x1.m 0.82 x1.n 0.16 x1.xa.t 1.2] x1] \
-        ".control" "set cm = 2.0" ".include [file join $::scratch $name.settle_point.inc]" \
-        "alterparam vcm=[expr {2.0 + $shift}]" "reset" "op" \
+        {*}[nodeset::include_lines [dict create x1.m 0.82 x1.n 0.16 x1.xa.t 1.2]] \
+        ".control" "set cm = $cm" ".include [file join $::scratch $name.settle_point.inc]" \
+        "alterparam vcm=[expr {$cm + $shift}]" "reset" "op" \
         ".include [file join $::scratch $name.settle_check.inc]" "print v(x1.m)" ".endc" ".end"]
     return [ngspice::run $::scratch $name [join $deck \n]]
 }
@@ -88,10 +88,22 @@ test divider-at-27 {the point is reached and the op agrees with it} -body {
     expr {$worst < 1e-6}
 } -result 1
 
-test divider-hot {the temperature sweep runs and the op agrees with it} -body {
+test divider-hot {the sweep runs at the run's own temperature and the op agrees with it} -body {
     regexp {operating point within (\S+) V} [divider_run hot 85 0] -> worst
     expr {$worst < 1e-6}
 } -result 1
+
+test divider-below-start {a point below the start is reached by a sweep downward} -body {
+    set log [divider_run below 27 0 {x1.m x1.n} 0.1]
+    regexp {operating point within (\S+) V} $log -> worst
+    expr {$worst < 1e-6}
+} -result 1
+
+test divider-at-start {the start point itself is reached by a sweep of two rows} -body {
+    set log [divider_run start 27 0 {x1.m x1.n} 0.3]
+    regexp {operating point within (\S+) V} $log -> worst
+    list [expr {$worst < 1e-6}] [regexp -nocase {error} $log]
+} -result {1 0}
 
 test divider-inside {an op 9.9 mV from the continuation passes} -body {
     regexp {operating point within (\S+) V} [divider_run inside 27 0.0198] -> worst
@@ -119,14 +131,14 @@ test divider-worst-order {the worst of two unequal distances is reported in eith
 } -result {0.0099 0.0099}
 
 test divider-sweep-short {a point whose input the sweep does not reach voids the run} -body {
-    set fragments [nodeset::fragments {x1.m x1.n} {x1.m} x1]
+    set fragments [nodeset::fragments {x1.m x1.n} {x1.m}]
     set out [open [file join $::scratch short.settle_point.inc] w]
     puts $out [join [dict get $fragments settle_point] \n]
     close $out
     # the input follows the swept source only up to 1.9 V, short of the 2.0 V point
     set deck [list "* divider" ".subckt amp a b" "r1 a m 1k" "r2 m b 1k" "r4 a n 9k" "r5 n b 1k" ".ends" \
         "x1 inp 0 amp" "vinp raw 0 {vcm}" "rraw raw 0 1k" "bclamp inp 0 v=min(v(raw), 1.9)" ".temp 27" ".param vcm=1.65 held=0" \
-        {*}[nodeset::include_lines [dict create x1.m 0.82 x1.n 0.16] x1] \
+        {*}[nodeset::include_lines [dict create x1.m 0.82 x1.n 0.16]] \
         ".control" "set cm = 2.0" ".include [file join $::scratch short.settle_point.inc]" ".endc" ".end"]
     ngspice::run $::scratch short [join $deck \n]
 } -returnCodes error -match glob -result {*settle_run_is_void*}

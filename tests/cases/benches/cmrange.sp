@@ -11,9 +11,11 @@ vtrim TRIM5 0 1.08
 vinp INP 0 {vcm}
 vmid mid 0 1.65
 .control
+* one thread, because ngspice here runs two by default whatever OMP_NUM_THREADS says
+set num_threads=1
 * no transient fallback for the operating point: its 10 us result is not settled
 optran 1 1 1 0 0 0
-* every point is reached by continuation from tt, 27 C, 1.65 V (benches/nodeset.tcl)
+* every point is reached from an operating point at 0.3 V by a sweep at the run's own corner and temperature (benches/nodeset.tcl)
 * the extreme figures live in the const plot, which every analysis sees
 setplot const
 * loop crossing, which follows the input stage's gm, at six points
@@ -37,18 +39,13 @@ foreach cm 0.3 1.0 1.65 2.0 2.2 3.0
 end
 let gm_step_pct = (high - low)/low*100
 print gm_step_pct
-* offset from 1.65 V down to 0.1 V and up to 3.2 V in 2 mV steps at the run's
-* temperature, the rejection worst between points 0.1 V apart
-set cm = 1.65
-.include $ROOT/build/benches/settle_point.inc
+* offset over the sweeps from 0.3 V down to 0.1 V and up to 3.2 V in 2 mV
+* steps, the rejection worst between points 0.1 V apart
 setplot const
 let cmrr = 1000
 foreach stop 0.1 3.2
-  if $stop < 1.65
-    dc vinp 1.65 $stop -0.002
-  else
-    dc vinp 1.65 $stop 0.002
-  end
+  set cm = $stop
+.include $ROOT/build/benches/settle_point.inc
   let offset = v(out) - v(inp)
   let count = length(offset)
   let gap = floor(0.1/abs(v(inp)[1] - v(inp)[0]) + 0.5)

@@ -10,9 +10,11 @@ rl OUT mid 20k
 cl OUT 0 50p
 vmid mid 0 1.65
 .control
+* one thread, because ngspice here runs two by default whatever OMP_NUM_THREADS says
+set num_threads=1
 * no transient fallback for the operating point: its 10 us result is not settled
 optran 1 1 1 0 0 0
-* every point is reached by continuation from tt, 27 C, 1.65 V (benches/nodeset.tcl)
+* every point is reached from an operating point at 0.3 V by a sweep at the run's own corner and temperature (benches/nodeset.tcl)
 set cm = 1.65
 .include $ROOT/build/benches/settle_point.inc
 op
