@@ -823,12 +823,12 @@ proc geometry::netlist_devices {path cell} {
         if {$split < 0} {
             set split [llength $words]
         }
-        set model [lindex $words $split-1]
+        # the generators write npn13G2, the extraction npn13g2
+        set model [string tolower [lindex $words $split-1]]
         set nodes [lrange $words 1 $split-2]
         if {![dict exists $gate_layer $model]} {
             fail "$where: device model $model is not supported in this version ([join [dict keys $gate_layer] {, }])"
         }
-        set model [string tolower $model]
         set needed [expr {$model eq "cap_cmim" ? 2 : $model eq "rppd" ? 3 : 4}]
         if {[llength $nodes] != $needed} {
             set names [expr {$needed == 2 ? "top and bottom plate" : $needed == 3 ? "two ends and the substrate" : "d g s b"}]

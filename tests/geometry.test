@@ -713,6 +713,18 @@ test geometry-netlist-continued {continuation lines of the netlist are joined} -
     dict get $result untied_dummies
 } -result 0
 
+test geometry-netlist-generator-npn {a generator netlist that names npn13G2 in its own case is read} -body {
+    set path [file join $scratch generator_npn.spice]
+    spit $path ".subckt npn_pair C1 C2 B E SUB\nXQ1_1 C1 B E SUB npn13G2 nx=1 selft=0\nXQ2_1 C2 B E SUB npn13G2 nx=1 selft=0\n.ends npn_pair\n"
+    dict values [geometry::netlist_devices $path npn_pair]
+} -result {1 1}
+
+test geometry-netlist-unknown-model {a device model the check does not know fails, in any case} -body {
+    set path [file join $scratch unknown_model.spice]
+    spit $path ".subckt odd A B\nXQ1 A B B B pnpMPA nx=1\n.ends odd\n"
+    geometry::netlist_devices $path odd
+} -returnCodes error -match glob -result {*device model pnpmpa is not supported*}
+
 test geometry-spice-numbers {netlist values with SPICE scale factors} -body {
     lmap text {2u 2.5U 0.17112m 1e-6 2meg 100n 3um} {
         format %.6g [geometry::spice_number $text]
