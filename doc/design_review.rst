@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is our own table of the faults found in the plan and in its changes, with the fix for each and the test or run that covers it. The first ten rows are the findings of the review of the architecture. The rows headed S are the cases of the second review of the plan, which was made by reading the plan and the specification. The rows headed B were found while the primitives were built. The rows headed C and D are the findings of the two reviews of our changes to the plan (plan_changes.md). The rows headed E are the findings of the review of the sizing and the primitives as built.
+This is our own table of the faults found in the plan and in its changes, with the fix for each and the test or run that covers it. The first ten rows are the findings of the review of the architecture. The rows headed S are the cases of the second review of the plan, which was made by reading the plan and the specification. The rows headed B were found while the primitives were built. The rows headed C and D are the findings of the two reviews of our changes to the plan (plan_changes.md). The rows headed E are the findings of the review of the sizing and the primitives as built. The rows headed G and H come from the reviews of the amplifier as drawn and of plan change D9, and the rows headed J from the review of the schematic and its benches.
 
 A part that is not built yet is named in the last column, and its test has not run yet. Those items stay on ``signoff/pending`` until the part lands.
 
@@ -23,7 +23,7 @@ Review of the architecture
      - sg13_hv_pmos tops out near 24 /V of gm/ID at 27 C and 17 /V at 125 C. At ss, wcs, 125 C the pair gives 0.12 to 0.13 mS, so with Cc of 10 pF the crossing is 1.7 to 1.9 MHz against the 2 MHz row.
      - high
      - Tail and Cc sized from the gm/ID tables at ss, wcs, 125 C with MIM at wcs, for a 2.3 MHz crossing. Phase margin checked at ff, bcs, -40 C.
-     - ``sizing/opamp.tcl`` sizes Cc from gm1 at ss, wcs, 125 C and stops under a 2.3 MHz crossing there (``tests/sizing.test``: check-crossing-under, check-crossing-over). gm1 of the sized pair from the table against an AC run of the pair (pair-gm1-ac) and the sized device at its current against ngspice (sized-device-op). The loop bench (benches/loop.sch, ``spec:ugf`` on the schematic in ``signoff run signoff/opamp.toml``) crosses 2.57 MHz or more at the seven conditions it measures; ss and tt at 125 C are not measured yet (review G1, pending row ``opamp:spec:ugf/schematic``).
+     - ``sizing/opamp.tcl`` sizes Cc from gm1 at ss, wcs, 125 C and stops under a 2.3 MHz crossing there (``tests/sizing.test``: check-crossing-under, check-crossing-over). gm1 of the sized pair from the table against an AC run of the pair (pair-gm1-ac) and the sized device at its current against ngspice (sized-device-op). The loop bench (benches/loop.sch, ``spec:ugf`` on the schematic in ``signoff run signoff/opamp.toml`` at e4ef617) crosses 2.20 MHz or more (ss, 125 C, 1.65 V) at 0.2, 0.3, 1.65, 2.1, 3.0 and 3.1 V of common mode at eight conditions, and at tt, 125 C at four of the six points. tt, 125 C at 1.65 and 2.1 V is not measured yet (review J1, pending row ``opamp:spec:ugf/schematic``).
    * - 2
      - Top sources smaller than the tail let an npn13G2 pass 1.5 V
      - With 8 uA top sources and a 12 uA tail, a 1 V follower step cuts off one summing branch and its folding node climbs to 2.2 to 2.7 V.
@@ -71,7 +71,7 @@ Review of the architecture
      - With the well on the sources, Vsg at 125 C is 0.36 to 0.41 V, so with drains at 0.5 V the pair leaves saturation below 0.23 to 0.28 V of common mode.
      - low
      - The pair's n-well is tied to VDD. The pair generator brings the well out as its own port B for this.
-     - ``doc/sizing.md`` predicts the pair's Vsd margin at 0.1 V of common mode with the well on VDD at every condition, smallest at ff, 125 C (0.69 V). The cmrange bench (benches/cmrange.sch) sweeps the follower from 0.1 V to 3.2 V at all nine conditions with nominal devices, and its offset steps give 91 dB or more of rejection where it converges.
+     - ``doc/sizing.md`` predicts the pair's Vsd margin at 0.1 V of common mode with the well on VDD at every condition, smallest at ff, 125 C (0.69 V). The cmrange bench (benches/cmrange.sch) sweeps the follower from 0.3 V down to 0.1 V and up to 3.2 V with nominal devices, and its offset steps give 90.3 dB or more of rejection at the seven conditions where every point converges in the run at e4ef617 (tt at -40 C and 125 C give no figure, review J1). The swing bench holds the output at 11.6 mV or less above VSS with the input overdriven at all nine conditions.
    * - 10
      - The 2 uVpp low-frequency stretch bound did not fit the area row
      - 2 uVpp needs about 48,000 um2 of gate per device, more than the 0.08 mm2 area row.
@@ -279,13 +279,13 @@ These are the findings E1 to E9 of the review made after the primitives and the 
      - With 1:1 replicas and class-AB devices sized for 2 uA while 8.5 uA flowed in each, the loop set about 0.15 uA at tt, 27 C.
      - high
      - Output devices 8 times their replicas and floating devices 4 times theirs (R3), the replica current solved for 36 uA at tt, 27 C, and the loop solved at all nine conditions with the floating current split to balance the output (R2). The supply total uses the solved current.
-     - ``tests/sizing.test``: subblock-classab holds the solved quiescent current to 10 % of an ngspice operating point of the class-AB stage with its replica stacks. In the amplifier the output devices carry 38.4 uA at tt, 27 C (``benches/operating_point.tcl``, table in opamp.md), and the supply bench holds the total.
+     - ``tests/sizing.test``: subblock-classab holds the solved quiescent current to 10 % of an ngspice operating point of the class-AB stage with its replica stacks. In the amplifier the output devices carry 38.4 uA at tt, 27 C (``benches/operating_point.tcl``, table in opamp.md), and the supply bench holds the total at 148.7 uA or less at all nine conditions and six common-mode points (run at e4ef617).
    * - E3
      - Open-loop gain at 0.3 V common mode was about 81 dB
      - In the follower at 0.3 V the NMOS output device sank the load's 67.5 uA below its Vdsat, and the output stage's gain fell from 9.3 to 2.9.
      - high
      - The sizing predicts the gain at 0.3, 1.65 and 3.0 V with the load current, with the floating split solved for the load and the PMOS drive passed through the floating pair's follow ratio. The output devices are sized for the headroom of the stack under them (R3), and the folding level follows the NMOS output device's gate (R4).
-     - ``tests/sizing.test``: subblock-output-gain holds the output stage's gain at 0.3 V and the NMOS output current there to 10 % of an AC run of the stage, and check-gain-under and check-gain-over hold the 85 dB limit. The loop bench reads the gain at 0.3, 1.65, 2.1 and 3.0 V at every condition (``spec:gain`` on the schematic), 106.6 dB or more where it converges.
+     - ``tests/sizing.test``: subblock-output-gain holds the output stage's gain at 0.3 V and the NMOS output current there to 10 % of an AC run of the stage, and check-gain-under and check-gain-over hold the 85 dB limit. The loop bench reads the gain at 0.2, 0.3, 1.65, 2.1, 3.0 and 3.1 V (``spec:gain`` on the schematic), 95.7 dB or more (ff, 125 C, 3.1 V) in the run at e4ef617, where tt, 125 C gives no figure at 1.65 and 2.1 V (review J1).
    * - E4
      - The generators could not read the sizes file
      - The sizes rows used keys the generators did not have, and every generator merged its defaults and dropped the rest, so the Miller capacitor was drawn with 5 um units.
@@ -309,7 +309,7 @@ These are the findings E1 to E9 of the review made after the primitives and the 
      - The tail headroom took Vsb = 0 with the pair's well on VDD, the follower's inverting gate added about 12 pF to the load, and the TRIM input stage had no branch.
      - medium
      - The headroom solves the pair's source with its real Vsb, the output pole takes 62 pF, and a 1.2 uA flat branch feeds the TRIM inputs (R2).
-     - ``doc/sizing.md`` (tail headroom, output pole, supply rows). The loop bench carries the follower's own INN gate as a second amplifier in its checks (``benches/loop_check.tcl``), the cmrange bench sweeps the handover, and the supply bench counts the TRIM input stage once the trim exists.
+     - ``doc/sizing.md`` (tail headroom, output pole, supply rows). The loop bench probes the follower with its own INN gate on OUT, and ``benches/loop_check.tcl`` loads OUT with a second amplifier's INN in its open-loop run (108.41 dB and 2.72 MHz both ways at e4ef617). The cmrange bench sweeps the handover, and the supply bench counts the TRIM input stage once the trim exists.
    * - E8
      - The ring check missed two kinds of break
      - Bands meeting at a corner point, and a cut Metal1 strap over a whole tap.
@@ -418,7 +418,7 @@ The plan changes D1 to D8 were given to a reviewer who had no part in them, with
      - Where the nodesets do not converge, ngspice falls back to its transient operating point without an error, and the benches read its currents as if they were settled
      - The supply bench at ss, wcs, 125 C prints ``idd_ua = 107.0``. Its 1.65 V point reads 71.8 uA, while a single operating point from the same nodesets and a DC sweep from 1.65 V both give 118.5 uA. At tt, 125 C its 3.0 V point reads 83.1 uA against 127.3 uA from the sweep. Single operating points that took the same fallback read 171.0 uA (tt, 125 C, 3.0 V) and 160.4 uA (ss, 125 C, 2.1 V) against 127.3 and 114.1 uA. The node voltages look right, but the branch currents still hold charging currents (the trickle read 11.8 uA against 0.46 uA). The loop bench at tt and ss, 125 C reads 90.2 and 91.3 dB at 2.1 V from such points, against 105 to 111 dB at every other point. The log only says "Transient op finished successfully".
      - high
-     - Every bench refuses the transient fallback (``optran 1 1 1 0 0 0``) and reaches each point by continuation, not by ``reset`` and ``op`` from a table. From one start that converges everywhere (tt, 27 C, 1.65 V) it sweeps the input at 27 C in 2 mV steps and then the temperature in ten steps, and holds all 466 nets of the amplifier at the end of the sweep as nodesets. DC figures (supply current, swing) are read from the last row of that sweep. AC and noise figures come from the bench's own operating point at the held nodesets, which must agree with the sweep within 10 mV on every block-level net, or the run is void. Per-corner tables are not needed. An operating point at 125 C can still fail from the exact solution, because Newton's method starts the models' internal nodes cold, and such a point reports no figure.
+     - Every bench refuses the transient fallback (``optran 1 1 1 0 0 0``) and reaches each point by continuation, not by ``reset`` and ``op`` from a table. From one start that converges everywhere (tt, 27 C, 1.65 V) it sweeps the input at 27 C in 2 mV steps and then the temperature in ten steps, and holds all 466 nets of the amplifier at the end of the sweep as nodesets. DC figures (supply current, swing) are read from the last row of that sweep. AC and noise figures come from the bench's own operating point at the held nodesets, which must agree with the sweep within 10 mV on every block-level net, or the run is void. Per-corner tables are not needed. An operating point at 125 C can still fail from the exact solution, and such a point reports no figure. J1 replaced the temperature sweep by a sweep at the run's own condition from 0.3 V and found the cause of the failures left at tt, 125 C.
      - ``benches/nodeset.tcl`` writes ``benches/settle_point.inc`` and ``benches/settle_check.inc``. ``tests/nodeset.test`` runs both on a divider in ngspice: the point reached at 27 C and at 85 C, an operating point 9.9 mV from the sweep passing and one 10.1 mV from it voiding the run. The run of ``signoff run signoff/opamp.toml`` at 407961c measures supply and swing at all nine conditions. Loop, noise, PSRR and cmrange are measured at eight, and tt, 125 C stays open. There the operating point does not converge at 2.1 V in the loop bench, and at 1.65 V in the noise, PSRR and cmrange benches (pending rows ``opamp:spec:*/schematic``).
    * - G2
      - The split Miller loop has too little phase margin at 0.3 V
@@ -478,7 +478,7 @@ Plan change D9 was given to a reviewer who had no part in it, with the specifica
      - In the reviewer's copies the sweep towards 0.3 V stopped at 1.626 V at ss and tt, 125 C lost 1.65 and 2.1 V. With ``itl1=1000 itl2=1000`` the ss conditions came through.
      - high
      - The benches' own continuation (2 mV steps at 27 C, then the temperature) reaches every ss point without more iterations. ``benches/loop_check.tcl`` needs ``itl1=1000`` for its servoed open-loop run with D9.
-     - ``signoff run signoff/opamp.toml`` at 46ea63d on the development machine measures the loop at all three ss conditions, but the CI runs of ece82cc and 168fd75 on a clean clone did not: there the sweep toward 0.3 V stopped short at ss, -40, 27 and 125 C, so the finding stands open (pending rows). tt, 125 C still fails at 1.65 and 2.1 V (G1). ``make bench-checks`` agrees again (108.41 dB and 2.72 MHz both ways).
+     - ``signoff run signoff/opamp.toml`` at 46ea63d on the development machine measured the loop at all three ss conditions, but the CI runs of ece82cc and 168fd75 on a clean clone did not, where the sweep toward 0.3 V stopped short at ss, -40, 27 and 125 C. Since J1 every point is swept up from 0.3 V at the run's own condition on one thread, and the run at e4ef617 measures the loop at all three ss conditions. tt, 125 C still fails at 1.65 and 2.1 V (G1). ``make bench-checks`` agrees again (108.41 dB and 2.72 MHz both ways).
    * - H3
      - The NMOS cascode margin halves at 125 C and 3.0 V
      - Vds minus Vdsat is 34 mV at tt, 125 C (0.185 V against 0.151 V) and 36 mV at ff, 125 C, against 73 to 77 mV before D9, while the sizing predicts 45 to 48 mV. No row fails (the gain is 105.1 dB or more).
@@ -497,3 +497,81 @@ Plan change D9 was given to a reviewer who had no part in it, with the specifica
      - low
      - The patch was regenerated with D9 (46ea63d).
      - ``patch --dry-run -p1`` on a copy of sizing/. The fault itself is still off the configuration (G2).
+
+Review of the amplifier's schematic and its benches
+---------------------------------------------------
+
+After the schematic and its six benches landed (c8f01ad), three probes read them and re-ran them with decks of their own, and a clean clone ran ``.ci/run`` on two cores. The loop bench agreed with a Tian probe at two points never cross-checked before, the supply and swing benches measured their rows as written, and the raw offset sigma at tt, 27 C was 690 uV against the sizing's 689 uV. The rows below are its findings, with what we did about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 7 22 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - J1
+     - The loop figures depended on the machine, and tt, 125 C was never measured
+     - The clean-clone CI run of c8f01ad gave no loop figure at tt, 125 C and at ss, -40, 27 and 125 C, while doc/opamp.md quoted eight conditions from another run. The two-copy loop deck failed its first point at ss, -40 C.
+     - high
+     - Every bench now reaches its point in one way: an operating point at 0.3 V from the tt, 27 C nodesets, which converges at all nine conditions (54 single-point runs, see below), then a DC sweep of the input in 2 mV steps at the run's own corner and temperature, with every net held at the end. The temperature sweep and the second amplifier copy are gone, the loop bench injects voltage and then current into one copy at the same operating point, and every ngspice run sets ``num_threads=1`` (the benches in their control blocks, ``tech/ngspice.tcl`` in its copy of the kit's .spiceinit). What is left is tt, 125 C at 1.65 and 2.1 V, where the sweep arrives but the bench's own operating point from the held nodesets does not converge. We traced it to the npn13G2 folding mirror. Its 128 devices sit with the base-collector junction about 0.18 V forward (base 0.637 V, collectors 0.459 V at tt, 125 C, 1.65 V), and with every net nailed to the solution by a source only the substrate nodes of those devices still change, by a few pA from one Newton iteration to the next. With the kit's substrate resistance ``rs`` raised from 1 to 10 Ohm in a local model copy for the mirror alone, the unchanged deck converges at all six points and gives the same figures as the kit model where both converge. That copy is a probe and is not used. Solver options (itl1, abstol, vntol, gmin, rshunt, KLU, 12-digit nodesets) only move the failing points around.
+     - ``signoff run signoff/opamp.toml`` at e4ef617 measures supply and swing at all nine conditions and the loop and noise benches at eight, with tt, 125 C open at 1.65 and 2.1 V (pending rows ``opamp:spec:*/schematic``). The probe with ``rs`` at 10 Ohm in the mirror gives 108.0 dB, 2.48 MHz and 68.2 degrees at 1.65 V and 108.2 dB, 2.82 MHz and 68.4 degrees at 2.1 V there. ``tests/nodeset.test`` runs the fragments on a divider, at the start point, above it and below it. ``tests/benches.test`` holds every netlisted deck to its reference.
+   * - J2
+     - Power-up does not simulate at ss, -40 C
+     - A 100 us VDD ramp with ``method=gear reltol=1e-4`` stops with "Timestep too small" at 34.7 us in the PTAT core (node pb, VDD near 1.15 V). A transient started near the solution at tt, 125 C also stopped at 12 ns on ``ptat_npn`` q8 in our runs for J1.
+     - high
+     - Not done yet. The cause is not found.
+     - Open, with the step bench (``opamp:spec:startup`` and ``opamp:spec:vce_steps`` stay pending).
+   * - J3
+     - The loop crossing fell under 2 MHz just outside the common-mode points
+     - At 0.1 V (ss, -40 C) it crossed at 1.88 MHz and at 3.2 V (ff, -40 C) at 1.76 MHz, while 0.2 V and 3.1 V, which the swing rows promise as output, held the rows.
+     - low
+     - The loop and supply benches read 0.2 and 3.1 V besides 0.3, 1.65, 2.1 and 3.0 V. The datasheet is not written yet, so the input range over which the rows hold is stated only here.
+     - Loop bench at e4ef617: at 3.1 V the gain falls to 95.7 dB (ff, 125 C) and the crossing to 2.30 MHz (ss, 125 C), both inside the rows.
+   * - J4
+     - A pending reason was untrue on a clean clone
+     - ``opamp:spec:noise_10k/schematic`` said tt, 125 C was not measured, while the clean-clone run measured noise at nine conditions.
+     - low
+     - Every /schematic reason was rewritten from the run at e4ef617 and names it.
+     - ``signoff/pending``. The clean-clone CI run of the landing commit is named in the closing note.
+   * - J5
+     - A trim set at 27 C does not hold over temperature with a flat DAC current
+     - Over 40 seeds at tt, 14 samples drifted by more than 250 uV at -40 C or 125 C.
+     - medium
+     - A DAC current that is a fixed fraction of the folding mirror's current (architecture, offset and trim).
+     - Not built yet (trim DAC, drift row).
+   * - J6
+     - The NMOS pair is not off at mid-supply when cold
+     - 1 mV on one side of the NMOS pair moves OUT by 0.23 mV at tt, -40 C in the follower at 1.65 V.
+     - medium
+     - Keep the handover above the trim's common mode at every condition, or trim below the lowest handover (review G3).
+     - Not built yet (trim and drift benches).
+   * - J7
+     - The trim range is one step short on one side
+     - With code 32 as no injection one polarity reaches 31 steps.
+     - low
+     - Coverage counted from 31 steps.
+     - Not built yet (sizing test with the trim).
+   * - J8
+     - The schematic pages are netlists drawn as boxes
+     - bias, input_stage, folded_cascode and output_stage have no wire, and every primitive symbol is a plain box.
+     - medium
+     - Symbols that show their devices and pages wired with VDD at the top.
+     - Not built yet (schematic pages).
+   * - J9
+     - The ring check misses corner cuts and Metal1 cuts on the amplifier's cells
+     - A corner square cut from every ring layer, and a 0.6 um cut of the Metal1 strap, read ring_gaps 0 with LVS passing.
+     - medium
+     - As E8.
+     - Not built yet (primitive repairs).
+   * - J10
+     - The geometry check refused the generator's own npn13G2 netlist
+     - ``netlist_devices`` looked up the model name before lowering its case, so ``npn13G2`` was refused while the extracted ``npn13g2`` passed.
+     - low
+     - The model name is lowered first.
+     - ``tests/geometry.test``: geometry-netlist-generator-npn reads a generator line with ``npn13G2``, geometry-netlist-unknown-model still refuses a model the check does not know.
+
+The evidence for the start point comes from runs of the follower made apart from the benches at 0.2, 0.3, 1.65, 2.1, 3.0 and 3.1 V at the nine conditions, one operating point a run from the tt, 27 C nodesets. Every run at 0.2 and 0.3 V converged. At 1.65 V and above, 24 of 36 failed, all at -40 C, at 27 C or at ss, 125 C, while tt and ff at 125 C converged at every point. The same runs with DC sweeps from 0.3 V in 2 mV steps reached all 54 points.

@@ -103,31 +103,33 @@ The follower at 1.65 V with its load, tt, 27 C, from `tclsh benches/operating_po
 
 ## Results on the schematic
 
-From `signoff run signoff/opamp.toml` at commit 46ea63d (plan change D9), on the netlisted schematic. Every bench reaches its points by continuation (benches/nodeset.tcl). It sweeps the input from 1.65 V at 27 C in 2 mV steps and then the temperature, and holds every net at the end as nodesets. Supply and swing figures are read from the last row of that sweep. The AC and noise figures come from the bench's own operating point at those nodesets (review G1). At tt, 125 C that operating point does not converge at 1.65 V, and not at 2.1 V in the loop bench, so those benches give no figure there and their rows stay pending. The run took 14 min 29 s on three cores.
+From `signoff run signoff/opamp.toml` at commit e4ef617 on the netlisted schematic, on the development machine (9 min 33 s on eight cores). Every bench reaches its points in the same way (benches/nodeset.tcl). It takes an operating point at 0.3 V from the nodesets of tt, 27 C, then sweeps the input in 2 mV steps to the point at the run's own corner and temperature, and holds every net at the end as nodesets. Supply and swing figures are read from the last row of that sweep. The AC and noise figures come from the bench's own operating point at those nodesets, which must agree with the sweep within 10 mV on every block-level net. Every ngspice run is on one thread, so two runs of a commit print the same figures.
+
+At tt, 125 C the bench's operating point does not converge at 1.65 V and 2.1 V, although the sweep reaches both. The npn13G2 of the folding mirror sit with their base-collector junctions about 0.18 V forward there, and the substrate branch of the kit's VBIC model keeps Newton's method from settling (review J1). Those points give no AC figure, so the loop, noise and PSRR benches report nothing at tt, 125 C and their rows stay pending.
 
 | row | limit | worst measured | where | conditions measured |
 |---|---|---|---|---|
-| `loop.gain_db` | min 85 | 105.1 dB | ff, 125 C, 3.0 V | 8 of 9 |
-| `loop.ugf_mhz` | min 2 | 2.20 MHz | ss, 125 C, 1.65 V | 8 of 9 |
-| `loop.pm_deg` | min 55 | 62.5 deg | ff, -40 C, 0.3 V | 8 of 9 |
+| `loop.gain_db` | min 85 | 95.7 dB | ff, 125 C, 3.1 V | 8 of 9 (tt, 125 C: 98.3 dB or more at 0.2, 0.3, 3.0 and 3.1 V) |
+| `loop.ugf_mhz` | min 2 | 2.20 MHz | ss, 125 C, 1.65 V | 8 of 9 (tt, 125 C: 2.55 MHz or more at four points) |
+| `loop.pm_deg` | min 55 | 62.5 deg | ff, -40 C, 0.3 V | 8 of 9 (tt, 125 C: 71.0 deg or more at four points) |
 | `supply.idd_ua` | max 150 | 148.7 uA | ff, 125 C | 9 of 9 |
 | `swing.voh_drop_mv` | max 200 | 19.6 mV | ss, 125 C | 9 of 9 |
 | `swing.vol_mv` | max 200 | 11.6 mV | ss, 125 C | 9 of 9 |
 | `noise.en_10k_nv` | max 40 | 37.6 nV/rtHz | ss, 125 C | 8 of 9 |
 | `noise.en_pp_uv` (stretch) | max 5 | 24.9 uVpp, missed | ss, 125 C | 8 of 9 |
 | `psrr.psrr_1k_db` (stretch) | min 80 | 73.1 dB, missed | ss, 125 C | 8 of 9 |
-| `cmrange.cmrr_min_db` (stretch) | min 75 | 90.3 dB | ff, 125 C | 8 of 9 |
-| `cmrange.gm_step_pct` (stretch) | max 15 | 76.2 %, missed (the figure is wrong, see below) | ss, -40 C | 8 of 9 |
+| `cmrange.cmrr_min_db` (stretch) | min 75 | 90.3 dB | ff, 125 C | 7 of 9 |
+| `cmrange.gm_step_pct` (stretch) | max 15 | 76.2 %, missed (the figure is wrong, see below) | ss, -40 C | 7 of 9 |
 
-The loop bench takes the worst of 0.3, 1.65, 2.1 and 3.0 V. Before D9 the margin missed at 0.3 V (47.8 degrees at ff, -40 C), where the NMOS output device carries the load current, gm2 rises above the nulling zero and the loop crossed at 3.9 to 4.6 MHz, with the pole of the nulling resistor and the large L = 4 um output gate taking the margin (review G2). With the output device at L = 2 um the margin at 0.3 V is 62.5 to 75.1 degrees. The supply current has 1.3 uA left at ff, 125 C before the trim DAC and its TRIM inputs are drawn, which is finding H1. `miller_cap_third` stays off the configuration until tt, 125 C measures, because a fault must turn a passing item into a failing one.
+The loop and supply benches take the worst of 0.2, 0.3, 1.65, 2.1, 3.0 and 3.1 V, because the swing rows promise an output from 0.2 V to 3.1 V (review J3). The gain is lowest at 3.1 V, where the PMOS output device sources the load's 72.5 uA with 0.2 V across it, and the crossing is lowest at 1.65 V, where only the PMOS pair is active. With the NMOS output device at L = 2 um (plan change D9) the margin at 0.3 V is 62.5 degrees or more. The supply current has 1.3 uA left at ff, 125 C before the trim DAC and its TRIM inputs are drawn, which is finding H1. `miller_cap_third` stays off the configuration until tt, 125 C measures, because a fault must turn a passing item into a failing one.
 
-The gm step is still taken from the loop crossing, which follows the split Miller capacitance and the output stage rather than gm1 (review G4).
+The cmrange bench gives no figure at tt, -40 C and tt, 125 C in this run, because an operating point on its way fails (review J1). The gm step is still taken from the loop crossing, which follows the split Miller capacitance and the output stage rather than gm1 (review G4).
 
 ## Checks of the benches
 
-The loop bench's probe is Middlebrook's double injection between OUT and INN, on two copies of the amplifier at the same operating point (one with the voltage source, one with the current source). Its sign convention was checked on a toy loop with a known gain (a 1000 V/V source behind 10 kOhm into 1 nF), where the formula agrees with the exact loop gain to 1e-13. `make bench-checks` then runs `benches/loop_check.tcl`, which compares the probe at tt, 27 C and 1.65 V with an open-loop run in which 1 GH closes the loop at DC and 1 F drives INN, and a second amplifier held at the same point by a DC-only servo puts its INN on OUT. At 46ea63d both give 108.41 dB at 10 Hz, a crossing of 2.72 MHz and -110.44 degrees there (108.32 dB, 2.691 MHz and -117.39 degrees before plan change D9). Before D9, without the second amplifier, the open-loop run crossed at 2.85 MHz, because OUT then missed the follower's own gate load. The servoed run needs `itl1=1000` to converge with D9.
+The loop bench's probe is Middlebrook's double injection between OUT and INN, on one copy of the amplifier: an AC run with the voltage source injecting, then one with the current source injecting at the same operating point. Its sign convention was checked on a toy loop with a known gain (a 1000 V/V source behind 10 kOhm into 1 nF, with 10 kOhm and 1 pF on the probed input), where the formula agrees with the exact loop gain to 3e-13 and a current probe of the wrong sign is off by a factor of 2.1 (`tests/loop_probe.test`). `make bench-checks` then runs `benches/loop_check.tcl`, which compares the probe at tt, 27 C and 1.65 V with an open-loop run in which 1 GH closes the loop at DC and 1 F drives INN, and a second amplifier held at the same point by a DC-only servo puts its INN on OUT as the follower's own INN would. At e4ef617 both give 108.41 dB at 10 Hz, a crossing of 2.72 MHz and -110.44 degrees there, the same as with the two-copy probe at 46ea63d. The servoed run needs `itl1=1000` to converge.
 
-The supply bench prints, at each common-mode point, the current into VDD, the current that OUT sources into the load and their difference, all from the last row of the continuation sweep. At tt, 27 C and 3.0 V in the run at 46ea63d it subtracts 67.50 uA, which is (3.0 - 1.65) V over 20 kOhm, from 174.19 uA, leaving 106.69 uA against 107.86 uA at 1.65 V. The 1.2 uA between them is the tail moving to the NMOS pair and the class-AB split moving with the load.
+The supply bench prints, at each common-mode point, the current into VDD, the current that OUT sources into the load and their difference, all from the last row of the continuation sweep. At tt, 27 C and 3.0 V in the run at e4ef617 it subtracts 67.50 uA, which is (3.0 - 1.65) V over 20 kOhm, from 174.19 uA, leaving 106.69 uA against 107.86 uA at 1.65 V. The 1.2 uA between them is the tail moving to the NMOS pair and the class-AB split moving with the load.
 
 The noise density at 10 kHz is 30.4 nV/rtHz at tt, 27 C, against 28.0 in the sizing, and 33.9 against 31.1 at ff, 125 C. The simulated figure is about 9 % higher, because the hand model adds only the pair, the npn13G2 mirror and the top sources, and leaves out the NMOS and PMOS cascodes, the tail and the class-AB stage, which the noise analysis includes.
 
