@@ -103,7 +103,7 @@ The follower at 1.65 V with its load, tt, 27 C, from `tclsh benches/operating_po
 
 ## Results on the schematic
 
-From `signoff run signoff/opamp.toml` at commit e4ef617 on the netlisted schematic, on the development machine (9 min 33 s on eight cores). Every bench reaches its points in the same way (benches/nodeset.tcl). It takes an operating point at 0.3 V from the nodesets of tt, 27 C, then sweeps the input in 2 mV steps to the point at the run's own corner and temperature, and holds every net at the end as nodesets. Supply and swing figures are read from the last row of that sweep. The AC and noise figures come from the bench's own operating point at those nodesets, which must agree with the sweep within 10 mV on every block-level net. Every ngspice run is on one thread, so two runs of a commit print the same figures.
+From `signoff run signoff/opamp.toml` at commit e4ef617 on the netlisted schematic, on the development machine (9 min 33 s on eight cores). Every bench reaches its points in the same way (benches/nodeset.tcl). It takes an operating point at 0.3 V from the nodesets of tt, 27 C, then sweeps the input in 2 mV steps to the point at the run's own corner and temperature, and holds every net at the end as nodesets. Supply and swing figures are read from the last row of that sweep. The AC and noise figures come from the bench's own operating point at those nodesets, which must agree with the sweep within 10 mV on every block-level net. Every ngspice run is on one thread.
 
 At tt, 125 C the bench's operating point does not converge at 1.65 V and 2.1 V, although the sweep reaches both. The npn13G2 of the folding mirror sit with their base-collector junctions about 0.18 V forward there, and the substrate branch of the kit's VBIC model keeps Newton's method from settling (review J1). Those points give no AC figure, so the loop, noise and PSRR benches report nothing at tt, 125 C and their rows stay pending.
 
@@ -131,7 +131,7 @@ The loop bench's probe is Middlebrook's double injection between OUT and INN, on
 
 The supply bench prints, at each common-mode point, the current into VDD, the current that OUT sources into the load and their difference, all from the last row of the continuation sweep. At tt, 27 C and 3.0 V in the run at e4ef617 it subtracts 67.50 uA, which is (3.0 - 1.65) V over 20 kOhm, from 174.19 uA, leaving 106.69 uA against 107.86 uA at 1.65 V. The 1.2 uA between them is the tail moving to the NMOS pair and the class-AB split moving with the load.
 
-The noise density at 10 kHz is 30.4 nV/rtHz at tt, 27 C, against 28.0 in the sizing, and 33.9 against 31.1 at ff, 125 C. The simulated figure is about 9 % higher, because the hand model adds only the pair, the npn13G2 mirror and the top sources, and leaves out the NMOS and PMOS cascodes, the tail and the class-AB stage, which the noise analysis includes.
+The noise density at 10 kHz is 30.4 nV/rtHz at tt, 27 C in the run at e4ef617, against 28.0 in the sizing, and 33.9 against 31.1 at ff, 125 C. The simulated figure is about 9 % higher, because the hand model adds only the pair, the npn13G2 mirror and the top sources, and leaves out the NMOS and PMOS cascodes, the tail and the class-AB stage, which the noise analysis includes.
 
 ## Where the schematic and the sizing disagree by more than 20 %
 
