@@ -103,7 +103,7 @@ The follower at 1.65 V with its load, tt, 27 C, from `tclsh benches/operating_po
 
 ## Results on the schematic
 
-From `signoff run signoff/opamp.toml` at commit e4ef617 on the netlisted schematic, on the development machine (9 min 33 s on eight cores). Every bench reaches its points in the same way (benches/nodeset.tcl). It takes an operating point at 0.3 V from the nodesets of tt, 27 C, then sweeps the input in 2 mV steps to the point at the run's own corner and temperature, and holds every net at the end as nodesets. Supply and swing figures are read from the last row of that sweep. The AC and noise figures come from the bench's own operating point at those nodesets, which must agree with the sweep within 10 mV on every block-level net. Every ngspice run is on one thread.
+From `signoff run signoff/opamp.toml` at commit e4ef617 on the netlisted schematic, on the development machine (9 min 33 s on eight cores). Every bench reaches its points in the same way (benches/nodeset.tcl). It takes an operating point at 0.3 V from the nodesets of tt, 27 C, then sweeps the input in 2 mV steps to the point at the run's own corner and temperature, and holds every net at the end as nodesets. Supply and swing figures are read from the last row of that sweep. The AC and noise figures come from the bench's own operating point at those nodesets, which must agree with the sweep within 10 mV on every block-level net. Every ngspice run is on one thread, and the clean-clone CI run of 53268b4 on two cores (the same netlist and benches) printed every figure and every point of these benches exactly as the run at e4ef617 did. That CI run took 32 min 8 s in all, 24 min 31 s of it in the opamp spec check.
 
 At tt, 125 C the bench's operating point does not converge at 1.65 V and 2.1 V, although the sweep reaches both. The npn13G2 of the folding mirror sit with their base-collector junctions about 0.18 V forward there, and the substrate branch of the kit's VBIC model keeps Newton's method from settling (review J1). Those points give no AC figure, so the loop, noise and PSRR benches report nothing at tt, 125 C and their rows stay pending.
 
