@@ -1,11 +1,11 @@
 # Starting voltages for the amplifier's operating point, and the control
 # fragments by which every bench reaches its points by continuation
 #
-# An operating point of the whole amplifier converges from the tt, 27 C
-# nodesets written here at 0.2 and 0.3 V of common mode at all nine
-# conditions, but often not higher up, where the NMOS pair and the handover
-# switch take over, and an operating point at 125 C can fail even from the
-# exact solution. DC sweeps in small steps keep the state of every device from
+# An operating point of the follower converged from the tt, 27 C nodesets
+# written here at 0.2 and 0.3 V of common mode at all nine conditions in our
+# runs, but often not higher up, where the NMOS pair and the handover switch
+# take over, and at tt, 125 C it can fail even from the exact solution
+# (review J1). The cmrange bench's own start at 0.3 V failed once, at tt, -40 C. DC sweeps in small steps keep the state of every device from
 # one step to the next and do converge. So settle_point.inc reaches the point
 # $cm in one way at every condition:
 #
