@@ -517,7 +517,7 @@ After the schematic and its six benches landed (c8f01ad), three probes read them
      - The loop figures depended on the machine, and tt, 125 C was never measured
      - The clean-clone CI run of c8f01ad gave no loop figure at tt, 125 C and at ss, -40, 27 and 125 C, while doc/opamp.md quoted eight conditions from another run. The two-copy loop deck failed its first point at ss, -40 C.
      - high
-     - Every bench now reaches its point in one way: an operating point at 0.3 V from the tt, 27 C nodesets, which converges at all nine conditions (54 single-point runs, see below), then a DC sweep of the input in 2 mV steps at the run's own corner and temperature, with every net held at the end. The temperature sweep and the second amplifier copy are gone, the loop bench injects voltage and then current into one copy at the same operating point, and every ngspice run sets ``num_threads=1`` (the benches in their control blocks, ``tech/ngspice.tcl`` in its copy of the kit's .spiceinit). What is left is tt, 125 C at 1.65 and 2.1 V, where the sweep arrives but the bench's own operating point from the held nodesets does not converge. We traced it to the npn13G2 folding mirror. Its 128 devices sit with the base-collector junction about 0.18 V forward (base 0.637 V, collectors 0.459 V and 0.453 V, emitters 0.142 V at tt, 125 C, 1.65 V, so Vce is 0.31 to 0.32 V, under the 0.4 V at which the kit's model notes start its valid range), and with every net nailed to the solution by a source only the substrate nodes of those devices still change, by a few pA from one Newton iteration to the next. With the kit's substrate resistance ``rs`` raised from 1 to 10 Ohm in a local model copy for the mirror alone, the unchanged deck converges at all six points and gives the same figures as the kit model where both converge. That copy is a probe and is not used. Solver options (itl1, abstol, vntol, gmin, rshunt, KLU, 12-digit nodesets) only move the failing points around. So do changes of the mirror's bias, tried on copies of the netlist with the loop bench's procedure: shorter degeneration (down to a 19 mV emitter drop, which lifts Vce to 0.435 V but would cost about three times the raw offset), a higher NMOS cascode gate, a higher BN and twice the mirror units each left the operating point at 1.65 V or 2.1 V failing in an order that did not follow Vce, so moving the bias alone is no fix.
+     - Every bench now reaches its point in one way: an operating point at 0.3 V from the tt, 27 C nodesets, which converges at all nine conditions (54 single-point runs, see below), then a DC sweep of the input in 2 mV steps at the run's own corner and temperature, with every net held at the end. The temperature sweep and the second amplifier copy are gone, the loop bench injects voltage and then current into one copy at the same operating point, and every ngspice run sets ``num_threads=1`` (the benches in their control blocks, ``tech/ngspice.tcl`` in its copy of the kit's .spiceinit). What is left is tt, 125 C at 1.65 and 2.1 V, where the sweep arrives but the bench's own operating point from the held nodesets does not converge. We traced it to the npn13G2 folding mirror. Its 128 devices sit with the base-collector junction about 0.18 V forward (base 0.637 V, collectors 0.459 V and 0.453 V, emitters 0.142 V at tt, 125 C, 1.65 V, so Vce is 0.31 to 0.32 V, under the 0.4 V at which the kit's model notes start its valid range), and with every net nailed to the solution by a source only the substrate nodes of those devices still change, by a few pA from one Newton iteration to the next. With the kit's substrate resistance ``rs`` raised from 1 to 10 Ohm in a local model copy for the mirror alone, the unchanged deck converges at all six points and gives the same figures as the kit model where both converge. That copy is a probe and is not used. Solver options (itl1, abstol, vntol, gmin, rshunt, KLU, 12-digit nodesets) only move the failing points around. So do changes of the mirror's bias, tried on copies of the netlist with the loop bench's procedure: shorter degeneration (down to a 19 mV emitter drop, which lifts Vce to 0.435 V but triples the raw offset by a scaled estimate), a higher NMOS cascode gate, a higher BN and twice the mirror units each left the operating point at 1.65 V or 2.1 V failing in an order that did not follow Vce, so moving the bias alone is no fix.
      - ``signoff run signoff/opamp.toml`` at e4ef617 measures supply and swing at all nine conditions and the loop and noise benches at eight, with tt, 125 C open at 1.65 and 2.1 V (pending rows ``opamp:spec:*/schematic``). The clean-clone CI run of 53268b4 on two cores printed the same values, digit for digit. The probe with ``rs`` at 10 Ohm in the mirror gives 108.0 dB, 2.48 MHz and 68.2 degrees at 1.65 V and 108.2 dB, 2.82 MHz and 68.4 degrees at 2.1 V there. ``tests/nodeset.test`` runs the fragments on a divider, at the start point, above it and below it. ``tests/benches.test`` holds every netlisted deck to its reference.
    * - J2
      - Power-up does not simulate at ss, -40 C
