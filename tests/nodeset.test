@@ -143,6 +143,30 @@ test divider-sweep-short {a point whose input the sweep does not reach voids the
     ngspice::run $::scratch short [join $deck \n]
 } -returnCodes error -match glob -result {*settle_run_is_void*}
 
+# A circuit without a DC solution once held: the node flo sinks 1 mA plus a
+# square of its voltage, so no voltage satisfies it, while the sweep (held = 0)
+# sees a 1 kOhm resistor there. The transient fallback is refused as in the benches.
+test divider-op-fails {an operating point that does not converge voids the run by the check's own test} -body {
+    set fragments [nodeset::fragments {x1.m x1.n} {x1.m}]
+    foreach key {settle_point settle_check} {
+        set out [open [file join $::scratch nosolution.$key.inc] w]
+        puts $out [join [dict get $fragments $key] \n]
+        close $out
+    }
+    set deck [list "* no solution" ".subckt amp a b" "r1 a m 1k" "r2 m b 1k" "r4 a n 9k" "r5 n b 1k" ".ends" \
+        "x1 inp 0 amp" "vinp inp 0 {vcm}" "bflo flo 0 i=held*(1m+v(flo)*v(flo)*1m)+(1-held)*v(flo)/1k" ".temp 27" ".param vcm=1.65 held=0" \
+        {*}[nodeset::include_lines [dict create x1.m 0.82 x1.n 0.16]] \
+        ".control" "optran 1 1 1 0 0 0" "set cm = 2.0" ".include [file join $::scratch nosolution.settle_point.inc]" \
+        "op" ".include [file join $::scratch nosolution.settle_check.inc]" ".endc" ".end"]
+    if {![catch {ngspice::run $::scratch nosolution [join $deck \n]}]} {
+        error "the run without a DC solution passed"
+    }
+    set in [open [file join $::scratch nosolution run.log]]
+    set log [read $in]
+    close $in
+    list [string match "*settle: the bench's operating point did not converge*" $log] [string match *settle_run_is_void* $log]
+} -result {1 1}
+
 file delete -force $scratch
 
 cleanupTests
