@@ -1,6 +1,7 @@
 * loop gain of the follower, Middlebrook double injection between OUT and INN
 .include $ROOT/build/benches/nodeset.inc
-.option rshunt=1e12
+* gmin of 1e-15 S in place of ngspice's 1e-12 S: with the default the operating point at tt, 125 C, 1.65 V and 2.1 V does not converge from the held nodesets (review J1)
+.option rshunt=1e12 gmin=1e-15
 .nodeset v(out)={vcm}
 * voltage and current injection, one after the other at the same operating point
 X1 VDD 0 INP FB OUT 0 0 0 0 0 TRIM5 opamp

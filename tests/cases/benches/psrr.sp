@@ -1,6 +1,7 @@
 * supply rejection of the follower at 1 kHz
 .include $ROOT/build/benches/nodeset.inc
-.option rshunt=1e12
+* reltol of 1e-4 in place of ngspice's 1e-3: with the default the operating point at tt, 125 C, 1.65 V does not converge from the held nodesets (review J1)
+.option rshunt=1e12 reltol=1e-4
 .nodeset v(out)={vcm}
 X1 VDD 0 INP OUT OUT 0 0 0 0 0 TRIM5 opamp
 vdd VDD 0 dc {vdd} ac 1

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {Supply rejection of the follower at 1 kHz, with cl wrongly on mid} -440 -440 0 0 0.4 0.4 {}
+T {reltol of 1e-4 in place of ngspice's 1e-3: with the default, the operating point at tt, 125 C, 1.65 V does not converge from the held nodesets (review J1)} -440 -410 0 0 0.25 0.25 {}
 N 0 -190 0 -160 {lab=VDD}
 N 0 160 0 180 {lab=0}
 N -140 20 -100 20 {lab=0}
@@ -56,7 +57,7 @@ C {devices/gnd.sym} 140 360 0 0 {name=l16 lab=0}
 C {devices/code_shown.sym} 640 -440 0 0 {name=NGSPICE only_toplevel=true
 value="
 .include $ROOT/build/benches/nodeset.inc
-.option rshunt=1e12
+.option rshunt=1e12 reltol=1e-4
 .nodeset v(out)=\{vcm\}
 .control
 * one thread, because ngspice here runs two by default whatever OMP_NUM_THREADS says
