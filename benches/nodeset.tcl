@@ -4,9 +4,12 @@
 # An operating point of the follower converged from the tt, 27 C nodesets
 # written here at 0.2 and 0.3 V of common mode at all nine conditions in our
 # runs, but often not higher up, where the NMOS pair and the handover switch
-# take over, and at tt, 125 C it can fail even from the exact solution
-# (review J1). The cmrange bench's own start at 0.3 V failed once, at tt, -40 C. DC sweeps in small steps keep the state of every device from
-# one step to the next and do converge. So settle_point.inc reaches the point
+# take over, and at tt, 125 C it failed even from the exact solution with
+# ngspice's default tolerances (review J1), which is why the loop bench runs
+# at a gmin of 1e-15 S and the noise and PSRR benches at a reltol of 1e-4. The
+# cmrange bench's own start at 0.3 V failed once, at tt, -40 C. DC sweeps in
+# small steps keep the state of every device from one step to the next and
+# do converge. So settle_point.inc reaches the point
 # $cm in one way at every condition:
 #
 # - an operating point at `start` (0.3 V) at the run's own corner and
@@ -21,7 +24,8 @@
 # failed or landed more than `tolerance` from the continuation. The benches
 # refuse ngspice's transient fallback (optran 1 1 1 0 0 0), whose result is
 # not settled (review G1), so a point where Newton's method and its stepping
-# fail from the held nodesets reports no figure.
+# fail from the held nodesets reports no figure. A failed op cannot be tried
+# again inside the deck, because signoff voids a run on its error line.
 #
 #   tclsh benches/nodeset.tcl -netlist build/schematic/opamp_full.spice -out build/benches/nodeset.inc
 

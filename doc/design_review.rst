@@ -23,7 +23,7 @@ Review of the architecture
      - sg13_hv_pmos tops out near 24 /V of gm/ID at 27 C and 17 /V at 125 C. At ss, wcs, 125 C the pair gives 0.12 to 0.13 mS, so with Cc of 10 pF the crossing is 1.7 to 1.9 MHz against the 2 MHz row.
      - high
      - Tail and Cc sized from the gm/ID tables at ss, wcs, 125 C with MIM at wcs, for a 2.3 MHz crossing. Phase margin checked at ff, bcs, -40 C.
-     - ``sizing/opamp.tcl`` sizes Cc from gm1 at ss, wcs, 125 C and stops under a 2.3 MHz crossing there (``tests/sizing.test``: check-crossing-under, check-crossing-over). gm1 of the sized pair from the table against an AC run of the pair (pair-gm1-ac) and the sized device at its current against ngspice (sized-device-op). The loop bench (benches/loop.sch, ``spec:ugf`` on the schematic in ``signoff run signoff/opamp.toml`` at e4ef617) crosses 2.20 MHz or more (ss, 125 C, 1.65 V) at 0.2, 0.3, 1.65, 2.1, 3.0 and 3.1 V of common mode at eight conditions, and at tt, 125 C at four of the six points. tt, 125 C at 1.65 and 2.1 V is not measured yet (review J1, pending row ``opamp:spec:ugf/schematic``).
+     - ``sizing/opamp.tcl`` sizes Cc from gm1 at ss, wcs, 125 C and stops under a 2.3 MHz crossing there (``tests/sizing.test``: check-crossing-under, check-crossing-over). gm1 of the sized pair from the table against an AC run of the pair (pair-gm1-ac) and the sized device at its current against ngspice (sized-device-op). The loop bench (benches/loop.sch, ``spec:ugf`` on the schematic in ``signoff run signoff/opamp.toml`` at 455c8b4) crosses 2.20 MHz or more (ss, 125 C, 1.65 V) at 0.2, 0.3, 1.65, 2.1, 3.0 and 3.1 V of common mode at all nine conditions.
    * - 2
      - Top sources smaller than the tail let an npn13G2 pass 1.5 V
      - With 8 uA top sources and a 12 uA tail, a 1 V follower step cuts off one summing branch and its folding node climbs to 2.2 to 2.7 V.
@@ -71,7 +71,7 @@ Review of the architecture
      - With the well on the sources, Vsg at 125 C is 0.36 to 0.41 V, so with drains at 0.5 V the pair leaves saturation below 0.23 to 0.28 V of common mode.
      - low
      - The pair's n-well is tied to VDD. The pair generator brings the well out as its own port B for this.
-     - ``doc/sizing.md`` predicts the pair's Vsd margin at 0.1 V of common mode with the well on VDD at every condition, smallest at ff, 125 C (0.69 V). The cmrange bench (benches/cmrange.sch) sweeps the follower from 0.3 V down to 0.1 V and up to 3.2 V with nominal devices, and its offset steps give 90.3 dB or more of rejection at the seven conditions where every point converges in the run at e4ef617 (tt at -40 C and 125 C give no figure, review J1). The swing bench holds the output at 11.6 mV or less above VSS with the input overdriven at all nine conditions.
+     - ``doc/sizing.md`` predicts the pair's Vsd margin at 0.1 V of common mode with the well on VDD at every condition, smallest at ff, 125 C (0.69 V). The cmrange bench (benches/cmrange.sch) sweeps the follower from 0.3 V down to 0.1 V and up to 3.2 V with nominal devices, and its offset steps give 90.3 dB or more of rejection at the seven conditions where every point converges in the runs at e4ef617 and 455c8b4 (tt at -40 C and 125 C give no figure, review J1). The swing bench holds the output at 11.6 mV or less above VSS with the input overdriven at all nine conditions.
    * - 10
      - The 2 uVpp low-frequency stretch bound did not fit the area row
      - 2 uVpp needs about 48,000 um2 of gate per device, more than the 0.08 mm2 area row.
@@ -279,13 +279,13 @@ These are the findings E1 to E9 of the review made after the primitives and the 
      - With 1:1 replicas and class-AB devices sized for 2 uA while 8.5 uA flowed in each, the loop set about 0.15 uA at tt, 27 C.
      - high
      - Output devices 8 times their replicas and floating devices 4 times theirs (R3), the replica current solved for 36 uA at tt, 27 C, and the loop solved at all nine conditions with the floating current split to balance the output (R2). The supply total uses the solved current.
-     - ``tests/sizing.test``: subblock-classab holds the solved quiescent current to 10 % of an ngspice operating point of the class-AB stage with its replica stacks. In the amplifier the output devices carry 38.4 uA at tt, 27 C (``benches/operating_point.tcl``, table in opamp.md), and the supply bench holds the total at 148.7 uA or less at all nine conditions and six common-mode points (run at e4ef617).
+     - ``tests/sizing.test``: subblock-classab holds the solved quiescent current to 10 % of an ngspice operating point of the class-AB stage with its replica stacks. In the amplifier the output devices carry 38.4 uA at tt, 27 C (``benches/operating_point.tcl``, table in opamp.md), and the supply bench holds the total at 148.7 uA or less at all nine conditions and six common-mode points (runs at e4ef617 and 455c8b4).
    * - E3
      - Open-loop gain at 0.3 V common mode was about 81 dB
      - In the follower at 0.3 V the NMOS output device sank the load's 67.5 uA below its Vdsat, and the output stage's gain fell from 9.3 to 2.9.
      - high
      - The sizing predicts the gain at 0.3, 1.65 and 3.0 V with the load current, with the floating split solved for the load and the PMOS drive passed through the floating pair's follow ratio. The output devices are sized for the headroom of the stack under them (R3), and the folding level follows the NMOS output device's gate (R4).
-     - ``tests/sizing.test``: subblock-output-gain holds the output stage's gain at 0.3 V and the NMOS output current there to 10 % of an AC run of the stage, and check-gain-under and check-gain-over hold the 85 dB limit. The loop bench reads the gain at 0.2, 0.3, 1.65, 2.1, 3.0 and 3.1 V (``spec:gain`` on the schematic), 95.7 dB or more (ff, 125 C, 3.1 V) in the run at e4ef617, where tt, 125 C gives no figure at 1.65 and 2.1 V (review J1).
+     - ``tests/sizing.test``: subblock-output-gain holds the output stage's gain at 0.3 V and the NMOS output current there to 10 % of an AC run of the stage, and check-gain-under and check-gain-over hold the 85 dB limit. The loop bench reads the gain at 0.2, 0.3, 1.65, 2.1, 3.0 and 3.1 V (``spec:gain`` on the schematic), 95.7 dB or more (ff, 125 C, 3.1 V) at all nine conditions in the run at 455c8b4.
    * - E4
      - The generators could not read the sizes file
      - The sizes rows used keys the generators did not have, and every generator merged its defaults and dropped the rest, so the Miller capacitor was drawn with 5 um units.
@@ -419,13 +419,13 @@ The plan changes D1 to D8 were given to a reviewer who had no part in them, with
      - The supply bench at ss, wcs, 125 C prints ``idd_ua = 107.0``. Its 1.65 V point reads 71.8 uA, while a single operating point from the same nodesets and a DC sweep from 1.65 V both give 118.5 uA. At tt, 125 C its 3.0 V point reads 83.1 uA against 127.3 uA from the sweep. Single operating points that took the same fallback read 171.0 uA (tt, 125 C, 3.0 V) and 160.4 uA (ss, 125 C, 2.1 V) against 127.3 and 114.1 uA. The node voltages look right, but the branch currents still hold charging currents (the trickle read 11.8 uA against 0.46 uA). The loop bench at tt and ss, 125 C reads 90.2 and 91.3 dB at 2.1 V from such points, against 105 to 111 dB at every other point. The log only says "Transient op finished successfully".
      - high
      - Every bench refuses the transient fallback (``optran 1 1 1 0 0 0``) and reaches each point by continuation, not by ``reset`` and ``op`` from a table. From one start that converges everywhere (tt, 27 C, 1.65 V) it sweeps the input at 27 C in 2 mV steps and then the temperature in ten steps, and holds all 466 nets of the amplifier at the end of the sweep as nodesets. DC figures (supply current, swing) are read from the last row of that sweep. AC and noise figures come from the bench's own operating point at the held nodesets, which must agree with the sweep within 10 mV on every block-level net, or the run is void. Per-corner tables are not needed. An operating point at 125 C can still fail from the exact solution, and such a point reports no figure. J1 replaced the temperature sweep by a sweep at the run's own condition from 0.3 V and found the cause of the failures left at tt, 125 C.
-     - ``benches/nodeset.tcl`` writes ``benches/settle_point.inc`` and ``benches/settle_check.inc``. ``tests/nodeset.test`` runs both on a divider in ngspice: the point reached at 27 C and at 85 C, an operating point 9.9 mV from the sweep passing and one 10.1 mV from it voiding the run. The run of ``signoff run signoff/opamp.toml`` at 407961c measures supply and swing at all nine conditions. Loop, noise, PSRR and cmrange are measured at eight, and tt, 125 C stays open. There the operating point does not converge at 2.1 V in the loop bench, and at 1.65 V in the noise, PSRR and cmrange benches (pending rows ``opamp:spec:*/schematic``).
+     - ``benches/nodeset.tcl`` writes ``benches/settle_point.inc`` and ``benches/settle_check.inc``. ``tests/nodeset.test`` runs both on a divider in ngspice: the point reached at 27 C and at 85 C, an operating point 9.9 mV from the sweep passing and one 10.1 mV from it voiding the run. The run of ``signoff run signoff/opamp.toml`` at 407961c measured supply and swing at all nine conditions and loop, noise, PSRR and cmrange at eight, with tt, 125 C open. Since J1 (tighter solver tolerances in the loop, noise and PSRR benches) the run at 455c8b4 measures all but cmrange at nine.
    * - G2
      - The split Miller loop has too little phase margin at 0.3 V
      - With the corrected probe the loop bench reads 47.8 degrees at ff, -40 C, 49.0 at ss, -40 C, 49.9 at tt, -40 C, 50.9 at ff, 27 C and 53.6 at tt, 27 C, all at 0.3 V, against the 55 degree row. The crossing there is 3.9 to 4.6 MHz, against 2.7 to 3.1 MHz at 1.65 V. The margin at 1.65 V is 57.0 to 67.0 degrees, so the 61 degrees of D2 holds only at mid-supply.
      - high
      - Plan change D9: the NMOS output device and its cascode-gate replica at L = 2 um instead of 4 um, so the output gate is a quarter of the capacitance behind the nulling resistor, and the nulling resistors re-sized by the sizing's rule (20 % smaller, because gm2 at rest rises). The NMOS output device is now saturated at 0.3 V (Vds 0.300 V against a Vdsat of 0.267 V at ff, 125 C, in the D9 review).
-     - Loop bench (``spec:pm`` on the schematic) in ``signoff run signoff/opamp.toml`` at 46ea63d: 62.5 degrees at worst (ff, -40 C, 0.3 V), 2.20 MHz lowest crossing (ss, 125 C, 1.65 V), 105.1 dB lowest gain, at eight conditions. tt, 125 C gives no figure at 1.65 and 2.1 V (G1), so ``opamp:spec:pm/schematic`` stays pending and ``miller_cap_third`` stays off the configuration, because the item it must fail does not pass yet. Planted by hand on D9, it reads 23.2 degrees at tt, 27 C and 16.5 at ff, -40 C (D9 review).
+     - Loop bench (``spec:pm`` on the schematic) in ``signoff run signoff/opamp.toml`` at 46ea63d: 62.5 degrees at worst (ff, -40 C, 0.3 V), 2.20 MHz lowest crossing (ss, 125 C, 1.65 V), 105.1 dB lowest gain, at eight conditions. tt, 125 C gave no figure at 1.65 and 2.1 V there (G1). Since J1 the run at 455c8b4 measures all nine conditions, still 62.5 degrees at worst, and ``miller_cap_third`` is planted in ``signoff/opamp.toml`` on ``spec:pm/schematic``: that run's fault check reads 16.5 degrees (ff, -40 C) and 16.5 to 28.9 degrees over the nine conditions with the patch. Planted by hand on D9, it read 23.2 degrees at tt, 27 C (D9 review).
    * - G3
      - The handover point moves by 0.65 V over the conditions, so the benches' fixed 1.65 V and 2.1 V points do not sample what they are meant to
      - The switch carries half the tail at 1.59 V at ss, -40 C, 1.73 V at tt, -40 C, 1.95 V at tt, 27 C, 2.12 V at ss, 125 C and 2.25 V at tt, 125 C (DC sweeps of the follower). At 1.65 V and ss, -40 C it already carries 6.87 of 8.67 uA, so the PMOS trim search planned at 1.65 V (A4) would run with 79 % of the tail in the NMOS pair. The point the benches call the handover, 2.1 V, is fully handed over at ss, -40 C and only 15 % handed over at tt, 125 C (2.38 of 16.05 uA). Even at tt, 27 C the switch carried 0.052 uA at 1.65 V, not the "under 0.01 uA" of D3.
@@ -478,7 +478,7 @@ Plan change D9 was given to a reviewer who had no part in it, with the specifica
      - In the reviewer's copies the sweep towards 0.3 V stopped at 1.626 V at ss and tt, 125 C lost 1.65 and 2.1 V. With ``itl1=1000 itl2=1000`` the ss conditions came through.
      - high
      - The benches' own continuation (2 mV steps at 27 C, then the temperature) reaches every ss point without more iterations. ``benches/loop_check.tcl`` needs ``itl1=1000`` for its servoed open-loop run with D9.
-     - ``signoff run signoff/opamp.toml`` at 46ea63d on the development machine measured the loop at all three ss conditions, but the CI runs of ece82cc and 168fd75 on a clean clone did not, where the sweep toward 0.3 V stopped short at ss, -40, 27 and 125 C. Since J1 every point is swept up from 0.3 V at the run's own condition on one thread, and the run at e4ef617 measures the loop at all three ss conditions. tt, 125 C still fails at 1.65 and 2.1 V (G1). ``make bench-checks`` agrees again (108.41 dB and 2.72 MHz both ways).
+     - ``signoff run signoff/opamp.toml`` at 46ea63d on the development machine measured the loop at all three ss conditions, but the CI runs of ece82cc and 168fd75 on a clean clone did not, where the sweep toward 0.3 V stopped short at ss, -40, 27 and 125 C. Since J1 every point is swept up from 0.3 V at the run's own condition on one thread, and the run at e4ef617 measures the loop at all three ss conditions. tt, 125 C failed at 1.65 and 2.1 V there (G1) and is measured in the run at 455c8b4 (J1). ``make bench-checks`` agrees again (108.41 dB and 2.72 MHz both ways).
    * - H3
      - The NMOS cascode margin halves at 125 C and 3.0 V
      - Vds minus Vdsat is 34 mV at tt, 125 C (0.185 V against 0.151 V) and 36 mV at ff, 125 C, against 73 to 77 mV before D9, while the sizing predicts 45 to 48 mV. No row fails (the gain is 105.1 dB or more).
@@ -496,7 +496,7 @@ Plan change D9 was given to a reviewer who had no part in it, with the specifica
      - Its context line held the old nulling resistor (l 53.76).
      - low
      - The patch was regenerated with D9 (46ea63d).
-     - ``patch --dry-run -p1`` on a copy of sizing/. The fault itself is still off the configuration (G2).
+     - ``patch --dry-run -p1`` on a copy of sizing/. Since J1 the fault is on ``signoff/opamp.toml`` with ``build = "make cells schematic"``, and the fault check of the run at 455c8b4 applies it and catches it on ``spec:pm/schematic``.
 
 Review of the amplifier's schematic and its benches
 ---------------------------------------------------
@@ -517,8 +517,10 @@ After the schematic and its six benches landed (c8f01ad), three probes read them
      - The loop figures depended on the machine, and tt, 125 C was never measured
      - The clean-clone CI run of c8f01ad gave no loop figure at tt, 125 C and at ss, -40, 27 and 125 C, while doc/opamp.md quoted eight conditions from another run. The two-copy loop deck failed its first point at ss, -40 C.
      - high
-     - Every bench now reaches its point in one way: an operating point at 0.3 V from the tt, 27 C nodesets, which converges at all nine conditions (54 single-point runs, see below), then a DC sweep of the input in 2 mV steps at the run's own corner and temperature, with every net held at the end. The temperature sweep and the second amplifier copy are gone, the loop bench injects voltage and then current into one copy at the same operating point, and every ngspice run sets ``num_threads=1`` (the benches in their control blocks, ``tech/ngspice.tcl`` in its copy of the kit's .spiceinit). What is left is tt, 125 C at 1.65 and 2.1 V, where the sweep arrives but the bench's own operating point from the held nodesets does not converge. We traced it to the npn13G2 folding mirror. Its 128 devices sit with the base-collector junction about 0.18 V forward (base 0.637 V, collectors 0.459 V and 0.453 V, emitters 0.142 V at tt, 125 C, 1.65 V, so Vce is 0.31 to 0.32 V, under the 0.4 V at which the kit's model notes start its valid range), and with every net nailed to the solution by a source only the substrate nodes of those devices still change, by a few pA from one Newton iteration to the next. With the kit's substrate resistance ``rs`` raised from 1 to 10 Ohm in a local model copy for the mirror alone, the unchanged deck converges at all six points and gives the same figures as the kit model where both converge. That copy is a probe and is not used. Solver options (itl1, abstol, vntol, gmin, rshunt, KLU, 12-digit nodesets) only move the failing points around. So do changes of the mirror's bias, tried on copies of the netlist with the loop bench's procedure: shorter degeneration (down to a 19 mV emitter drop, which lifts Vce to 0.435 V but triples the raw offset by a scaled estimate), a higher NMOS cascode gate, a higher BN and twice the mirror units each left the operating point at 1.65 V or 2.1 V failing in an order that did not follow Vce, so moving the bias alone is no fix.
-     - ``signoff run signoff/opamp.toml`` at e4ef617 measures supply and swing at all nine conditions and the loop and noise benches at eight, with tt, 125 C open at 1.65 and 2.1 V (pending rows ``opamp:spec:*/schematic``). The clean-clone CI run of 53268b4 on two cores printed the same values, digit for digit. The probe with ``rs`` at 10 Ohm in the mirror gives 108.0 dB, 2.48 MHz and 68.2 degrees at 1.65 V and 108.2 dB, 2.82 MHz and 68.4 degrees at 2.1 V there. ``tests/nodeset.test`` runs the fragments on a divider, at the start point, above it and below it. ``tests/benches.test`` holds every netlisted deck to its reference.
+     - Every bench now reaches its point in one way: an operating point at 0.3 V from the tt, 27 C nodesets, which converges at all nine conditions (54 single-point runs, see below), then a DC sweep of the input in 2 mV steps at the run's own corner and temperature, with every net held at the end. The temperature sweep and the second amplifier copy are gone, the loop bench injects voltage and then current into one copy at the same operating point, and every ngspice run sets ``num_threads=1`` (the benches in their control blocks, ``tech/ngspice.tcl`` in its copy of the kit's .spiceinit). What is left is tt, 125 C at 1.65 and 2.1 V, where the sweep arrives but the bench's own operating point from the held nodesets does not converge. We traced it to the npn13G2 folding mirror. Its 128 devices sit with the base-collector junction about 0.18 V forward (base 0.637 V, collectors 0.459 V and 0.453 V, emitters 0.142 V at tt, 125 C, 1.65 V, so Vce is 0.31 to 0.32 V, under the 0.4 V at which the kit's model notes start its valid range), and with every net nailed to the solution by a source only the substrate nodes of those devices still change, by a few pA from one Newton iteration to the next. With the kit's substrate resistance ``rs`` raised from 1 to 10 Ohm in a local model copy for the mirror alone, the unchanged deck converges at all six points and gives the same figures as the kit model where both converge. That copy is a probe and is not used. Solver options (itl1, abstol, vntol, gmin, rshunt, KLU, 12-digit nodesets) only move the failing points around. So do changes of the mirror's bias, tried on copies of the netlist with the loop bench's procedure: shorter degeneration (down to a 19 mV emitter drop, which lifts Vce to 0.435 V but triples the raw offset by a scaled estimate), a higher NMOS cascode gate, a higher BN and twice the mirror units each left the operating point at 1.65 V or 2.1 V failing in an order that did not follow Vce, so moving the bias alone is no fix. The sizing accepts this soft saturation at every condition (``doc/sizing.md`` puts the folding-node Vbc at rest at 0.17 to 0.25 V forward everywhere, and ff, 125 C, at 0.255 V of Vce, converges), so it is not what sets tt, 125 C apart.
+
+       What closed it is the solver's tolerances, chosen by trial and recorded as such. On copies of the bench decks at tt, 125 C, with the held op as the only change, ngspice's defaults failed. A gmin of 1e-15 S converged the loop bench at 1.65 and 2.1 V, and at all 54 points of the nine conditions with the option set for the whole deck, but not the noise bench. reltol of 1e-4 converged the noise and PSRR benches at all nine conditions, but not the loop bench at tt, 125 C. gmin 1e-15 S with reltol 1e-4 failed the noise bench there. So the loop bench runs at ``gmin=1e-15`` and the noise and PSRR benches at ``reltol=1e-4``. Both are tighter than ngspice's own values, not looser. Which one converges still turns on small changes of the deck, so a change to the circuit can open a point again, and that would show as a run that gives no value. We also tried trying the op again along other paths inside one deck (smaller gmin, tighter reltol, both, each from the circuit loaded afresh). It converged where the first op failed, but signoff voids a run on the first op's error line, so that was dropped. The cmrange bench (a stretch row) still fails at tt, -40 C and tt, 125 C with either option (gmin 1e-15 S converges tt, -40 C but not tt, 125 C; reltol 1e-4 neither), so it stays at ngspice's defaults.
+     - ``signoff run signoff/opamp.toml`` at 455c8b4 measures the loop, supply, swing and noise benches at all nine conditions: at tt, 125 C the loop gives 98.3 dB or more (3.1 V), 2.48 MHz or more and 68.2 degrees or more (1.65 V), the same as the probe with ``rs`` at 10 Ohm in the mirror (108.0 dB, 2.48 MHz and 68.2 degrees at 1.65 V, 108.2 dB, 2.82 MHz and 68.4 degrees at 2.1 V), and the noise bench 35.7 nV/rtHz. The figures at the eight other conditions are those of the run at e4ef617. The pending rows ``opamp:spec:gain``, ``ugf``, ``pm`` and ``noise_10k/schematic`` are gone, and ``miller_cap_third`` is caught (rows G2 and H5). ``tests/nodeset.test``: divider-op-fails shows that ``settle_check.inc`` now voids a run whose op failed by its own test, where the old test read an invalid expression as false. ``tests/nodeset.test`` runs the fragments on a divider, at the start point, above it and below it. ``tests/benches.test`` holds every netlisted deck to its reference. ``tests/nodeset.test`` runs the fragments on a divider, at the start point, above it and below it. ``tests/benches.test`` holds every netlisted deck to its reference.
    * - J2
      - Power-up does not simulate at ss, -40 C
      - A 100 us VDD ramp with ``method=gear reltol=1e-4`` stops with "Timestep too small" at 34.7 us in the PTAT core (node pb, VDD near 1.15 V). A transient started near the solution at tt, 125 C also stopped at 12 ns on ``ptat_npn`` q8 in our runs for J1.

@@ -103,27 +103,27 @@ The follower at 1.65 V with its load, tt, 27 C, from `tclsh benches/operating_po
 
 ## Results on the schematic
 
-From `signoff run signoff/opamp.toml` at commit e4ef617 on the netlisted schematic, on the development machine (9 min 33 s on eight cores). Every bench reaches its points in the same way (benches/nodeset.tcl). It takes an operating point at 0.3 V from the nodesets of tt, 27 C, then sweeps the input in 2 mV steps to the point at the run's own corner and temperature, and holds every net at the end as nodesets. Supply and swing figures are read from the last row of that sweep. The AC and noise figures come from the bench's own operating point at those nodesets, which must agree with the sweep within 10 mV on every block-level net. Every ngspice run is on one thread, and the clean-clone CI run of 53268b4 on two cores (the same netlist and benches) printed every figure and every point of these benches exactly as the run at e4ef617 did. That CI run took 32 min 8 s in all, 24 min 31 s of it in the opamp spec check.
+From `signoff run signoff/opamp.toml` at commit 455c8b4 on the netlisted schematic, on the development machine (eight cores, shared during that run with other simulations, so its time is not quoted). Every bench reaches its points in the same way (benches/nodeset.tcl). It takes an operating point at 0.3 V from the nodesets of tt, 27 C, then sweeps the input in 2 mV steps to the point at the run's own corner and temperature, and holds every net at the end as nodesets. Supply and swing figures are read from the last row of that sweep. The AC and noise figures come from the bench's own operating point at those nodesets, which must agree with the sweep within 10 mV on every block-level net. Every ngspice run is on one thread. At the eight conditions other than tt, 125 C, every figure below is the one printed by the run at e4ef617 and by the clean-clone CI run of 53268b4 on two cores.
 
-At tt, 125 C the bench's operating point does not converge at 1.65 V and 2.1 V, although the sweep reaches both. The npn13G2 of the folding mirror sit with their base-collector junctions about 0.18 V forward there, and the substrate branch of the kit's VBIC model keeps Newton's method from settling (review J1). Those points give no AC figure, so the loop, noise and PSRR benches report nothing at tt, 125 C and their rows stay pending.
+At tt, 125 C, 1.65 V and 2.1 V, the bench's operating point did not converge with ngspice's default tolerances, although the sweep reaches both points (review J1). The loop bench therefore runs at a gmin of 1e-15 S, and the noise and PSRR benches at a reltol of 1e-4. Both are tighter than the defaults. They were found by trial on copies of the decks, and each converges all nine conditions of its own bench only. At tt, 125 C the loop gives 98.3 dB or more (3.1 V), 2.48 MHz or more and 68.2 degrees or more (1.65 V), and the noise bench gives 35.7 nV/rtHz at 10 kHz.
 
 | row | limit | worst measured | where | conditions measured |
 |---|---|---|---|---|
-| `loop.gain_db` | min 85 | 95.7 dB | ff, 125 C, 3.1 V | 8 of 9 (tt, 125 C: 98.3 dB or more at 0.2, 0.3, 3.0 and 3.1 V) |
-| `loop.ugf_mhz` | min 2 | 2.20 MHz | ss, 125 C, 1.65 V | 8 of 9 (tt, 125 C: 2.55 MHz or more at four points) |
-| `loop.pm_deg` | min 55 | 62.5 deg | ff, -40 C, 0.3 V | 8 of 9 (tt, 125 C: 71.0 deg or more at four points) |
+| `loop.gain_db` | min 85 | 95.7 dB | ff, 125 C, 3.1 V | 9 of 9 |
+| `loop.ugf_mhz` | min 2 | 2.20 MHz | ss, 125 C, 1.65 V | 9 of 9 |
+| `loop.pm_deg` | min 55 | 62.5 deg | ff, -40 C, 0.3 V | 9 of 9 |
 | `supply.idd_ua` | max 150 | 148.7 uA | ff, 125 C | 9 of 9 |
 | `swing.voh_drop_mv` | max 200 | 19.6 mV | ss, 125 C | 9 of 9 |
 | `swing.vol_mv` | max 200 | 11.6 mV | ss, 125 C | 9 of 9 |
-| `noise.en_10k_nv` | max 40 | 37.6 nV/rtHz | ss, 125 C | 8 of 9 |
-| `noise.en_pp_uv` (stretch) | max 5 | 24.9 uVpp, missed | ss, 125 C | 8 of 9 |
-| `psrr.psrr_1k_db` (stretch) | min 80 | 73.1 dB, missed | ss, 125 C | 8 of 9 |
+| `noise.en_10k_nv` | max 40 | 37.6 nV/rtHz | ss, 125 C | 9 of 9 |
+| `noise.en_pp_uv` (stretch) | max 5 | 24.9 uVpp, missed | ss, 125 C | 9 of 9 |
+| `psrr.psrr_1k_db` (stretch) | min 80 | 73.1 dB, missed | ss, 125 C | 9 of 9 |
 | `cmrange.cmrr_min_db` (stretch) | min 75 | 90.3 dB | ff, 125 C | 7 of 9 |
 | `cmrange.gm_step_pct` (stretch) | max 15 | 76.2 %, missed (the figure is wrong, see below) | ss, -40 C | 7 of 9 |
 
-The loop and supply benches take the worst of 0.2, 0.3, 1.65, 2.1, 3.0 and 3.1 V, because the swing rows promise an output from 0.2 V to 3.1 V (review J3). The gain is lowest at 3.1 V, where the PMOS output device sources the load's 72.5 uA with 0.2 V across it, and the crossing is lowest at 1.65 V, where only the PMOS pair is active. With the NMOS output device at L = 2 um (plan change D9) the margin at 0.3 V is 62.5 degrees or more. The supply current has 1.3 uA left at ff, 125 C before the trim DAC and its TRIM inputs are drawn, which is finding H1. `miller_cap_third` stays off the configuration until tt, 125 C measures, because a fault must turn a passing item into a failing one.
+The loop and supply benches take the worst of 0.2, 0.3, 1.65, 2.1, 3.0 and 3.1 V, because the swing rows promise an output from 0.2 V to 3.1 V (review J3). The gain is lowest at 3.1 V, where the PMOS output device sources the load's 72.5 uA with 0.2 V across it, and the crossing is lowest at 1.65 V, where only the PMOS pair is active. With the NMOS output device at L = 2 um (plan change D9) the margin at 0.3 V is 62.5 degrees or more. The supply current has 1.3 uA left at ff, 125 C before the trim DAC and its TRIM inputs are drawn, which is finding H1. `miller_cap_third`, the Miller capacitor array cut to a third, is planted by the run's fault check and caught on `spec:pm/schematic`, at 16.5 to 28.9 degrees over the nine conditions.
 
-The cmrange bench gives no figure at tt, -40 C and tt, 125 C in this run, because an operating point on its way fails (review J1). The gm step is still taken from the loop crossing, which follows the split Miller capacitance and the output stage rather than gm1 (review G4).
+The cmrange bench gives no figure at tt, -40 C and tt, 125 C in this run, because an operating point on its way fails. Neither of the two tighter tolerances converges both conditions there, so it runs at ngspice's defaults (review J1). The gm step is still taken from the loop crossing, which follows the split Miller capacitance and the output stage rather than gm1 (review G4).
 
 ## Checks of the benches
 
