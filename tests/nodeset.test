@@ -64,14 +64,18 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file delete -force $scratch
 file mkdir $scratch
 
-proc divider_run {name temp shift {block {x1.m x1.n}} {cm 2.0}} {
-    set held {x1.m x1.n x1.xa.t}
+# The fragments for the nets held and checked, written to the scratch folder as NAME.KEY.inc
+proc write_fragments {name held block keys} {
     set fragments [nodeset::fragments $held $block]
-    foreach key {settle_point settle_check} {
+    foreach key $keys {
         set out [open [file join $::scratch $name.$key.inc] w]
         puts $out [join [dict get $fragments $key] \n]
         close $out
     }
+}
+
+proc divider_run {name temp shift {block {x1.m x1.n}} {cm 2.0}} {
+    write_fragments $name {x1.m x1.n x1.xa.t} $block {settle_point settle_check}
     # x1.m is half the input and x1.n a tenth, so a shifted input moves m five times as far
     set deck [list "* divider" ".subckt part a b" "r1 a t 1k" "r2 t b 1k" ".ends" \
         ".subckt amp a b" "xa a m part" "r3 m b 2k" "r4 a n 9k" "r5 n b 1k" ".ends" \
@@ -131,10 +135,7 @@ test divider-worst-order {the worst of two unequal distances is reported in eith
 } -result {0.0099 0.0099}
 
 test divider-sweep-short {a point whose input the sweep does not reach voids the run} -body {
-    set fragments [nodeset::fragments {x1.m x1.n} {x1.m}]
-    set out [open [file join $::scratch short.settle_point.inc] w]
-    puts $out [join [dict get $fragments settle_point] \n]
-    close $out
+    write_fragments short {x1.m x1.n} {x1.m} {settle_point}
     # the input follows the swept source only up to 1.9 V, short of the 2.0 V point
     set deck [list "* divider" ".subckt amp a b" "r1 a m 1k" "r2 m b 1k" "r4 a n 9k" "r5 n b 1k" ".ends" \
         "x1 inp 0 amp" "vinp raw 0 {vcm}" "rraw raw 0 1k" "bclamp inp 0 v=min(v(raw), 1.9)" ".temp 27" ".param vcm=1.65 held=0" \
@@ -147,12 +148,7 @@ test divider-sweep-short {a point whose input the sweep does not reach voids the
 # square of its voltage, so no voltage satisfies it, while the sweep (held = 0)
 # sees a 1 kOhm resistor there. The transient fallback is refused as in the benches.
 test divider-op-fails {an operating point that does not converge voids the run by the check's own test} -body {
-    set fragments [nodeset::fragments {x1.m x1.n} {x1.m}]
-    foreach key {settle_point settle_check} {
-        set out [open [file join $::scratch nosolution.$key.inc] w]
-        puts $out [join [dict get $fragments $key] \n]
-        close $out
-    }
+    write_fragments nosolution {x1.m x1.n} {x1.m} {settle_point settle_check}
     set deck [list "* no solution" ".subckt amp a b" "r1 a m 1k" "r2 m b 1k" "r4 a n 9k" "r5 n b 1k" ".ends" \
         "x1 inp 0 amp" "vinp inp 0 {vcm}" "bflo flo 0 i=held*(1m+v(flo)*v(flo)*1m)+(1-held)*v(flo)/1k" ".temp 27" ".param vcm=1.65 held=0" \
         {*}[nodeset::include_lines [dict create x1.m 0.82 x1.n 0.16]] \
