@@ -129,6 +129,8 @@ The cmrange bench gives no figure at tt, -40 C and tt, 125 C in this run, becaus
 
 The loop bench's probe is Middlebrook's double injection between OUT and INN, on one copy of the amplifier: an AC run with the voltage source injecting, then one with the current source injecting at the same operating point. Its sign convention was checked on a toy loop with a known gain (a 1000 V/V source behind 10 kOhm into 1 nF, with 10 kOhm and 1 pF on the probed input), where the formula agrees with the exact loop gain to 1e-13 in relative terms and a current probe of the wrong sign is off by a factor of about 1000 (`tests/loop_probe.test`). `make bench-checks` then runs `benches/loop_check.tcl`, which compares the probe at tt, 27 C and 1.65 V with an open-loop run in which 1 GH closes the loop at DC and 1 F drives INN, and a second amplifier held at the same point by a DC-only servo puts its INN on OUT as the follower's own INN would. At e4ef617 both give 108.41 dB at 10 Hz, a crossing of 2.72 MHz and -110.44 degrees there, the same as with the two-copy probe at 46ea63d. The servoed run needs `itl1=1000` to converge.
 
+The worst-value picks of the loop, supply and cmrange benches (the least gain, crossing and margin, the greatest supply current, the least and greatest crossing and the least rejection) are taken from their reference decks and run in ngspice with unequal values in both orders by `tests/worst_pick.test`, which also shows that a point whose figure is missing fails at the bench's echo of it: an ngspice `if` reads a missing vector as false without an error.
+
 The supply bench prints, at each common-mode point, the current into VDD, the current that OUT sources into the load and their difference, all from the last row of the continuation sweep. At tt, 27 C and 3.0 V in the run at e4ef617 it subtracts 67.50 uA, which is (3.0 - 1.65) V over 20 kOhm, from 174.19 uA, leaving 106.69 uA against 107.86 uA at 1.65 V. The 1.2 uA between them is the tail moving to the NMOS pair and the class-AB split moving with the load.
 
 The noise density at 10 kHz is 30.4 nV/rtHz at tt, 27 C in the run at e4ef617, against 28.0 in the sizing, and 33.9 against 31.1 at ff, 125 C. The simulated figure is about 9 % higher, because the hand model adds only the pair, the npn13G2 mirror and the top sources, and leaves out the NMOS and PMOS cascodes, the tail and the class-AB stage, which the noise analysis includes.
