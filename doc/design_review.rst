@@ -519,8 +519,8 @@ After the schematic and its six benches landed (c8f01ad), three probes read them
      - high
      - Every bench now reaches its point in one way: an operating point at 0.3 V from the tt, 27 C nodesets, which converges at all nine conditions (54 single-point runs, see below), then a DC sweep of the input in 2 mV steps at the run's own corner and temperature, with every net held at the end. The temperature sweep and the second amplifier copy are gone, the loop bench injects voltage and then current into one copy at the same operating point, and every ngspice run sets ``num_threads=1`` (the benches in their control blocks, ``tech/ngspice.tcl`` in its copy of the kit's .spiceinit). What is left is tt, 125 C at 1.65 and 2.1 V, where the sweep arrives but the bench's own operating point from the held nodesets does not converge. We traced it to the npn13G2 folding mirror. Its 128 devices sit with the base-collector junction about 0.18 V forward (base 0.637 V, collectors 0.459 V and 0.453 V, emitters 0.142 V at tt, 125 C, 1.65 V, so Vce is 0.31 to 0.32 V, under the 0.4 V at which the kit's model notes start its valid range), and with every net nailed to the solution by a source only the substrate nodes of those devices still change, by a few pA from one Newton iteration to the next. With the kit's substrate resistance ``rs`` raised from 1 to 10 Ohm in a local model copy for the mirror alone, the unchanged deck converges at all six points and gives the same figures as the kit model where both converge. That copy is a probe and is not used. Solver options (itl1, abstol, vntol, gmin, rshunt, KLU, 12-digit nodesets) only move the failing points around. So do changes of the mirror's bias, tried on copies of the netlist with the loop bench's procedure: shorter degeneration (down to a 19 mV emitter drop, which lifts Vce to 0.435 V but triples the raw offset by a scaled estimate), a higher NMOS cascode gate, a higher BN and twice the mirror units each left the operating point at 1.65 V or 2.1 V failing in an order that did not follow Vce, so moving the bias alone is no fix. The sizing accepts this soft saturation at every condition (``doc/sizing.md`` puts the folding-node Vbc at rest at 0.17 to 0.25 V forward everywhere, and ff, 125 C, at 0.255 V of Vce, converges), so it is not what sets tt, 125 C apart.
 
-       What closed it is the solver's tolerances, chosen by trial and recorded as such. On copies of the bench decks at tt, 125 C, with the held op as the only change, ngspice's defaults failed. A gmin of 1e-15 S converged the loop bench at 1.65 and 2.1 V, and at all 54 points of the nine conditions with the option set for the whole deck, but not the noise bench. reltol of 1e-4 converged the noise and PSRR benches at all nine conditions, but not the loop bench at tt, 125 C. gmin 1e-15 S with reltol 1e-4 failed the noise bench there. So the loop bench runs at ``gmin=1e-15`` and the noise and PSRR benches at ``reltol=1e-4``. Both are tighter than ngspice's own values, not looser. Which one converges still turns on small changes of the deck, so a change to the circuit can open a point again, and that would show as a run that gives no value. We also repeated a failed op along other paths inside one deck (smaller gmin, tighter reltol, both, each from the circuit loaded afresh). It converged where the first op failed, but signoff voids a run on the first op's error line, so that was dropped. The cmrange bench (a stretch row) still fails at tt, -40 C and tt, 125 C with either option (gmin 1e-15 S converges tt, -40 C but not tt, 125 C; reltol 1e-4 neither), so it stays at ngspice's defaults.
-     - ``signoff run signoff/opamp.toml`` at 455c8b4 measures the loop, supply, swing and noise benches at all nine conditions: at tt, 125 C the loop gives 98.3 dB or more (3.1 V), 2.48 MHz or more and 68.2 degrees or more (1.65 V), the same as the probe with ``rs`` at 10 Ohm in the mirror (108.0 dB, 2.48 MHz and 68.2 degrees at 1.65 V, 108.2 dB, 2.82 MHz and 68.4 degrees at 2.1 V), and the noise bench 35.7 nV/rtHz. At the eight other conditions the run's loop points differ from those of the clean-clone CI run of 545ed7b (ngspice's default gmin) by 0.006 dB of gain, 1.3e-5 of the crossing and 0.0007 degrees of margin at most, and its noise and PSRR figures print the same digits, so the tighter tolerances move no figure that matters. The pending rows ``opamp:spec:gain``, ``ugf``, ``pm`` and ``noise_10k/schematic`` are gone, and ``miller_cap_third`` is caught (rows G2 and H5). ``tests/nodeset.test``: divider-op-fails shows that ``settle_check.inc`` now voids a run whose op failed by its own test, where the old test read an invalid expression as false. ``tests/nodeset.test`` runs the fragments on a divider, at the start point, above it and below it. ``tests/benches.test`` holds every netlisted deck to its reference. ``tests/nodeset.test`` runs the fragments on a divider, at the start point, above it and below it. ``tests/benches.test`` holds every netlisted deck to its reference.
+       What closed it is the solver's tolerances, chosen by trial and recorded as such. On copies of the bench decks at tt, 125 C, with the held op as the only change, ngspice's defaults failed. A gmin of 1e-15 S converged the loop bench at 1.65 and 2.1 V, and at all 54 points of the nine conditions with the option set for the whole deck. Set for the whole noise deck it failed at tt, 125 C, although set on the held op alone it converged there. reltol of 1e-4 converged the noise and PSRR benches at all nine conditions, but not the loop bench at tt, 125 C. gmin 1e-15 S with reltol 1e-4 failed the noise bench there. So the loop bench runs at ``gmin=1e-15`` and the noise and PSRR benches at ``reltol=1e-4``. Both are tighter than ngspice's own values, not looser. Which one converges still turns on small changes of the deck, so a change to the circuit can open a point again, and that would show as a run that gives no value. We also repeated a failed op along other paths inside one deck (smaller gmin, tighter reltol, both, each from the circuit loaded afresh). In trial decks it converged the loop and noise benches at tt, 125 C where the first op failed (not the cmrange bench), but signoff voids a run on the first op's error line, so that was dropped. The cmrange bench (a stretch row) still fails at tt, -40 C and tt, 125 C with either option (gmin 1e-15 S converges tt, -40 C but not tt, 125 C; reltol 1e-4 neither), so it stays at ngspice's defaults.
+     - ``signoff run signoff/opamp.toml`` at 455c8b4 measures the loop, supply, swing and noise benches at all nine conditions: at tt, 125 C the loop gives 98.3 dB or more (3.1 V), 2.48 MHz or more and 68.2 degrees or more (1.65 V), the same as the probe with ``rs`` at 10 Ohm in the mirror (108.0 dB, 2.48 MHz and 68.2 degrees at 1.65 V, 108.2 dB, 2.82 MHz and 68.4 degrees at 2.1 V), and the noise bench 35.7 nV/rtHz. At the eight other conditions the run's loop points differ from those of the clean-clone CI run of 545ed7b (ngspice's default gmin) by 0.006 dB of gain, 1.3e-5 of the crossing and 0.0007 degrees of margin at most, and its noise and PSRR figures print the same digits, so the tighter tolerances move no figure that matters. The pending rows ``opamp:spec:gain/schematic``, ``ugf/schematic``, ``pm/schematic`` and ``noise_10k/schematic`` are gone, and ``miller_cap_third`` is caught (rows G2 and H5). ``tests/nodeset.test``: divider-op-fails shows that ``settle_check.inc`` now voids a run whose op failed by its own test, where the old test read an invalid expression as false. ``tests/nodeset.test`` runs the fragments on a divider, at the start point, above it and below it. ``tests/benches.test`` holds every netlisted deck to its reference.
    * - J2
      - Power-up does not simulate at ss, -40 C
      - A 100 us VDD ramp with ``method=gear reltol=1e-4`` stops with "Timestep too small" at 34.7 us in the PTAT core (node pb, VDD near 1.15 V). A transient started near the solution at tt, 125 C also stopped at 12 ns on ``ptat_npn`` q8 in our runs for J1.

@@ -103,9 +103,9 @@ The follower at 1.65 V with its load, tt, 27 C, from `tclsh benches/operating_po
 
 ## Results on the schematic
 
-From `signoff run signoff/opamp.toml` at commit 455c8b4 on the netlisted schematic, on the development machine (eight cores, shared during that run with other simulations, so its time is not quoted). Every bench reaches its points in the same way (benches/nodeset.tcl). It takes an operating point at 0.3 V from the nodesets of tt, 27 C, then sweeps the input in 2 mV steps to the point at the run's own corner and temperature, and holds every net at the end as nodesets. Supply and swing figures are read from the last row of that sweep. The AC and noise figures come from the bench's own operating point at those nodesets, which must agree with the sweep within 10 mV on every block-level net. Every ngspice run is on one thread. At the eight conditions other than tt, 125 C, every figure below is the one printed by the run at e4ef617 and by the clean-clone CI run of 53268b4 on two cores. The clean-clone CI run of c1d844b on two cores printed every value of this run's table (values.csv) exactly. It took 46 min 5 s in all, of which `signoff run signoff/opamp.toml` took about 37 min: 29 min 9 s in the spec check and 7 min 31 s in the fault check, which plants `miller_cap_third` and runs the loop bench again at nine conditions.
+From `signoff run signoff/opamp.toml` at commit 455c8b4 on the netlisted schematic, on the development machine (eight cores, shared during that run with other simulations, so its time is not quoted). Every bench reaches its points in the same way (benches/nodeset.tcl). It takes an operating point at 0.3 V from the nodesets of tt, 27 C, then sweeps the input in 2 mV steps to the point at the run's own corner and temperature, and holds every net at the end as nodesets. Supply and swing figures are read from the last row of that sweep. The AC and noise figures come from the bench's own operating point at those nodesets, which must agree with the sweep within 10 mV on every block-level net. Every ngspice run is on one thread. At the eight conditions other than tt, 125 C, every figure below is, to the digits given in the table, the one printed by the run at e4ef617 and by the clean-clone CI run of 53268b4 on two cores. The clean-clone CI run of c1d844b on two cores printed every value of this run's table (values.csv) exactly. It took 46 min 5 s in all, of which `signoff run signoff/opamp.toml` took about 37 min: 29 min 9 s in the spec check and 7 min 31 s in the fault check, which plants `miller_cap_third` and runs the loop bench again at nine conditions.
 
-At tt, 125 C, 1.65 V and 2.1 V, the bench's operating point did not converge with ngspice's default tolerances, although the sweep reaches both points (review J1). The loop bench therefore runs at a gmin of 1e-15 S, and the noise and PSRR benches at a reltol of 1e-4. Both are tighter than the defaults. They were found by trial on copies of the decks, and each converges all nine conditions of its own bench only. At tt, 125 C the loop gives 98.3 dB or more (3.1 V), 2.48 MHz or more and 68.2 degrees or more (1.65 V), and the noise bench gives 35.7 nV/rtHz at 10 kHz.
+At tt, 125 C, 1.65 V and 2.1 V, the bench's operating point did not converge with ngspice's default tolerances, although the sweep reaches both points (review J1). The loop bench therefore runs at a gmin of 1e-15 S, and the noise and PSRR benches at a reltol of 1e-4. Both are tighter than the defaults. They were found by trial on copies of the decks. The gmin setting converges the loop bench at all nine conditions and the reltol setting the noise and PSRR benches, while each set for the whole deck fails the other's bench at tt, 125 C (the PSRR bench at gmin 1e-15 S was not tried). At tt, 125 C the loop gives 98.3 dB or more (3.1 V), 2.48 MHz or more and 68.2 degrees or more (1.65 V), and the noise bench gives 35.7 nV/rtHz at 10 kHz.
 
 | row | limit | worst measured | where | conditions measured |
 |---|---|---|---|---|
