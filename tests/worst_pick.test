@@ -1,9 +1,9 @@
 # The benches' worst-value picks, run in ngspice with unequal values in both orders
 package require tcltest 2.5
 namespace import ::tcltest::*
-source [file join [file dirname [file dirname [file normalize [info script]]]] tech ngspice.tcl]
-
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tech ngspice.tcl]
+
 set cases [file join $root tests cases benches]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] worst_pick_test_[pid]]
 file delete -force $scratch
@@ -22,13 +22,21 @@ set wanted {
     cmrange low cmrr least
 }
 
-# The picks of a reference deck (tests/benches.test holds each to its
-# schematic): a list of {measured operator kept start}, where start is the
-# value the kept vector is set to before the points
-proc picks {bench} {
-    set in [open [file join $::cases $bench.sp]]
+# The trimmed lines of a reference deck (tests/benches.test holds each to its schematic)
+proc deck_lines {bench {folder ""}} {
+    if {$folder eq ""} {
+        set folder $::cases
+    }
+    set in [open [file join $folder $bench.sp]]
     set lines [lmap line [split [read $in] \n] {string trim $line}]
     close $in
+    return $lines
+}
+
+# The picks of a reference deck: a list of {measured operator kept start},
+# where start is the value the kept vector is set to before the points
+proc picks {bench {folder ""}} {
+    set lines [deck_lines $bench $folder]
     set starts [dict create]
     set found {}
     for {set i 0} {$i < [llength $lines]} {incr i} {
@@ -84,10 +92,7 @@ test pick-wrong-way {a pick turned round keeps its start where the least is want
 
 # The line of a reference deck that echoes a measured value
 proc echo_line {bench measured} {
-    set in [open [file join $::cases $bench.sp]]
-    set lines [lmap line [split [read $in] \n] {string trim $line}]
-    close $in
-    set found [lsearch -all -inline -regexp $lines "^echo .*\\\$&$measured\\M"]
+    set found [lsearch -all -inline -regexp [deck_lines $bench] "^echo .*\\\$&$measured\\M"]
     if {[llength $found] != 1} {
         error "worst_pick: $bench.sp has [llength $found] echo lines of $measured"
     }
@@ -117,8 +122,7 @@ test pick-garbled {a deck whose pick is not followed by its let fails to read} -
     set out [open $path w]
     puts $out "let gain = 1000\nif g10 < gain\nlet pm = g10\nend"
     close $out
-    set ::cases $::scratch
-    try { picks garbled } finally { set ::cases [file join $::root tests cases benches] }
+    picks garbled $::scratch
 } -returnCodes error -match glob -result {*not followed by*}
 
 file delete -force $scratch
