@@ -63,3 +63,14 @@ C {devices/lab_pin.sym} -80 480 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -80 500 0 0 {name=l44 sig_type=std_logic lab=EB}
 C {devices/lab_pin.sym} 80 460 0 1 {name=l45 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 480 0 1 {name=l46 sig_type=std_logic lab=VSS}
+T {folding-node clamps} 300 200 0 0 0.3 0.3 {}
+C {primitives/opamp_fold_clamp.sym} 400 280 0 0 {name=Xclamp_a}
+C {devices/lab_pin.sym} 320 270 0 0 {name=l47 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 290 0 0 {name=l48 sig_type=std_logic lab=EA}
+C {devices/lab_pin.sym} 480 270 0 1 {name=l49 sig_type=std_logic lab=FL}
+C {devices/lab_pin.sym} 480 290 0 1 {name=l50 sig_type=std_logic lab=FL}
+C {primitives/opamp_fold_clamp.sym} 400 420 0 0 {name=Xclamp_b}
+C {devices/lab_pin.sym} 320 410 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 430 0 0 {name=l52 sig_type=std_logic lab=EB}
+C {devices/lab_pin.sym} 480 410 0 1 {name=l53 sig_type=std_logic lab=FR}
+C {devices/lab_pin.sym} 480 430 0 1 {name=l54 sig_type=std_logic lab=FR}

@@ -620,6 +620,13 @@ proc sizing::size {references} {
         B {name QB collector CB base B emitter EB}}]
     dict set sizes npn_degeneration [sizing::rppd_entry $re_width [expr {$vre / $bottom / $sheet}] 2]
     dict set sizes helper [sizing::device_entry n [sizing::width_for sg13_hv_nmos 1 0.8 0.5 1e-6 12] 1 1]
+    # Folding-node clamps, one a side, each in its own well on the folding node
+    # with its gate on the emitter. Each sinks the tail once the npn13G2 Vce
+    # passes about 1.3 V (ss, -40 C), as after a fast VDD ramp, when the pair's
+    # tail comes up microseconds before the top sources and the npn13G2 mirror
+    # has no base drive. At rest its Vsg is the npn13G2 Vce at rest (0.28 to
+    # 0.46 V), which keeps it below its threshold.
+    dict set sizes fold_clamp [sizing::device_entry p 4.0 1 1]
 
     # output stage: output devices N times their replicas, floating class-AB
     # devices M times theirs

@@ -54,3 +54,4 @@ These changes came from bringing up the amplifier at transistor level, on the sc
 | D7 | The npn13G2 netlists switch self-heating off (`selft=0`), and every bench starts its operating point from the nodesets in benches/nodeset.inc, with `rshunt=1e12`. | With self-heating on, the operating point of the whole amplifier failed to converge at -40 C and 125 C (the kit's thermal limiting function receives NaN). Each unit dissipates under 1 uW, a few mK. The nodesets come from continuation runs at tt, in temperature and common mode (benches/nodeset.tcl). The extracted netlist will not carry `selft=0`, which the layout issue must take up. |
 | D8 | The flat reference is a Vbe over rppd current through a follower gated by the PTAT core's NMOS gate, plus a PTAT part from the NMOS reference, summed in a PMOS diode. | The follower's source sits near the npn13G2 base, so no amplifier is needed. It runs at a quarter of the core device's current, so its source sits about 40 mV above Vbe, which the PTAT part absorbs. |
 | D9 | The NMOS output device and its cascode-gate replica (`ncas_replica`) go from L = 4 um to L = 2 um, and the sizing's floor on the folding npn13G2 Vce at rest goes from 0.3 V to 0.25 V. The nulling resistors follow from the sizing's own rule, which still puts the zero on the output pole at rest, and come out 20 % smaller (43.37 um segments instead of 53.76 um), because gm2 at rest rises from 0.742 to 0.920 mS. | Review G2. At 0.3 V common mode the NMOS output device carries the load current, gm2 rises, the output pole moves above the nulling zero, and the loop crosses at 4 to 4.6 MHz. There the pole of the nulling resistor with the large L = 4 um output gate took the margin down to 47.8 degrees (ff, -40 C). A study on the signoff loop decks with edited cell netlists gave 62.9 degrees at worst with this change, with the crossing at 1.65 V unchanged (2.54 MHz at ss, 27 C). The folding nodes sit about 80 mV lower, so the simulated npn13G2 Vce at rest falls from 0.306 V to 0.277 V at ff, 125 C, and the hand model gives 0.255 V. Its Vbc stays under 0.25 V forward, where the base-collector junction carries nothing that matters. Less degeneration or an L between 2 and 4 um did not close the margin (the tables hold only 2 and 4 um). |
+| D10 | Each folding node gets a clamp: an sg13_hv_pmos of 4/1 um (`fold_clamp`) with its source and n-well on the folding node, its gate on that side's npn13G2 emitter and its drain on VSS. Its Vsg is the npn13G2 Vce, and it sinks 20 uA at a Vce of 1.14 V (ff, 125 C) to 1.28 V (ss, -40 C). At rest that is 0.28 to 0.46 V, below its threshold, and it leaks about 12 nA a side at ff, 125 C. | On a 10 us VDD ramp the pair's tail comes up several microseconds before the top sources, whose 3,200 um2 of gate the 1 uA top reference must pull down against the ramp. The NMOS pair takes the tail through the handover switch and pulls TA and TB to ground, the cascodes and the base-current helper lose their current, the npn13G2 mirror has no base drive, and the PMOS pair charges both folding nodes to the common source. Without clamps an npn13G2 reached 2.2 to 2.8 V of Vce for about 4 us at tt 27 C, tt 125 C and ff 125 C (hand decks of the step bench on the schematic at 4369529). With them the worst over the ramp and the 0.3 V to 3.0 V steps was 1.12 V at the same conditions and ss -40 C. |
