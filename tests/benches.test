@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases benches]
-set benches {loop supply swing noise psrr cmrange}
+set benches {loop supply swing noise psrr cmrange step}
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] benches_test_[pid]]
 file delete -force $scratch
 file mkdir $scratch
@@ -49,7 +49,7 @@ proc element {line where} {
             if {$last < 2} { error "$where: cannot read '$line'" }
             return [list $name [lrange $words 1 $last-1] [join [lrange $words $last end]]]
         }
-        v - i - r - c - l {
+        v - i - r - c - l - b {
             if {[llength $words] < 4} { error "$where: cannot read '$line'" }
             return [list $name [lrange $words 1 2] [join [lrange $words 3 end]]]
         }
@@ -80,6 +80,20 @@ proc read_deck {path {kind -netlist}} {
         set lines [lrange $lines 1 end]
         incr number
     }
+
+    # xschem folds a long element line onto + lines, which keep their place as blanks
+    set joined {}
+    set card -1
+    foreach line $lines {
+        if {[string index [string trimleft $line] 0] eq "+" && $card >= 0} {
+            lset joined $card "[lindex $joined $card] [string range [string trimleft $line] 1 end]"
+            lappend joined ""
+        } else {
+            if {[string trim $line] ne ""} { set card [llength $joined] }
+            lappend joined $line
+        }
+    }
+    set lines $joined
     foreach line $lines {
         incr number
         set where "[file tail $path]:$number"
@@ -91,7 +105,7 @@ proc read_deck {path {kind -netlist}} {
                 continue
             }
             block {
-                if {[string tolower [lindex $card 0]] eq ".ends"} { set state top }
+                if {[string tolower [lindex [regexp -all -inline {\S+} $card] 0]] eq ".ends"} { set state top }
                 continue
             }
         }
@@ -115,7 +129,7 @@ proc read_deck {path {kind -netlist}} {
             error "$where: continuation lines are not read: '$card'"
         }
 
-        set keyword [string tolower [lindex $card 0]]
+        set keyword [string tolower [lindex [regexp -all -inline {\S+} $card] 0]]
         switch -- $keyword {
             .control {
                 set state control
@@ -123,7 +137,7 @@ proc read_deck {path {kind -netlist}} {
             }
             .subckt {
                 set state block
-                dict lappend deck blocks [lindex $card 1]
+                dict lappend deck blocks [lindex [regexp -all -inline {\S+} $card] 1]
             }
             .end {
                 dict set deck end 1

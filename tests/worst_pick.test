@@ -111,7 +111,7 @@ foreach {bench measured kept way} $wanted {
                 lappend others "let $name = 1"
             }
         }
-        set deck [list "* worst pick" "v1 a 0 1" "r1 a 0 1k" ".control" "op" "set cm = 1" "set stop = 1" "let $kept = 1000" \
+        set deck [list "* worst pick" "v1 a 0 1" "r1 a 0 1k" ".control" "op" "set cm = 1" "set point = 1" "set stop = 1" "let $kept = 1000" \
             {*}$others $echo "if $measured < $kept" "let $kept = $measured" "end" "print $kept" ".endc" ".end"]
         ngspice::run $::scratch missing-$bench-$kept [join $deck \n]
     } -returnCodes error -match glob -result "*&$measured: no such variable*"

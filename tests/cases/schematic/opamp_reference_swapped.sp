@@ -57,6 +57,8 @@ Xnmos_cascode     ML BN NC FL FR VSS        opamp_nmos_cascode     [DA DB G SA S
 Xnpn_mirror       FL FR QB EA EB VSS        opamp_npn_mirror       [CA CB B EA EB SUB]
 Xnpn_degeneration EA VSS EB VSS VSS         opamp_npn_degeneration [R1A R1B R2A R2B SUB]
 Xhelper           BHD ML QB VSS             opamp_helper           [D G S B]
+Xclamp_a          VSS EA FL FL              opamp_fold_clamp       [D G S B]
+Xclamp_b          VSS EB FR FR              opamp_fold_clamp       [D G S B]
 
 * ---------------- output_stage: ports VDD VSS BP BN RP RN OUT
 Xclass_ab_p  RP BN R1 BP VDD                opamp_class_ab_p [DR DO SR SO B]
