@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Loop gain of the follower, Middlebrook double injection between OUT and INN} -440 -440 0 0 0.4 0.4 {}
-T {gmin of 1e-15 S in place of ngspice's 1e-12 S: with the default, the operating point at tt, 125 C, 1.65 V and 2.1 V does not converge from the held nodesets (review J1)} -440 -410 0 0 0.25 0.25 {}
+T {gmin of 1e-15 S in place of ngspice's 1e-12 S: with the default, the operating point at tt, 125 C, 1.65 V and 2.1 V does not converge from the held nodesets (review J1). itl1=1000 and itl2=200: with the folding-node clamps, the operating point of the miller_cap_third fault failed at tt, 125 C and ff, -40 C without them} -440 -410 0 0 0.25 0.25 {}
 T {voltage and current injection, one after the other at the same operating point} -440 -380 0 0 0.3 0.3 {}
 N 0 -190 0 -160 {lab=VDD}
 N 0 160 0 180 {lab=0}
@@ -69,7 +69,7 @@ C {devices/gnd.sym} 140 360 0 0 {name=l29 lab=0}
 C {devices/code_shown.sym} 640 -440 0 0 {name=NGSPICE only_toplevel=true
 value="
 .include $ROOT/build/benches/nodeset.inc
-.option rshunt=1e12 gmin=1e-15
+.option rshunt=1e12 gmin=1e-15 itl1=1000 itl2=200
 .nodeset v(out)=\{vcm\}
 .control
 * one thread, because ngspice here runs two by default whatever OMP_NUM_THREADS says

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {Supply current of the follower: current into VDD less what OUT sources into the load} -440 -440 0 0 0.4 0.4 {}
+T {gmin of 1e-15 S, itl1=1000 and itl2=200 as in the loop bench: with the defaults, the first operating point of the npn_vce_over fault failed at ff, -40 C and ff, 27 C} -440 -410 0 0 0.25 0.25 {}
 N 0 -190 0 -160 {lab=VDD}
 N 0 160 0 180 {lab=0}
 N -140 20 -100 20 {lab=0}
@@ -60,7 +61,7 @@ C {devices/gnd.sym} 140 360 0 0 {name=l17 lab=0}
 C {devices/code_shown.sym} 720 -440 0 0 {name=NGSPICE only_toplevel=true
 value="
 .include $ROOT/build/benches/nodeset.inc
-.option rshunt=1e12
+.option rshunt=1e12 gmin=1e-15 itl1=1000 itl2=200
 .nodeset v(out)=\{vcm\}
 .control
 * one thread, because ngspice here runs two by default whatever OMP_NUM_THREADS says

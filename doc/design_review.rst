@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is our own table of the faults found in the plan and in its changes, with the fix for each and the test or run that covers it. The first ten rows are the findings of the review of the architecture. The rows headed S are the cases of the second review of the plan, which was made by reading the plan and the specification. The rows headed B were found while the primitives were built. The rows headed C and D are the findings of the two reviews of our changes to the plan (plan_changes.md). The rows headed E are the findings of the review of the sizing and the primitives as built. The rows headed G and H come from the reviews of the amplifier as drawn and of plan change D9, and the rows headed J from the review of the schematic and its benches.
+This is our own table of the faults found in the plan and in its changes, with the fix for each and the test or run that covers it. The first ten rows are the findings of the review of the architecture. The rows headed S are the cases of the second review of the plan, which was made by reading the plan and the specification. The rows headed B were found while the primitives were built. The rows headed C and D are the findings of the two reviews of our changes to the plan (plan_changes.md). The rows headed E are the findings of the review of the sizing and the primitives as built. The rows headed G and H come from the reviews of the amplifier as drawn and of plan change D9, the rows headed J from the review of the schematic and its benches, and the rows headed K from the review of plan change D10 (the folding-node clamps).
 
 A part that is not built yet is named in the last column, and its test has not run yet. Those items stay on ``signoff/pending`` until the part lands.
 
@@ -29,7 +29,7 @@ Review of the architecture
      - With 8 uA top sources and a 12 uA tail, a 1 V follower step cuts off one summing branch and its folding node climbs to 2.2 to 2.7 V.
      - high
      - Each top source carries the whole tail plus the class-AB bias (2 x 17 uA against 14 uA). The output quiescent current is flat.
-     - ``sizing/opamp.tcl`` stops when a top source is below the tail plus the class-AB bias at any condition (``tests/sizing.test``: check-top-source) and predicts the folding-node Vce while slewing (``doc/sizing.md``). The step and swing benches are not built yet (amplifier).
+     - ``sizing/opamp.tcl`` stops when a top source is below the tail plus the class-AB bias at any condition (``tests/sizing.test``: check-top-source) and predicts the folding-node Vce while slewing (``doc/sizing.md``). The step bench (benches/step.sch, ``spec:vce_steps`` on the schematic in ``signoff run signoff/opamp.toml`` at 533922f) steps the follower by 1 V each way around 1.65 V and from 0.3 V to 3.0 V and back, and gives 1.16 V at worst over its transients at all nine conditions. The swing bench (``spec:vce_rails``) gives 0.770 V with the output at either rail. ``check/vce.tcl`` reads the Vce of every npn13G2 from the runs (``tests/vce.test``).
    * - 3
      - The supply bench counted load current
      - A follower at 3.0 V sources 67.5 uA into the load, so I(VDD) read 155 uA at tt although the amplifier's own current meets 150 uA.
@@ -96,14 +96,14 @@ Second review of the plan
      - No bench powers the amplifier up
      - The PTAT core has a stable zero-current state. An operating point can land on the live solution with a start-up branch too weak at ss, -40 C, and power-up can charge the folding nodes towards 2 V before the npn13G2 mirror has base drive.
      - high
-     - Change A1: fast and slow VDD ramps from 0 V in the step bench, counted in ``step.vce_max_v``, and a bench failure when the follower has not settled.
-     - Step bench. Not built yet (amplifier), rule kept in the reason of ``opamp:spec:vce_steps``.
+     - Change A1: fast and slow VDD ramps from 0 V in the step bench, counted in ``step.vce_max_v``, and a bench failure when the follower has not settled. The fast ramp showed the second part of the case: the tail comes up before the top sources, and without clamps an npn13G2 reached 2.2 to 2.8 V, so the folding nodes got clamps (plan change D10).
+     - The step bench (benches/step.sch) ramps VDD over 10 us and 10 ms with a 10 nA sink on the PTAT core's NG node. In ``signoff run signoff/opamp.toml`` at 533922f the start-up row (``step.startup_err_mv``, our own) gives 9 uV or less at all nine conditions, a run whose follower settles on a core more than 2 % off the fast run's current is voided, and ``step.vce_max_v`` gives 1.16 V at worst. Fault ``ptat_startup_removed`` fails ``spec:startup/schematic``.
    * - S2
      - A full-range falling step can overstress a folding-node npn13G2
      - At 3.0 V the PMOS pair is off with its common source near 3 V. A step to 0.3 V discharges about 5 pC through one folding node, which the 10 uA npn13G2 needs 0.5 us to remove.
      - high
-     - Change A2: 0.3 V to 3.0 V steps in both directions in the step bench, worst Vce reported, a clamp if needed.
-     - Step bench. Not built yet (amplifier), rule kept in the reason of ``opamp:spec:vce_steps``.
+     - Change A2: 0.3 V to 3.0 V steps in both directions in the step bench, worst Vce reported, a clamp if needed. The falling step reached 1.35 to 1.36 V on hand decks of the step bench at tt, 27 C and ff, 125 C before the clamps of plan change D10, and 0.91 to 0.96 V with them.
+     - Step bench (``spec:vce_steps`` on the schematic in ``signoff run signoff/opamp.toml`` at 533922f): 1.16 V at worst over all its transients at all nine conditions, the worst on the fast ramp.
    * - S3
      - No bench fixes the TRIM high level
      - A DAC with plain 3.3 V inputs passes every row when the bench drives TRIM to VDD, but reads every 1.2 V high as low. Inputs skewed to read 1.2 V draw static current, 158 uA at code 63.
@@ -175,7 +175,7 @@ The changes P1 to P5 and A1 to A4 were given to a reviewer who had no part in th
      - A bare 1:8 npn13G2 core with no start-up device sits dead at the operating point, yet started on every 10 us and 10 ms ramp at tt, ss and ff and three temperatures. With a 1 nA sink on its core node it stayed dead on the slow ramp only.
      - high
      - A1: a worst-case leakage sink on the collapse node during the ramps, start-up judged on the slow ramp by the core current as well as by the follower.
-     - Fault ``ptat_startup_removed`` against ``spec:vce_steps``. Not built yet (PTAT bias, step bench), rule kept in the reason of ``opamp:spec:vce_steps``.
+     - Fault ``ptat_startup_removed`` against ``spec:startup/schematic``, the start-up row of our configuration, rather than ``spec:vce_steps`` as A1 first said, because a dead core shows in the output and not in any Vce. In ``signoff run signoff/opamp.toml`` at 533922f it is caught at eight of nine conditions, with the follower 182 to 314 mV off at the end of the slow ramp. At tt, 125 C the core started by itself and the follower ended 1.6 mV off.
    * - C2
      - A second trim searched at mid-supply never moves
      - At 1.65 V the NMOS pair has no tail current, so its code has no effect there and a search ends at code 0 or 63. At 3.0 V that DAC then adds about 3.1 mV, 58.8 dB of CMRR.
@@ -525,8 +525,8 @@ After the schematic and its six benches landed (c8f01ad), three probes read them
      - Power-up does not simulate at ss, -40 C
      - A 100 us VDD ramp with ``method=gear reltol=1e-4`` stops with "Timestep too small" at 34.7 us in the PTAT core (node pb, VDD near 1.15 V). A transient started near the solution at tt, 125 C also stopped at 12 ns on ``ptat_npn`` q8 in our runs for J1.
      - high
-     - Not done yet. The cause is not found.
-     - Open, with the step bench (``opamp:spec:startup`` and ``opamp:spec:vce_steps`` stay pending).
+     - The cause is the circuit. Below the core's minimum supply (1.6 to 1.7 V of VDD for 90 % of its current at -40 C, 1.4 V at 125 C, from DC sweeps of the bias block) the start-up detector turns the injector off as soon as the base rises, the core cannot hold itself and collapses, and the trickle turns the injector on again. On a 10 ms ramp the bias then runs a relaxation oscillation with a period of 15 to 90 us, which starts between 0.6 and 1.2 V of VDD and stops near 1.9 V, and every cycle ends in a regenerative snap of the core. We saw it with the bench's 10 nA sink at tt, 27 C and ss, -40 C, and at ss, -40 C also without the sink. With a 2 us step ceiling Newton fails at one of the snaps (q8 or node pb) at most conditions of a 10 ms ramp, while a 100 ns ceiling ran through at tt, 27 C and ss, -40 C in 457 and 483 s. The step bench's slow ramp runs at trtol=1 and reltol=1e-4, which follow every snap at all nine conditions in 40 to 140 s on hand decks and in ``signoff run`` at 533922f. These were chosen by trial. The oscillation itself is not mended: two diode-connected PMOS in series with the trickle moved its onset to 1.1 V (hot) to 2.2 V (cold) but did not remove it, because the onset spreads with temperature more than the core's minimum supply does.
+     - Step bench ramps at nine conditions in ``signoff run signoff/opamp.toml`` at 533922f. The relaxation below the core's minimum supply stays open (issue on the review cases).
    * - J3
      - The loop crossing fell under 2 MHz just outside the common-mode points
      - At 0.1 V (ss, -40 C) it crossed at 1.88 MHz and at 3.2 V (ff, -40 C) at 1.76 MHz, while 0.2 V and 3.1 V, which the swing rows promise as output, held the rows.
@@ -577,3 +577,49 @@ After the schematic and its six benches landed (c8f01ad), three probes read them
      - ``tests/geometry.test``: geometry-netlist-generator-npn reads a generator line with ``npn13G2``, geometry-netlist-unknown-model still refuses a model the check does not know.
 
 The evidence for the start point comes from runs of the follower made apart from the benches at 0.2, 0.3, 1.65, 2.1, 3.0 and 3.1 V at the nine conditions, one operating point a run from the tt, 27 C nodesets. Every run at 0.2 and 0.3 V converged. At 1.65 V and above, 24 of 36 failed, all at -40 C, at 27 C or at ss, 125 C, while tt and ff at 125 C converged at every point. The same runs with DC sweeps from 0.3 V in 2 mV steps reached all 54 points.
+
+Review of plan change D10
+-------------------------
+
+A reviewer who had no part in the change was given the specification, the plan changes and commit 6aeab56, and compared the netlist with and without the two clamp instances on hand decks of the loop, supply, step and swing benches at the nine conditions. It found no case where an npn13G2 passes 1.5 V with the clamps, over 1 us, 10 us and 10 ms ramps, the full-range steps and the output driven to either rail, and no change in supply current, noise, crossing or phase margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 7 22 17
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - K1
+     - The clamps cost open-loop gain at the top of the common-mode range when hot
+     - With the NMOS pair carrying the tail, the npn13G2 current halves, the Vce rises to 0.37 to 0.45 V and each clamp leaks 54 to 66 nA, about 0.9 MOhm on the folding node. The loop gain falls from 95.72 to 94.43 dB at ff, 125 C, 3.1 V and from 105.09 to 103.20 dB at 3.0 V.
+     - low
+     - Accepted. The worst gain is 9.4 dB above its row. A 2/1 um clamp would leak half as much but sinks 20 uA only at 1.49 V at ss, -40 C (a DC sweep of the device alone), too close to the row. doc/opamp.md and D10 give the figure.
+     - Loop bench (``spec:gain`` on the schematic in ``signoff run signoff/opamp.toml`` at 533922f): 94.4 dB at ff, 125 C, 3.1 V.
+   * - K2
+     - D10 gave narrower figures than the circuit shows
+     - The Vce at rest is 0.27 to 0.63 V over the six common-mode points, not 0.28 to 0.46 V. The leakage reaches 66 nA, not 12 nA. Without clamps the 10 us ramp takes an npn13G2 to 2.23 to 2.82 V at all nine conditions, not three, and a 1 us ramp to 3.0 V. With them the worst is 1.16 V, not 1.12 V.
+     - low
+     - D10 restated with these ranges. doc/opamp.md lists the clamps in its block table and explains them.
+     - Step bench (``spec:vce_steps`` at 533922f): 1.16 V at ss, 125 C.
+   * - K3
+     - The clamps' leakage moves the offset with temperature and common mode
+     - With one clamp 3.2 mV (one sigma) off in threshold, the offset moves 5.2 uV at ff, 125 C, 1.65 V and 26 uV at 3.0 V, about 100 times more than at 27 C, where the trim is set. The nominal offset step from 1.65 to 3.0 V at ff, 125 C grows from 4.7 to 24 uV.
+     - low
+     - None needed against the 250 uV rows. The CMRR stretch row in the run at 533922f reads 81.2 dB at ff, 125 C, against 90.3 dB or more before the clamps, and D10 says so.
+     - cmrange bench (stretch, at 533922f): 81.2 dB or more at the eight conditions it measures. The drift row with 40 samples is not built yet.
+   * - K4
+     - The change left ``make test`` failing
+     - ``tests/opamp_schematic.test`` failed 8 of 15 cases at 6aeab56 and b6aca74, because the reference connectivity had no clamps.
+     - low
+     - The reference gained both instances at 533922f.
+     - ``tests/opamp_schematic.test``: opamp-matches-reference and the compare cases.
+   * - K5
+     - ``npn_vce_over`` is caught only when cold, by a thin margin
+     - With the clamps no cascode bias passes 1.5 V, since a clamp sinks 35 to 57 uA at 1.5 V. Without them the helper loop and BN still hold the cascode drains, so the Vce at rest passes 1.5 V only at -40 C (1.514 V at ff, 1.563 V at tt, 1.600 V at ss in the reviewer's sweep).
+     - low
+     - A first patch tied the folding cascodes' gate to the helper's drain and took the clamps out. It reached 1.57 and 1.62 V at tt and ss, -40 C, but its operating points failed at two other conditions in each of two runs, which leaves the row without a verdict rather than failed. The fault now ties the gate of the PTAT core's NMOS cascodes to the top-source gate PT, with the clamps in place. The core leaves its normal state when cold, its bias overruns the clamps, and the folding mirror sits at 1.81 V at rest at ff, -40 C, while every condition converges.
+     - Fault ``npn_vce_over`` against ``spec:vce_rest/schematic``: 1.81 V at ff, -40 C and 1.29 to 1.49 V at the other eight conditions in a ``signoff sim`` of the supply bench on the patched schematic. The final run is named in doc/opamp.md.

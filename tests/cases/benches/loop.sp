@@ -1,7 +1,7 @@
 * loop gain of the follower, Middlebrook double injection between OUT and INN
 .include $ROOT/build/benches/nodeset.inc
-* gmin of 1e-15 S in place of ngspice's 1e-12 S: with the default the operating point at tt, 125 C, 1.65 V and 2.1 V does not converge from the held nodesets (review J1)
-.option rshunt=1e12 gmin=1e-15
+* gmin of 1e-15 S in place of ngspice's 1e-12 S: with the default the operating point at tt, 125 C, 1.65 V and 2.1 V does not converge from the held nodesets (review J1). itl1=1000 and itl2=200 because the miller_cap_third fault failed its operating point at tt, 125 C and ff, -40 C without them
+.option rshunt=1e12 gmin=1e-15 itl1=1000 itl2=200
 .nodeset v(out)={vcm}
 * voltage and current injection, one after the other at the same operating point
 X1 VDD 0 INP FB OUT 0 0 0 0 0 TRIM5 opamp

@@ -1,6 +1,7 @@
 * supply current of the follower: current into VDD less what OUT sources into the load
 .include $ROOT/build/benches/nodeset.inc
-.option rshunt=1e12
+* gmin 1e-15 S, itl1=1000 and itl2=200 as in the loop bench, because the npn_vce_over fault failed its first operating point at ff, -40 C and ff, 27 C with the defaults
+.option rshunt=1e12 gmin=1e-15 itl1=1000 itl2=200
 .nodeset v(out)={vcm}
 X1 VDD 0 INP OUT OUT 0 0 0 0 0 TRIM5 opamp
 vdd VDD 0 {vdd}

@@ -1,6 +1,6 @@
 # The Ondril amplifier
 
-The amplifier is a rail-to-rail folded-cascode op-amp with a Monticelli class-AB output, built only from our primitives at the sizes in sizing/opamp_sizes.tcl. Its schematic is schematic/opamp.sch, drawn as four blocks (bias, input stage, folded cascode, output stage), and `make schematic` netlists it to build/schematic/opamp_full.spice, which signoff/opamp.toml holds to the specification until the layout exists. The plan is in the architecture document and its design review. What changed while the circuit was brought up is in plan_changes.md (rows D1 to D8), and the review of those changes is in design_review.rst.
+The amplifier is a rail-to-rail folded-cascode op-amp with a Monticelli class-AB output, built only from our primitives at the sizes in sizing/opamp_sizes.tcl. Its schematic is schematic/opamp.sch, drawn as four blocks (bias, input stage, folded cascode, output stage), and `make schematic` netlists it to build/schematic/opamp_full.spice, which signoff/opamp.toml holds to the specification until the layout exists. The plan is in the architecture document and its design review. What changed while the circuit was brought up is in plan_changes.md (rows D1 to D10), and the review of those changes is in design_review.rst.
 
 ## Pins
 
@@ -19,6 +19,8 @@ The PMOS pair's drains are the bottom folding nodes (FL, FR), the collectors of 
 
 The class-AB control sets the output devices' quiescent current through two translinear loops. Each output device is eight units beside a one-unit replica, and each floating device four units beside its replica. The replica stacks carry a PTAT current plus a flat one, so the quiescent current stays between PTAT and flat over temperature. The Miller capacitance is split into two halves, one from OUT to each output gate, each through its own nulling resistor, so both output devices sit inside the Miller loop at either end of the output range.
 
+Each folding node has a clamp, an sg13_hv_pmos whose source and well sit on the node and whose gate sits on that side's emitter (plan change D10). Its Vsg is the npn13G2 Vce, so it stays below threshold at rest (2 to 3 nA at tt, 27 C) and sinks the tail once a Vce passes about 1.1 to 1.3 V. That happens on a fast VDD ramp, where the tail comes up several microseconds before the top sources, whose large gates the 1 uA top reference must pull down against the ramp. The NMOS pair then takes the tail, the cascodes and the helper lose their current and the npn13G2 mirror has no base drive, while the PMOS pair lifts both folding nodes towards its common source.
+
 The bias block is a PTAT core (npn13G2 one against eight, with rppd) whose NMOS cascodes hold both collectors near the base voltage, so no npn13G2 collector can follow VDD. A start-up trickle holds an injector on until the core's base rises. An NMOS PTAT reference feeds every sink, and a flat reference (Vbe over rppd plus a PTAT part) feeds the flat halves of the replica stacks. The cascode gates come from replicas of the output devices at a tenth to a twentieth of their density, so the folding nodes follow the output gates as corner and temperature move them.
 
 ## Blocks and devices
@@ -34,11 +36,12 @@ The bias block is a PTAT core (npn13G2 one against eight, with rppd) whose NMOS 
 | bias | replica_sink_ptat, replica_sink_flat, replica_source_ptat, replica_source_flat | currents of the class-AB replica stacks |
 | input stage | input_p, input_n, tail, cm_switch, tail_n | both input pairs and the handover |
 | folded cascode | top_source, top_cascode, nmos_cascode, npn_mirror, npn_degeneration, helper | summing branches and the npn13G2 mirror |
+| folded cascode | clamp_a, clamp_b (both cell `opamp_fold_clamp`) | folding-node clamps |
 | output stage | class_ab_p, class_ab_n, output_p, output_n, miller_cap, nulling_res | class-AB control, output devices and compensation |
 
 ## Operating point
 
-The follower at 1.65 V with its load, tt, 27 C, from `tclsh benches/operating_point.tcl` at commit 46ea63d. Each row is one unit of a group (the current is per unit, and units gives how many run in parallel). The npn13G2 rows give gm/IC in the last column. Dummies are left out.
+The follower at 1.65 V with its load, tt, 27 C, from `tclsh benches/operating_point.tcl` at commit 533922f. Each row is one unit of a group (the current is per unit, and units gives how many run in parallel). The npn13G2 rows give gm/IC in the last column. Dummies are left out.
 
 | block | instance | group | units | model | current (uA) | Vgs or Vbe (V) | Vds or Vce (V) | gm/ID (1/V) |
 |---|---|---|---|---|---|---|---|---|
@@ -92,6 +95,8 @@ The follower at 1.65 V with its load, tt, 27 C, from `tclsh benches/operating_po
 | folded_cascode | helper | a | 1 | sg13_hv_nmos | 1.088 | 0.789 | 2.513 | 23.4 |
 | folded_cascode | npn_mirror | qa | 64 | npn13G2 | 0.360 | 0.638 | 0.450 | 38.7 |
 | folded_cascode | npn_mirror | qb | 64 | npn13G2 | 0.360 | 0.638 | 0.443 | 38.7 |
+| folded_cascode | clamp_a | a | 1 | sg13_hv_pmos | 0.003 | 0.450 | 0.556 | 25.1 |
+| folded_cascode | clamp_b | a | 1 | sg13_hv_pmos | 0.002 | 0.443 | 0.549 | 25.1 |
 | output_stage | class_ab_p | r | 1 | sg13_hv_pmos | 3.657 | 1.069 | 1.069 | 12.4 |
 | output_stage | class_ab_p | o | 4 | sg13_hv_pmos | 1.981 | 1.036 | 1.755 | 15.3 |
 | output_stage | output_p | r | 1 | sg13_hv_pmos | 3.657 | 0.784 | 0.784 | 10.3 |
@@ -103,27 +108,36 @@ The follower at 1.65 V with its load, tt, 27 C, from `tclsh benches/operating_po
 
 ## Results on the schematic
 
-From `signoff run signoff/opamp.toml` at commit 455c8b4 on the netlisted schematic, on the development machine (eight cores, shared during that run with other simulations, so its time is not quoted). Every bench reaches its points in the same way (benches/nodeset.tcl). It takes an operating point at 0.3 V from the nodesets of tt, 27 C, then sweeps the input in 2 mV steps to the point at the run's own corner and temperature, and holds every net at the end as nodesets. Supply and swing figures are read from the last row of that sweep. The AC and noise figures come from the bench's own operating point at those nodesets, which must agree with the sweep within 10 mV on every block-level net. Every ngspice run is on one thread. At the eight conditions other than tt, 125 C, every figure below is, to the digits given in the table, the one printed by the run at e4ef617 and by the clean-clone CI run of 53268b4 on two cores. The clean-clone CI run of c1d844b on two cores printed every value of this run's table (values.csv) exactly. It took 46 min 5 s in all, of which `signoff run signoff/opamp.toml` took about 37 min: 29 min 9 s in the spec check and 7 min 31 s in the fault check, which plants `miller_cap_third` and runs the loop bench again at nine conditions.
+From `signoff run signoff/opamp.toml` at commit 533922f on the netlisted schematic, on the development machine (eight cores, shared during that run with other simulations, so its time is not quoted). Every bench that needs an operating point reaches it in the same way (benches/nodeset.tcl). It takes an operating point at 0.3 V from the nodesets of tt, 27 C, then sweeps the input in 2 mV steps to the point at the run's own corner and temperature, and holds every net at the end as nodesets. Supply and swing figures are read from the rows of those sweeps, and the supply bench reads its six points from two sweeps, one down to 0.2 V and one up to 3.1 V, which pass every point on the way. The AC and noise figures come from the bench's own operating point at the held nodesets, which must agree with the sweep within 10 mV on every block-level net. The step bench starts from 0 V with every node discharged and needs no operating point. Every ngspice run is on one thread. The figures that the run at 455c8b4 also measured are the same to the digits given here, except the gain, which the folding-node clamps lower from 95.7 to 94.4 dB at ff, 125 C, 3.1 V, where each clamp leaks about 12 nA.
 
-At tt, 125 C, 1.65 V and 2.1 V, the bench's operating point did not converge with ngspice's default tolerances, although the sweep reaches both points (review J1). The loop bench therefore runs at a gmin of 1e-15 S, and the noise and PSRR benches at a reltol of 1e-4. Both are tighter than the defaults. They were found by trial on copies of the decks. The gmin setting converges the loop bench at all nine conditions and the reltol setting the noise and PSRR benches, while each set for the whole deck fails the other's bench at tt, 125 C (the PSRR bench at gmin 1e-15 S was not tried). At tt, 125 C the loop gives 98.3 dB or more (3.1 V), 2.48 MHz or more and 68.2 degrees or more (1.65 V), and the noise bench gives 35.7 nV/rtHz at 10 kHz.
+At tt, 125 C, 1.65 V and 2.1 V, the bench's operating point did not converge with ngspice's default tolerances, although the sweep reaches both points (review J1). The loop bench therefore runs at a gmin of 1e-15 S, and the noise and PSRR benches at a reltol of 1e-4. Both are tighter than the defaults. They were found by trial on copies of the decks. The gmin setting converges the loop bench at all nine conditions and the reltol setting the noise and PSRR benches, while each set for the whole deck fails the other's bench at tt, 125 C (the PSRR bench at gmin 1e-15 S was not tried). The loop and supply benches also allow 1000 Newton iterations for an operating point and 200 for a sweep point (itl1, itl2), and the supply bench takes the loop bench's gmin. With the clamps in, the operating points of the `miller_cap_third` fault failed at tt, 125 C and ff, -40 C and those of the `npn_vce_over` fault at ff, -40 C and ff, 27 C without them, which voids the fault's row instead of failing it. The supply figures are the same with and without these settings. The step bench's slow ramp runs at trtol=1 and reltol=1e-4, also found by trial (review J2).
 
 | row | limit | worst measured | where | conditions measured |
 |---|---|---|---|---|
-| `loop.gain_db` | min 85 | 95.7 dB | ff, 125 C, 3.1 V | 9 of 9 |
+| `loop.gain_db` | min 85 | 94.4 dB | ff, 125 C, 3.1 V | 9 of 9 |
 | `loop.ugf_mhz` | min 2 | 2.20 MHz | ss, 125 C, 1.65 V | 9 of 9 |
 | `loop.pm_deg` | min 55 | 62.5 deg | ff, -40 C, 0.3 V | 9 of 9 |
 | `supply.idd_ua` | max 150 | 148.7 uA | ff, 125 C | 9 of 9 |
 | `swing.voh_drop_mv` | max 200 | 19.6 mV | ss, 125 C | 9 of 9 |
 | `swing.vol_mv` | max 200 | 11.6 mV | ss, 125 C | 9 of 9 |
 | `noise.en_10k_nv` | max 40 | 37.6 nV/rtHz | ss, 125 C | 9 of 9 |
-| `noise.en_pp_uv` (stretch) | max 5 | 24.9 uVpp, missed | ss, 125 C | 9 of 9 |
+| `supply.vce_max_v` | max 1.5 | 0.770 V | ss, -40 C, PTAT core q1 | 9 of 9 |
+| `swing.vce_max_v` | max 1.5 | 0.770 V | ss, -40 C, PTAT core q1 | 9 of 9 |
+| `step.vce_max_v` | max 1.5 | 1.16 V | ss, 125 C, folding mirror on the fast ramp | 9 of 9 |
+| `step.startup_err_mv` (our own row) | max 10 | 0.0087 mV | ss, 125 C | 9 of 9 |
+| `step.slew_vus` (stretch) | min 1 | 1.10 V/us | ss, -40 C, rising step | 9 of 9 |
+| `noise.en_pp_uv` (stretch) | max 5 | 25.0 uVpp, missed | ss, 125 C | 9 of 9 |
 | `psrr.psrr_1k_db` (stretch) | min 80 | 73.1 dB, missed | ss, 125 C | 9 of 9 |
-| `cmrange.cmrr_min_db` (stretch) | min 75 | 90.3 dB | ff, 125 C | 7 of 9 |
-| `cmrange.gm_step_pct` (stretch) | max 15 | 76.2 %, missed (the figure is wrong, see below) | ss, -40 C | 7 of 9 |
+| `cmrange.cmrr_min_db` (stretch) | min 75 | see below | | 8 of 9 |
+| `cmrange.gm_step_pct` (stretch) | max 15 | missed (the figure is wrong, see below) | | 8 of 9 |
 
-The loop and supply benches take the worst of 0.2, 0.3, 1.65, 2.1, 3.0 and 3.1 V, because the swing rows promise an output from 0.2 V to 3.1 V (review J3). The gain is lowest at 3.1 V, where the PMOS output device sources the load's 72.5 uA with 0.2 V across it, and the crossing is lowest at 1.65 V, where only the PMOS pair is active. With the NMOS output device at L = 2 um (plan change D9) the margin at 0.3 V is 62.5 degrees or more. The supply current has 1.3 uA left at ff, 125 C before the trim DAC and its TRIM inputs are drawn, which is finding H1. `miller_cap_third`, the Miller capacitor array cut to a third, is planted by the run's fault check and caught on `spec:pm/schematic`, at 16.5 to 28.9 degrees over the nine conditions.
+The loop and supply benches take the worst of 0.2, 0.3, 1.65, 2.1, 3.0 and 3.1 V, because the swing rows promise an output from 0.2 V to 3.1 V (review J3). The gain is lowest at 3.1 V, where the PMOS output device sources the load's 72.5 uA with 0.2 V across it, and the crossing is lowest at 1.65 V, where only the PMOS pair is active. With the NMOS output device at L = 2 um (plan change D9) the margin at 0.3 V is 62.5 degrees or more. The supply current has 1.3 uA left at ff, 125 C before the trim DAC and its TRIM inputs are drawn, which is finding H1.
 
-The cmrange bench gives no figure at tt, -40 C and tt, 125 C in this run, because an operating point on its way fails. Neither of the two tighter tolerances converges both conditions there, so it runs at ngspice's defaults (review J1). The gm step is still taken from the loop crossing, which follows the split Miller capacitance and the output stage rather than gm1 (review G4).
+The Vce at rest and at the rails is set by the PTAT core's diode-connected q1, whose Vce is its Vbe. The folding mirror sits at 0.44 to 0.45 V at tt, 27 C and 1.65 V. Over the transients the folding mirror is worst, on the 10 us ramp between 8.5 and 11.4 us at eight conditions and, at ss, -40 C, on the 10 ms ramp near 3.8 ms, where the start-up still relaxes at about 1.25 V of VDD (review J2). Both are held by the clamps. The 1 V steps slew at 1.10 to 2.71 V/us, slowest rising at ss, -40 C. The follower ends the slow ramp within 9 uV of 1.65 V at every condition, with the core's current within 0.01 % of its current at the end of the fast run.
+
+The run's fault check plants three deliberate bugs and each fails its row: `miller_cap_third` (the Miller capacitor array cut to a third) on `spec:pm/schematic`, `npn_vce_over` (the PTAT core's NMOS cascode gate tied to the top-source gate) on `spec:vce_rest/schematic`, and `ptat_startup_removed` (the start-up branch taken out) on `spec:startup/schematic`. The first is caught at 16.5 to 28.9 degrees. The second reaches 1.81 V at ff, -40 C, where the broken core draws 5.6 mA and its bias overruns the clamps. The third leaves the follower 182 to 314 mV off at eight conditions, and at tt, 125 C the core starts by itself.
+
+The cmrange bench gives no figure at tt, 125 C in this run, because an operating point on its way fails, and it runs at ngspice's defaults (review J1). At the eight conditions it measures, the least rejection is 81.2 dB (ff, 125 C), against 90.3 dB or more at the seven conditions of the run at 455c8b4. The folding-node clamps are the only change to the circuit between the two runs. Their leakage at 125 C follows the npn13G2 Vce, which moves as the tail passes from one pair to the other, so they are the likely cause, but it was not traced further. The stretch row still holds. The gm step is still taken from the loop crossing, which follows the split Miller capacitance and the output stage rather than gm1 (review G4).
 
 ## Checks of the benches
 
@@ -135,6 +149,10 @@ The supply bench prints, at each common-mode point, the current into VDD, the cu
 
 The noise density at 10 kHz is 30.4 nV/rtHz at tt, 27 C in the run at e4ef617, against 28.0 in the sizing, and 33.9 against 31.1 at ff, 125 C. The simulated figure is about 9 % higher, because the hand model adds only the pair, the npn13G2 mirror and the top sources, and leaves out the NMOS and PMOS cascodes, the tail and the class-AB stage, which the noise analysis includes.
 
+`check/vce.tcl` reads the netlist of each run, finds every npn13G2 (137 of them, on four pairs of collector and emitter nets) and takes the largest Vce over every row of the `vce_*.raw` files the bench wrote. In the step run at tt, 27 C of the run at 533922f it names qb_1 of the folding mirror, 1.07455 V at 10.014 us on the fast ramp. Read by hand from vce_fast.raw, v(x1.fr) is 1.074593 V and v(x1.xfolded_cascode.eb) 0.000044 V at that row, 1.07455 V apart, and an awk pass over both files gives the same largest value, with 0.961 V on the other side (FL to EA) and 0.664 V on the PTAT core's q8.
+
+The step bench takes the slew rate between 20 % and 80 % of each 1 V step. The tail of 14 uA at tt, 27 C charging the 6.6 pF of Miller capacitance gives 2.1 V/us by hand, and the run gives 1.58 V/us rising and 1.77 V/us falling there. The gates of the output devices add to what the tail must charge, which accounts for most of the difference.
+
 ## Where the schematic and the sizing disagree by more than 20 %
 
 | figure | sizing (doc/sizing.md) | schematic | why |
@@ -145,4 +163,4 @@ The noise density at 10 kHz is 30.4 nV/rtHz at tt, 27 C in the run at e4ef617, a
 
 ## What is not built yet
 
-The trim DAC and its TRIM input stage, the calibration bench, the Vce post script and the step bench with the power-up ramps come with the next issues, and the layout after them. Each of those rows is on `signoff/pending` with its reason.
+The trim DAC and its TRIM input stage and the calibration bench come with the next issues, and the layout after them. Each of those rows is on `signoff/pending` with its reason.

@@ -16,11 +16,11 @@ The plan of record is the architecture document and its design review. The chang
 
 ## Amplifier benches
 
-These rules come from the second review of the plan. The benches are not built yet, so each rule stands here and in the reason of its pending row until the bench exists.
+These rules come from the second review of the plan. A1 and A2 are built in the step bench (benches/step.sch). A3 and A4 wait for the trim DAC and the CMRR bench, so each stands here and in the reason of its pending row until that bench exists.
 
 | # | change | reason |
 |---|---|---|
-| A1 | The step bench also ramps VDD from 0 V with every node discharged, once fast (10 us) and once slow (10 ms), at all nine conditions. A worst-case leakage sink is placed on the PTAT core's collapse node during the ramps. Start-up is judged on the slow ramp by the core current at its end as well as by the follower settling, and the bench fails on either. Its Vce figure includes the ramps. A fault `ptat_startup_removed` takes the start-up branch out and must fail `spec:vce_steps`. | The PTAT core has a stable zero-current state, and an operating point can land on the live solution even when the start-up branch is too weak. The tail can also charge the folding nodes before the npn13G2 mirror has base drive (second review, case 1). A fast ramp alone starts even a core with no start-up branch (review finding C1). |
+| A1 | The step bench also ramps VDD from 0 V with every node discharged, once fast (10 us) and once slow (10 ms), at all nine conditions. A worst-case leakage sink is placed on the PTAT core's collapse node during the ramps. Start-up is judged on the slow ramp by the core current at its end as well as by the follower settling, and the bench fails on either. Its Vce figure includes the ramps. A fault `ptat_startup_removed` takes the start-up branch out and must fail the start-up row of our configuration (`spec:startup/schematic`, the follower's error at the end of the slow ramp), since a dead core shows in the output and not in any Vce. | The PTAT core has a stable zero-current state, and an operating point can land on the live solution even when the start-up branch is too weak. The tail can also charge the folding nodes before the npn13G2 mirror has base drive (second review, case 1). A fast ramp alone starts even a core with no start-up branch (review finding C1). |
 | A2 | The step bench includes 0.3 V to 3.0 V steps with 10 ns edges in both directions, through the pair handover, and reports the worst Vce over them. A folding-node clamp is added if a step passes 1.5 V. | The PMOS pair's common source must discharge through one folding node on a falling full-range step, which a 1 V step around mid-supply never shows (second review, case 2). |
 | A3 | Every bench drives TRIM highs at 1.08 V, the lowest level of the 1.2 V supply (1.2 V less 10 %), and lows at 0 V. The supply current is the worst over codes 0, 32 and 63. The trim inputs get a level-sensing input stage, which is in the block table and the current budget. One case of the supply bench drives TRIM at 3.3 V to show that the inputs tolerate it. | A DAC whose inputs only read 3.3 V logic passes every row when the bench drives TRIM to VDD, and an input stage skewed to read 1.2 V draws static current at code 63 (second review, case 3). |
 | A4 | The CMRR bench runs 40 fixed-seed mismatch samples. Each is trimmed with the binary search of the PMOS trim at 1.65 V and, where the NMOS pair has a trim of its own, with a second search at 3.0 V in the same run. A second search that ends at code 0 or 63 fails the sample. The bench then sweeps the common mode through the handover. The figure is defined once in the bench, with its sweep points, and the datasheet quotes that definition. Where the NMOS pair's own offset still breaks 75 dB, the row stays printed as unmet under the pending rules. | The single trim nulls the PMOS pair only, and a nominal bench has no offset step between the pairs to see (second review, case 4). At 1.65 V the NMOS pair carries no tail, so a second trim searched there never moves (review finding C2), and the same offset step reads 83 dB or 54 dB depending on the sweep points (C3). |
@@ -54,4 +54,4 @@ These changes came from bringing up the amplifier at transistor level, on the sc
 | D7 | The npn13G2 netlists switch self-heating off (`selft=0`), and every bench starts its operating point from the nodesets in benches/nodeset.inc, with `rshunt=1e12`. | With self-heating on, the operating point of the whole amplifier failed to converge at -40 C and 125 C (the kit's thermal limiting function receives NaN). Each unit dissipates under 1 uW, a few mK. The nodesets come from continuation runs at tt, in temperature and common mode (benches/nodeset.tcl). The extracted netlist will not carry `selft=0`, which the layout issue must take up. |
 | D8 | The flat reference is a Vbe over rppd current through a follower gated by the PTAT core's NMOS gate, plus a PTAT part from the NMOS reference, summed in a PMOS diode. | The follower's source sits near the npn13G2 base, so no amplifier is needed. It runs at a quarter of the core device's current, so its source sits about 40 mV above Vbe, which the PTAT part absorbs. |
 | D9 | The NMOS output device and its cascode-gate replica (`ncas_replica`) go from L = 4 um to L = 2 um, and the sizing's floor on the folding npn13G2 Vce at rest goes from 0.3 V to 0.25 V. The nulling resistors follow from the sizing's own rule, which still puts the zero on the output pole at rest, and come out 20 % smaller (43.37 um segments instead of 53.76 um), because gm2 at rest rises from 0.742 to 0.920 mS. | Review G2. At 0.3 V common mode the NMOS output device carries the load current, gm2 rises, the output pole moves above the nulling zero, and the loop crosses at 4 to 4.6 MHz. There the pole of the nulling resistor with the large L = 4 um output gate took the margin down to 47.8 degrees (ff, -40 C). A study on the signoff loop decks with edited cell netlists gave 62.9 degrees at worst with this change, with the crossing at 1.65 V unchanged (2.54 MHz at ss, 27 C). The folding nodes sit about 80 mV lower, so the simulated npn13G2 Vce at rest falls from 0.306 V to 0.277 V at ff, 125 C, and the hand model gives 0.255 V. Its Vbc stays under 0.25 V forward, where the base-collector junction carries nothing that matters. Less degeneration or an L between 2 and 4 um did not close the margin (the tables hold only 2 and 4 um). |
-| D10 | Each folding node gets a clamp: an sg13_hv_pmos of 4/1 um (`fold_clamp`) with its source and n-well on the folding node, its gate on that side's npn13G2 emitter and its drain on VSS. Its Vsg is the npn13G2 Vce, and it sinks 20 uA at a Vce of 1.14 V (ff, 125 C) to 1.28 V (ss, -40 C). At rest that is 0.28 to 0.46 V, below its threshold, and it leaks about 12 nA a side at ff, 125 C. | On a 10 us VDD ramp the pair's tail comes up several microseconds before the top sources, whose 3,200 um2 of gate the 1 uA top reference must pull down against the ramp. The NMOS pair takes the tail through the handover switch and pulls TA and TB to ground, the cascodes and the base-current helper lose their current, the npn13G2 mirror has no base drive, and the PMOS pair charges both folding nodes to the common source. Without clamps an npn13G2 reached 2.2 to 2.8 V of Vce for about 4 us at tt 27 C, tt 125 C and ff 125 C (hand decks of the step bench on the schematic at 4369529). With them the worst over the ramp and the 0.3 V to 3.0 V steps was 1.12 V at the same conditions and ss -40 C. |
+| D10 | Each folding node gets a clamp: an sg13_hv_pmos of 4/1 um (`fold_clamp`) with its source and n-well on the folding node, its gate on that side's npn13G2 emitter and its drain on VSS. Its Vsg is the npn13G2 Vce, and it sinks 20 uA at a Vce of 1.14 V (ff, 125 C) to 1.28 V (ss, -40 C). At rest that is 0.27 to 0.63 V over the common-mode points, below its threshold. It leaks about 12 nA a side at ff, 125 C and 1.65 V and up to 66 nA at 3.1 V, where the NMOS pair has the tail and the npn13G2 current halves. That leakage costs 1.2 to 1.9 dB of gain at 3.0 and 3.1 V when hot, and its mismatch shifts the offset by about 5 uV a sigma at ff, 125 C and 1.65 V, which the trim at 27 C does not see (review of D10, K1 and K3). | On a 10 us VDD ramp the pair's tail comes up several microseconds before the top sources, whose 3,200 um2 of gate the 1 uA top reference must pull down against the ramp. The NMOS pair takes the tail through the handover switch and pulls TA and TB to ground, the cascodes and the base-current helper lose their current, the npn13G2 mirror has no base drive, and the PMOS pair charges both folding nodes to the common source. Without clamps an npn13G2 reached 2.2 to 2.8 V of Vce for about 4 us at all nine conditions, and 3.0 V on a 1 us ramp at 125 C (hand decks of the step bench on the schematic, and the review of D10). With them the step bench gives 1.16 V at worst over both ramps and all its steps (ss, 125 C, in the run at 533922f). |
