@@ -623,3 +623,9 @@ A reviewer who had no part in the change was given the specification, the plan c
      - low
      - A first patch tied the folding cascodes' gate to the helper's drain and took the clamps out. It reached 1.57 and 1.62 V at tt and ss, -40 C, but its operating points failed at two other conditions in each of two runs, which leaves the row without a verdict rather than failed. The fault now ties the gate of the PTAT core's NMOS cascodes to the top-source gate PT, with the clamps in place. The core leaves its normal state when cold, its bias overruns the clamps, and the folding mirror sits at 1.81 V at rest at ff, -40 C, while every condition converges.
      - Fault ``npn_vce_over`` against ``spec:vce_rest/schematic``: 1.81 V at ff, -40 C and 1.29 to 1.49 V at the other eight conditions in a ``signoff sim`` of the supply bench on the patched schematic. The final run is named in doc/opamp.md.
+   * - K6
+     - The clamps broke the loop bench's second simulation
+     - Found by the clean-clone CI run of 8a81cea, not by the review. ``benches/loop_check.tcl`` runs the follower open loop with a 1 GH feedback inductor and a servoed second copy. With the clamps it lands on a dead operating point, -152 dB at 10 Hz and no crossing, also with gmin=1e-15, while the Middlebrook probe gives 108.48 dB, 2.72 MHz and -110.44 degrees.
+     - high
+     - Not done yet. The cause is not found.
+     - ``make bench-checks`` fails until it is mended.
