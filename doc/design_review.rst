@@ -627,5 +627,5 @@ A reviewer who had no part in the change was given the specification, the plan c
      - The clamps broke the loop bench's second simulation
      - Found by the clean-clone CI run of 8a81cea, not by the review. ``benches/loop_check.tcl`` runs the follower open loop with a 1 GH feedback inductor and a servoed second copy. With the clamps it lands on a dead operating point, -152 dB at 10 Hz and no crossing, also with gmin=1e-15, while the Middlebrook probe gives 108.48 dB, 2.72 MHz and -110.44 degrees.
      - high
-     - Not done yet. In that deck Newton's method from the nodesets and both gmin steppings fail, and source stepping ends at OUT 3.29 V with INN at 0.01 V across the 1 GH inductor (an op of the deck at 9e525d8), which is no DC solution of the circuit. The next step is to find which held net the clamps' new internal nodes leave without a nodeset in the second copy.
+     - Not done yet. In that deck Newton's method from the nodesets and both gmin steppings fail, and source stepping ends at OUT 3.29 V with INN at 0.01 V across the 1 GH inductor (an op of the deck at 9e525d8), which is no DC solution of the circuit. The next step is to check whether the nodesets moved to the second copy still cover every net it has since the clamps.
      - ``make bench-checks`` fails until it is mended.
