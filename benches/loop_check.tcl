@@ -95,10 +95,13 @@ proc run {netlist work} {
     # open loop: 1 GH from OUT to INN closes the loop at DC only, and 1 F drives
     # INN. A second amplifier, held at the same operating point by a DC-only
     # servo on its INP, puts its INN on OUT as the follower's own INN would.
+    # Since the folding-node clamps, Newton's method only converges here when
+    # the nets around the two inductors start at 1.65 V too (review K6).
     set open [list "* open-loop gain with DC feedback through an inductor" {*}$header \
         "vinp INP 0 1.65" "X1 VDD 0 INP INN OUT 0 0 0 0 0 TRIM5 opamp" "lfeedback OUT INN 1g" "cdrive INN DRIVE 1" \
         "vdrive DRIVE 0 dc 0 ac 1" \
         ".include [second_copy $root $work]" ".nodeset v(out2)=1.65" \
+        ".nodeset v(inn)=1.65 v(inp2)=1.65 v(servo)=1.65" \
         "X2 VDD 0 INP2 OUT OUT2 0 0 0 0 0 TRIM5 opamp" "rl2 OUT2 mid 20k" "cl2 OUT2 0 50p" \
         "lservo OUT2 SERVO 1g" "cservo SERVO 0 1" "eservo INP2 0 vol='3.3 - v(SERVO)'" \
         ".control" "ac dec 20 1 100meg" "let t = -v(out)/v(inn)" {*}[measures] \

@@ -625,7 +625,7 @@ A reviewer who had no part in the change was given the specification, the plan c
      - Fault ``npn_vce_over`` against ``spec:vce_rest/schematic``: 1.81 V at ff, -40 C and 1.29 to 1.49 V at the other eight conditions in a ``signoff sim`` of the supply bench on the patched schematic. The final run is named in doc/opamp.md.
    * - K6
      - The clamps broke the loop bench's second simulation
-     - Found by the clean-clone CI run of 8a81cea, not by the review. ``benches/loop_check.tcl`` runs the follower open loop with a 1 GH feedback inductor and a servoed second copy. With the clamps it lands on a dead operating point, -152 dB at 10 Hz and no crossing, also with gmin=1e-15, while the Middlebrook probe gives 108.48 dB, 2.72 MHz and -110.44 degrees.
+     - Found by the clean-clone CI run of 8a81cea, not by the review. ``benches/loop_check.tcl`` runs the follower open loop with a 1 GH feedback inductor and a servoed second copy. With the clamps, Newton's method from the nodesets and both gmin steppings failed, and source stepping ended at OUT 3.29 V with INN at 0.01 V across the inductor (-152 dB at 10 Hz, no crossing), which is no DC solution. The follower alone in the same deck converged at once.
      - high
-     - Not done yet. In that deck Newton's method from the nodesets and both gmin steppings fail, and source stepping ends at OUT 3.29 V with INN at 0.01 V across the 1 GH inductor (an op of the deck at 9e525d8), which is no DC solution of the circuit. The next step is to check whether the nodesets moved to the second copy still cover every net it has since the clamps.
-     - ``make bench-checks`` fails until it is mended.
+     - The open-loop deck also starts INN, INP2 and SERVO at 1.65 V, the nets around the two inductors that the benches' nodesets do not hold.
+     - ``make bench-checks`` at the commit that adds the nodesets: 108.48 dB, 2.719 MHz and -110.44 degrees in both runs. Not yet run by a clean-clone CI.

@@ -139,11 +139,11 @@ The run's fault check plants three deliberate bugs and each fails its row: `mill
 
 The cmrange bench gives no figure at tt, 125 C in this run, because an operating point on its way fails, and it runs at ngspice's defaults (review J1). At the eight conditions it measures, the least rejection is 81.2 dB (ff, 125 C), against 90.3 dB or more at the seven conditions of the run at 455c8b4. The folding-node clamps are the only change to the circuit between the two runs. Their leakage at 125 C follows the npn13G2 Vce, which moves as the tail passes from one pair to the other, so they are the likely cause, but it was not traced further. The stretch row still holds. The gm step is still taken from the loop crossing, which follows the split Miller capacitance and the output stage rather than gm1 (review G4).
 
-The clean-clone CI run of 8a81cea on two cores did not pass. Its sign-off stages gave SIGNOFF PASS for the primitives and SIGNOFF OPEN for the amplifier, with all three faults caught, but `make bench-checks` then failed (see below), and the run took 78 min 20 s, over the 60-minute budget. The spec check took 2253 s and the fault check 1981 s. Most of the growth is the loop bench's itl1=1000 and itl2=200. On a copy of its tt, 125 C deck the run took 519 s with both, 374 s with itl1 alone and 130 s with neither, with the same 68.16 degrees, and with itl1=300 alone it took 179 s. itl1=300 converged the `miller_cap_third` deck at ff, -40 C (16.5 degrees) but not at tt, 125 C, so the setting that keeps every fault run converged and the budget are not yet reconciled.
+The clean-clone CI run of 8a81cea on two cores did not pass. Its sign-off stages gave SIGNOFF PASS for the primitives and SIGNOFF OPEN for the amplifier, with all three faults caught, but `make bench-checks` then failed (review K6, mended since), and the run took 78 min 20 s, over the 60-minute budget. The spec check took 2253 s and the fault check 1981 s. Most of the growth is the loop bench's itl1=1000 and itl2=200. On a copy of its tt, 125 C deck the run took 519 s with both, 374 s with itl1 alone and 130 s with neither, with the same 68.16 degrees, and with itl1=300 alone it took 179 s. itl1=300 converged the `miller_cap_third` deck at ff, -40 C (16.5 degrees) but not at tt, 125 C, so the setting that keeps every fault run converged and the budget are not yet reconciled.
 
 ## Checks of the benches
 
-The loop bench's probe is Middlebrook's double injection between OUT and INN, on one copy of the amplifier: an AC run with the voltage source injecting, then one with the current source injecting at the same operating point. Its sign convention was checked on a toy loop with a known gain (a 1000 V/V source behind 10 kOhm into 1 nF, with 10 kOhm and 1 pF on the probed input), where the formula agrees with the exact loop gain to 1e-13 in relative terms and a current probe of the wrong sign is off by a factor of about 1000 (`tests/loop_probe.test`). `make bench-checks` then runs `benches/loop_check.tcl`, which compares the probe at tt, 27 C and 1.65 V with an open-loop run in which 1 GH closes the loop at DC and 1 F drives INN, and a second amplifier held at the same point by a DC-only servo puts its INN on OUT as the follower's own INN would. At e4ef617 both give 108.41 dB at 10 Hz, a crossing of 2.72 MHz and -110.44 degrees there, the same as with the two-copy probe at 46ea63d. The servoed run needs `itl1=1000` to converge. Since the folding-node clamps (8a81cea) the open-loop run lands on a dead operating point (-152 dB at 10 Hz, no crossing), also with gmin=1e-15, while the probe still gives 108.48 dB, 2.72 MHz and -110.44 degrees, so `make bench-checks` fails. The cause is not found yet.
+The loop bench's probe is Middlebrook's double injection between OUT and INN, on one copy of the amplifier: an AC run with the voltage source injecting, then one with the current source injecting at the same operating point. Its sign convention was checked on a toy loop with a known gain (a 1000 V/V source behind 10 kOhm into 1 nF, with 10 kOhm and 1 pF on the probed input), where the formula agrees with the exact loop gain to 1e-13 in relative terms and a current probe of the wrong sign is off by a factor of about 1000 (`tests/loop_probe.test`). `make bench-checks` then runs `benches/loop_check.tcl`, which compares the probe at tt, 27 C and 1.65 V with an open-loop run in which 1 GH closes the loop at DC and 1 F drives INN, and a second amplifier held at the same point by a DC-only servo puts its INN on OUT as the follower's own INN would. At e4ef617 both give 108.41 dB at 10 Hz, a crossing of 2.72 MHz and -110.44 degrees there, the same as with the two-copy probe at 46ea63d. The servoed run needs `itl1=1000` to converge. Since the folding-node clamps the open-loop run needs INN, INP2 and SERVO started at 1.65 V as well (review K6). With them both runs give 108.48 dB, 2.719 MHz and -110.44 degrees (`make bench-checks` on the working tree after ca10084).
 
 The worst-value picks of the loop, supply and cmrange benches (the least gain, crossing and margin, the greatest supply current, the least and greatest crossing and the least rejection) are taken from their reference decks and run in ngspice with unequal values in both orders by `tests/worst_pick.test`, which also shows that a point whose figure is missing fails at the bench's echo of it: an ngspice `if` reads a missing vector as false without an error.
 
