@@ -143,7 +143,7 @@ The clean-clone CI run of 8a81cea on two cores did not pass. Its sign-off stages
 
 ## Checks of the benches
 
-The loop bench's probe is Middlebrook's double injection between OUT and INN, on one copy of the amplifier: an AC run with the voltage source injecting, then one with the current source injecting at the same operating point. Its sign convention was checked on a toy loop with a known gain (a 1000 V/V source behind 10 kOhm into 1 nF, with 10 kOhm and 1 pF on the probed input), where the formula agrees with the exact loop gain to 1e-13 in relative terms and a current probe of the wrong sign is off by a factor of about 1000 (`tests/loop_probe.test`). `make bench-checks` then runs `benches/loop_check.tcl`, which compares the probe at tt, 27 C and 1.65 V with an open-loop run in which 1 GH closes the loop at DC and 1 F drives INN, and a second amplifier held at the same point by a DC-only servo puts its INN on OUT as the follower's own INN would. At e4ef617 both give 108.41 dB at 10 Hz, a crossing of 2.72 MHz and -110.44 degrees there, the same as with the two-copy probe at 46ea63d. The servoed run needs `itl1=1000` to converge. Since the folding-node clamps the open-loop run needs INN, INP2 and SERVO started at 1.65 V as well (review K6). With them both runs give 108.48 dB, 2.719 MHz and -110.44 degrees (`make bench-checks` on the working tree after ca10084).
+The loop bench's probe is Middlebrook's double injection between OUT and INN, on one copy of the amplifier: an AC run with the voltage source injecting, then one with the current source injecting at the same operating point. Its sign convention was checked on a toy loop with a known gain (a 1000 V/V source behind 10 kOhm into 1 nF, with 10 kOhm and 1 pF on the probed input), where the formula agrees with the exact loop gain to 1e-13 in relative terms and a current probe of the wrong sign is off by a factor of about 1000 (`tests/loop_probe.test`). `make bench-checks` then runs `benches/loop_check.tcl`, which compares the probe at tt, 27 C and 1.65 V with an open-loop run in which 1 GH closes the loop at DC and 1 F drives INN, and a second amplifier held at the same point by a DC-only servo puts its INN on OUT as the follower's own INN would. At e4ef617 both give 108.41 dB at 10 Hz, a crossing of 2.72 MHz and -110.44 degrees there, the same as with the two-copy probe at 46ea63d. The servoed run needs `itl1=1000` to converge. Since the folding-node clamps the open-loop run needs INN, INP2 and SERVO started at 1.65 V as well (review K6). With them both runs give 108.48 dB, 2.719 MHz and -110.44 degrees (`make bench-checks` at 014b982).
 
 The worst-value picks of the loop, supply and cmrange benches (the least gain, crossing and margin, the greatest supply current, the least and greatest crossing and the least rejection) are taken from their reference decks and run in ngspice with unequal values in both orders by `tests/worst_pick.test`, which also shows that a point whose figure is missing fails at the bench's echo of it: an ngspice `if` reads a missing vector as false without an error.
 
