@@ -98,6 +98,7 @@ proc read_deck {path {kind -netlist}} {
         incr number
         set where "[file tail $path]:$number"
         set card [string trim $line]
+        set words [regexp -all -inline {\S+} $card]
         switch -- $state {
             control {
                 dict lappend deck control $line
@@ -105,7 +106,7 @@ proc read_deck {path {kind -netlist}} {
                 continue
             }
             block {
-                if {[string tolower [lindex [regexp -all -inline {\S+} $card] 0]] eq ".ends"} { set state top }
+                if {[string tolower [lindex $words 0]] eq ".ends"} { set state top }
                 continue
             }
         }
@@ -129,7 +130,7 @@ proc read_deck {path {kind -netlist}} {
             error "$where: continuation lines are not read: '$card'"
         }
 
-        set keyword [string tolower [lindex [regexp -all -inline {\S+} $card] 0]]
+        set keyword [string tolower [lindex $words 0]]
         switch -- $keyword {
             .control {
                 set state control
@@ -137,7 +138,7 @@ proc read_deck {path {kind -netlist}} {
             }
             .subckt {
                 set state block
-                dict lappend deck blocks [lindex [regexp -all -inline {\S+} $card] 1]
+                dict lappend deck blocks [lindex $words 1]
             }
             .end {
                 dict set deck end 1
