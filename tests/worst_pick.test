@@ -117,6 +117,43 @@ foreach {bench measured kept way} $wanted {
     } -returnCodes error -match glob -result "*&$measured: no such variable*"
 }
 
+# The step bench's start-up check, from its reference deck: a follower that
+# settled on a core more than 2 % off the fast run's current voids the run,
+# and a follower that did not settle is left to the start-up row
+proc startup_check {} {
+    set lines [deck_lines step]
+    set first [lsearch -exact $lines "if startup_err_mv < 10"]
+    if {$first < 0} {
+        error "worst_pick: step.sp has no start-up check"
+    }
+    set depth 0
+    for {set last $first} {$last < [llength $lines]} {incr last} {
+        set line [lindex $lines $last]
+        if {[string match "if *" $line]} { incr depth }
+        if {$line eq "end"} { incr depth -1 }
+        if {$depth == 0} break
+    }
+    return [lrange $lines $first $last]
+}
+
+proc startup_run {name error percent} {
+    set deck [list "* start-up check" "v1 a 0 1" "r1 a 0 1k" ".control" "op" "let startup_err_mv = $error" \
+        "let startup_core_pct = $percent" {*}[startup_check] "echo startup check done" ".endc" ".end"]
+    ngspice::run $::scratch $name [join $deck \n]
+}
+
+foreach {name error percent} {core-high 0.01 102.1 core-low 0.01 97.9} {
+    test startup-$name "the step bench voids a settled follower whose core is $percent % of the fast run's" -body {
+        startup_run startup-$name $error $percent
+    } -returnCodes error -match glob -result "*startup_core_is_off*"
+}
+
+foreach {name error percent} {core-just-high 0.01 101.9 core-just-low 0.01 98.1 dead 10.1 0} {
+    test startup-$name "the step bench keeps a run with the follower at $error mV and the core at $percent %" -body {
+        regexp {startup check done} [startup_run startup-$name $error $percent]
+    } -result 1
+}
+
 test pick-garbled {a deck whose pick is not followed by its let fails to read} -body {
     set path [file join $::scratch garbled.sp]
     set out [open $path w]
