@@ -64,12 +64,21 @@ BLOCKS := $(patsubst schematic/%.sch,build/schematic/%.spice,$(wildcard schemati
 BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))
 SCHEMATIC_SOURCES := schematic/netlist.tcl $(wildcard schematic/*.sch schematic/*.sym schematic/*/*.sch schematic/*/*.sym)
 
-schematic: $(BLOCKS) $(BENCHES) build/schematic/opamp_full.spice build/benches/nodeset.inc
+schematic: $(BLOCKS) $(BENCHES) build/schematic/opamp_full.spice build/schematic/opamp_prims.spice build/benches/nodeset.inc
 
-# the benches' nodesets and continuation fragments, from the netlist as built, so a
+# the benches' nodesets and continuation fragments, from the netlists as built, so a
 # fault's patched netlist gets its own
-build/benches/nodeset.inc: build/schematic/opamp_full.spice benches/nodeset.tcl tech/ngspice.tcl
-	tclsh benches/nodeset.tcl -netlist $< -out $@ -work build/nodeset
+build/benches/nodeset.inc: build/schematic/opamp_full.spice build/schematic/opamp_prims.spice benches/nodeset.tcl tech/ngspice.tcl
+	tclsh benches/nodeset.tcl -netlist $< -prims build/schematic/opamp_prims.spice -out $@ -work build/nodeset
+
+# The amplifier assembled from its primitives as signoff extracts them, with a
+# probe at the base-current helper's gate, for the benches that hold it beside
+# the schematic
+build/schematic/opamp_prims.spice: build/schematic/opamp_full.spice schematic/assemble.tcl
+	@mkdir -p build/extracted
+	@cells=$$(awk 'tolower($$1) == ".subckt" && $$2 ~ /^opamp_/ { print $$2 }' $<); \
+	signoff extract signoff/primitives.toml $$cells > build/extract.log 2>&1 || { tail -n 20 build/extract.log; exit 1; }
+	tclsh schematic/assemble.tcl -netlist $< -cells build/extracted -suffix _prims -probe -out $@
 
 build/schematic/%.spice: schematic/%.sch $(SCHEMATIC_SOURCES)
 	tclsh schematic/netlist.tcl -subckt $< $@

@@ -74,3 +74,7 @@ C {devices/lab_pin.sym} 320 410 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l52 sig_type=std_logic lab=EB}
 C {devices/lab_pin.sym} 480 410 0 1 {name=l53 sig_type=std_logic lab=FR}
 C {devices/lab_pin.sym} 480 430 0 1 {name=l54 sig_type=std_logic lab=FR}
+T {helper capacitor} 600 80 0 0 0.3 0.3 {}
+C {primitives/opamp_helper_cap.sym} 700 150 0 0 {name=Xhelper_cap}
+C {devices/lab_pin.sym} 620 150 0 0 {name=l55 sig_type=std_logic lab=ML}
+C {devices/lab_pin.sym} 780 150 0 1 {name=l56 sig_type=std_logic lab=QB}

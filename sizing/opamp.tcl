@@ -620,6 +620,14 @@ proc sizing::size {references} {
         B {name QB collector CB base B emitter EB}}]
     dict set sizes npn_degeneration [sizing::rppd_entry $re_width [expr {$vre / $bottom / $sheet}] 2]
     dict set sizes helper [sizing::device_entry n [sizing::width_for sg13_hv_nmos 1 0.8 0.5 1e-6 12] 1 1]
+    # Capacitor across the helper, from its gate (ML) to its source (QB). The
+    # helper loop, from ML through the helper, the mirror's bases and QA's
+    # collector back up the NMOS cascode to ML, crosses near 30 MHz, where the
+    # pole of the 128 bases on the 1 uA follower left it 2 degrees or less once
+    # the primitives' wiring was extracted. Above that pole the capacitor carries
+    # ML to QB itself. Four units were the least that kept 45 degrees in the
+    # probe runs on the extracted primitives.
+    dict set sizes helper_cap [sizing::cmim_entry $mim_unit_um {4}]
     # Folding-node clamps, one a side, each in its own well on the folding node
     # with its gate on the emitter. Each sinks the tail once the npn13G2 Vce
     # passes about 1.3 V (ss, -40 C), as after a fast VDD ramp, when the pair's
