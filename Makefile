@@ -105,6 +105,8 @@ build/schematic/opamp_full.spice: build/schematic/opamp.spice $(wildcard build/c
 	  cat $<; \
 	  for path in $$cells; do echo; cat $$path; done; } > $@.tmp && mv $@.tmp $@
 
-# second simulation of the loop bench's figures on the schematic netlist
+# second simulations: the loop bench's figures on the schematic netlist, and the
+# helper loop's margin broken at the mirror's base node on the extracted primitives
 bench-checks: schematic
 	tclsh benches/loop_check.tcl
+	tclsh benches/helper_check.tcl

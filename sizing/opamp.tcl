@@ -625,8 +625,9 @@ proc sizing::size {references} {
     # collector back up the NMOS cascode to ML, crosses near 30 MHz, where the
     # pole of the 128 bases on the 1 uA follower left it 2 degrees or less once
     # the primitives' wiring was extracted. Above that pole the capacitor carries
-    # ML to QB itself. Four units were the least that kept 45 degrees in the
-    # probe runs on the extracted primitives.
+    # ML to QB itself. On the extracted primitives an ideal 0.3 pF left the loop
+    # 40 degrees and 0.5 pF 50 degrees at ss, -40 C, 2.9 V, so four units
+    # (about 0.6 pF) are drawn.
     dict set sizes helper_cap [sizing::cmim_entry $mim_unit_um {4}]
     # Folding-node clamps, one a side, each in its own well on the folding node
     # with its gate on the emitter. Each sinks the tail once the npn13G2 Vce
