@@ -83,7 +83,7 @@ build/schematic/opamp_prims.spice: build/schematic/opamp_full.spice schematic/as
 build/schematic/%.spice: schematic/%.sch $(SCHEMATIC_SOURCES)
 	tclsh schematic/netlist.tcl -subckt $< $@
 
-build/benches/%.spice: benches/%.sch $(SCHEMATIC_SOURCES)
+build/benches/%.spice: benches/%.sch $(SCHEMATIC_SOURCES) $(wildcard benches/*.sym)
 	tclsh schematic/netlist.tcl $< $@
 
 # amplifier netlist for the sign-off, opamp.spice followed by every primitive cell it calls.

@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases benches]
-set benches {loop supply swing noise psrr cmrange step}
+set benches {loop supply swing noise psrr cmrange step stable}
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] benches_test_[pid]]
 file delete -force $scratch
 file mkdir $scratch
