@@ -20,6 +20,10 @@ set wanted {
     cmrange cross low least
     cmrange cross high greatest
     cmrange low cmrr least
+    stable schematic_mv pp_schematic_mv greatest
+    stable prims_mv pp_prims_mv greatest
+    stable schematic_mv pp_mv greatest
+    stable prims_mv pp_mv greatest
 }
 
 # The trimmed lines of a reference deck (tests/benches.test holds each to its schematic)
@@ -70,7 +74,7 @@ proc pick_run {name measured operator kept start values} {
 }
 
 foreach {bench measured kept way} $wanted {
-    test pick-$bench-$kept "$bench keeps the $way $measured in $kept, in either order" -body {
+    test pick-$bench-$measured-$kept "$bench keeps the $way $measured in $kept, in either order" -body {
         set pick [lsearch -inline -index 2 [lsearch -all -inline -index 0 [picks $bench] $measured] $kept]
         if {$pick eq ""} {
             error "worst_pick: $bench.sp has no pick of $measured into $kept"
@@ -83,8 +87,8 @@ foreach {bench measured kept way} $wanted {
 }
 
 test pick-count {the decks pick nothing besides the table above} -body {
-    list [llength [picks loop]] [llength [picks supply]] [llength [picks cmrange]]
-} -result {3 1 3}
+    list [llength [picks loop]] [llength [picks supply]] [llength [picks cmrange]] [llength [picks stable]]
+} -result {3 1 3 4}
 
 test pick-wrong-way {a pick turned round keeps its start where the least is wanted} -body {
     format %g [pick_run wrong g10 > gain 1000 {95 105 99}]
@@ -103,7 +107,7 @@ proc echo_line {bench measured} {
 # without an error, so a point whose figure is missing must be caught by the
 # bench's echo of it, whose error voids the run
 foreach {bench measured kept way} $wanted {
-    test pick-missing-$bench-$kept "$bench fails at a point whose $measured is missing" -body {
+    test pick-missing-$bench-$measured-$kept "$bench fails at a point whose $measured is missing" -body {
         set echo [echo_line $bench $measured]
         set others {}
         foreach name [regexp -all -inline {\$&(\w+)} $echo] {
@@ -153,6 +157,31 @@ foreach {name error percent} {core-just-high 0.01 101.9 core-just-low 0.01 98.1 
         regexp {startup check done} [startup_run startup-$name $error $percent]
     } -result 1
 }
+
+# The stable bench's guard against a transient that stopped short, after
+# which meas reads zero from the windows past its end without an error
+proc end_check {} {
+    set lines [deck_lines stable]
+    set first [lsearch -exact $lines "if end_time < 150u"]
+    if {$first < 0 || [lindex $lines $first+3] ne "end"} {
+        error "worst_pick: stable.sp has no end-time check"
+    }
+    return [lrange $lines $first $first+3]
+}
+
+proc end_run {name end_time} {
+    set deck [list "* end-time check" "v1 a 0 1" "r1 a 0 1k" ".control" "op" "let end_time = $end_time" \
+        {*}[end_check] "echo end check done" ".endc" ".end"]
+    ngspice::run $::scratch $name [join $deck \n]
+}
+
+test stable-short {the stable bench voids a transient that ended at 149.99 us} -body {
+    end_run stable-short 149.99u
+} -returnCodes error -match glob -result "*transient_ended_early*"
+
+test stable-full {the stable bench keeps a transient that reached 150 us} -body {
+    regexp {end check done} [end_run stable-full 150u]
+} -result 1
 
 test pick-garbled {a deck whose pick is not followed by its let fails to read} -body {
     set path [file join $::scratch garbled.sp]
