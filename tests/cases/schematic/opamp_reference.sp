@@ -58,6 +58,7 @@ Xnpn_degeneration EA VSS EB VSS VSS         opamp_npn_degeneration [R1A R1B R2A 
 Xhelper           BHD ML QB VSS             opamp_helper           [D G S B]
 Xclamp_a          VSS EA FL FL              opamp_fold_clamp       [D G S B]
 Xclamp_b          VSS EB FR FR              opamp_fold_clamp       [D G S B]
+Xhelper_cap       ML QB                     opamp_helper_cap       [TA BOT]
 
 * ---------------- output_stage: ports VDD VSS BP BN RP RN OUT
 Xclass_ab_p  RP BN R1 BP VDD                opamp_class_ab_p [DR DO SR SO B]
