@@ -155,6 +155,42 @@ The noise density at 10 kHz is 30.4 nV/rtHz at tt, 27 C in the run at e4ef617, a
 
 The step bench takes the slew rate between 20 % and 80 % of each 1 V step. The tail of 14 uA at tt, 27 C charging the 6.6 pF of Miller capacitance gives 2.1 V/us by hand, and the run gives 1.58 V/us rising and 1.77 V/us falling there. The gates of the output devices add to what the tail must charge, which accounts for most of the difference.
 
+## Stability of the base-current helper loop
+
+The helper follower drives the npn13G2 mirror's bases from ML and closes a local loop through the mirror and QB. With the primitives' extracted parasitics in, that loop had almost no phase margin, so the follower built from the extracted netlists rang at 10 to 30 MHz (a few mV peak to peak on OUT with 2.1 to 2.9 V in, at most conditions). The schematic netlist did not show it. The helper capacitor (Xhelper_cap, four cap_cmim units from the helper's gate ML to its source QB) mends it.
+
+The stable bench (benches/stable.sch) drives two followers from one input. X1 is the schematic that signoff supplies, and X2 is `opamp_prims`, the amplifier that `schematic/assemble.tcl` builds from the primitives' extracted netlists (build/schematic/opamp_prims.spice, placed with benches/opamp_prims.sym). Each has 20 kOhm to VDD/2 and 50 pF. The run starts from an operating point at 0.3 V and holds the input for 30 us at each of 0.3 V, VDD/2, 2.1 V, 2.5 V and VDD - 0.3 V. The bench prints the peak to peak of each output over the last 10 us of every level, and our own row `stable` takes the greatest of them, which must be 0.1 mV or less. The row is on signoff/pending until the amplifier's layout is drawn.
+
+The largest transient step is 10 ns. On a follower that rang, a 1 mV kick read 4.93 mV peak to peak at a 1 ns step, 5.06 mV at 5 ns and 4.6 mV at 10 ns, so 10 ns still shows a ring far above the limit.
+
+From `signoff sim signoff/opamp.toml stable --corner C --schematic` at commit 169a4d0 (greatest peak to peak over the five levels, in mV). The runs shared the machine with other simulations and ran at most two ngspice processes at once.
+
+| corner | temperature | schematic (X1) | primitives (X2) | wall time of the run |
+|---|---|---|---|---|
+| tt | -40 C | 2.9e-6 | 1.8e-6 | 555 s for the three temperatures, two at once |
+| tt | 27 C | 3.4e-6 | 3.1e-6 | |
+| tt | 125 C | 3.3e-6 | 3.1e-5 | |
+| ss | -40 C | 4.3e-6 | 3.1e-6 | 726 s for the three temperatures, one at a time |
+| ss | 27 C | 1.5e-6 | 1.2e-6 | |
+| ss | 125 C | 1.3e-5 | 1.3e-4 | |
+| ff | -40 C | 2.3e-6 | 2.4e-6 | 698 s for the three temperatures, one at a time |
+| ff | 27 C | 3.3e-6 | 1.3e-5 | |
+| ff | 125 C | 3.4e-6 | 2.1e-5 | |
+
+Both followers settle to nanovolts, about a thousandth of the limit or less. The largest figures are those of the amplifier from the primitives at VDD/2 (126 nV at ss, 125 C). VDD/2 is the level after the largest step (1.35 V), and the cause was not traced further.
+
+Without the helper capacitor (its instance taken out of schematic/folded_cascode.sch in a scratch copy, rebuilt with `make cells schematic`), the bench at tt, 27 C gives the following, and the row fails at 6.0 mV. That run took 451 s.
+
+| input (V) | schematic (mV) | primitives (mV) |
+|---|---|---|
+| 0.3 | 3.8e-8 | 3.6e-8 |
+| 1.65 | 3.3e-6 | 4.0e-6 |
+| 2.1 | 2.2e-6 | 3.00 |
+| 2.5 | 2.9e-6 | 4.68 |
+| 3.0 | 3.5e-6 | 6.00 |
+
+With the capacitor in place, the same condition gives 3.4e-6 mV or less on both followers at every level.
+
 ## Where the schematic and the sizing disagree by more than 20 %
 
 | figure | sizing (doc/sizing.md) | schematic | why |
