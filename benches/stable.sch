@@ -98,9 +98,9 @@ value="
 set num_threads=1
 * no transient fallback for the operating point: its 10 us result is not settled
 optran 1 1 1 0 0 0
-* The largest step is tstep, 10 ns. A ring that reads 4.93 mV pp at a 1 ns step
-* still reads 4.6 mV at 10 ns, far above the limit.
-tran 10n 150u
+* The largest step is tstep, 20 ns. Without the helper capacitor, the ring at
+* 3.0 V reads 6.00 mV pp at a 10 ns step and still 5.13 mV at 20 ns.
+tran 20n 150u
 let end_time = time[length(time)-1]
 * meas reads zero without an error from a window past the data, so a short run is voided
 if end_time < 150u
