@@ -82,36 +82,58 @@ setplot const
 let gain = 1000
 let ugf = 1e12
 let pm = 1000
+set wr_vecnames
+set wr_singlescale
 foreach cm 0.2 0.3 1.65 2.1 3.0 3.1
 .include $ROOT/build/benches/settle_point.inc
   op
 .include $ROOT/build/benches/settle_check.inc
+  * the held point for benches/helper_probe.tcl
+  wrdata hold_$cm all
   * voltage injection
-  ac dec 10 1 100meg
+  ac dec 20 1 1g
   let tv = -v(out)/v(fb)
   set voltage_plot = $curplot
   * current injection at the same operating point: minus the current into OUT over the current into INN
   alter vinj acmag=0
   alter iinj acmag=1
-  ac dec 10 1 100meg
+  ac dec 20 1 1g
   let ti = -i(vinj)/i(vy)
   let tv = \{$voltage_plot\}.tv
   let t = (tv*ti - 1)/(tv + ti + 2)
   let mag = db(t)
   let phase = 180/pi*cph(t)
   meas ac g10 find mag at=10
-  meas ac cross when mag=0
-  meas ac phase_cross find phase at=cross
-  let margin = 180 + phase_cross
-  echo \\"point $cm V: gain $&g10 dB, crossing $&cross Hz, margin $&margin deg\\"
+  * every downward 0 dB crossing, interpolated in log frequency, with its margin wrapped into (-180, 180]
+  let count = 0
+  let k = 1
+  while k < length(mag)
+    if mag[k-1] > 0 & mag[k] <= 0
+      let share = mag[k-1]/(mag[k-1] - mag[k])
+      let crossing = real(frequency[k-1])*(real(frequency[k])/real(frequency[k-1]))^share
+      let margin = 180 + phase[k-1] + share*(phase[k] - phase[k-1])
+      let margin = margin - 360*ceil((margin - 180)/360)
+      let count = count + 1
+      if count = 1
+        let cross = crossing
+      end
+      echo \\"point $cm V: crossing $&count at $&crossing Hz, margin $&margin deg\\"
+      if margin < pm
+        let pm = margin
+      end
+    end
+    let k = k + 1
+  end
+  if count = 0
+    echo \\"point $cm V: the loop gain never falls through 0 dB\\"
+    let loop_void = loop_run_is_void
+  end
+  echo \\"point $cm V: gain $&g10 dB, $&count crossings, the first at $&cross Hz\\"
   if g10 < gain
     let gain = g10
   end
   if cross < ugf
     let ugf = cross
-  end
-  if margin < pm
-    let pm = margin
   end
 end
 let gain_db = gain

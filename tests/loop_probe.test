@@ -31,7 +31,7 @@ proc probe_lines {} {
 # probed input, probed with the bench's own lines. flip turns the current
 # ratio round, as a probe wired the wrong way would.
 proc toy_error {name {flip 0}} {
-    set probe [lmap line [probe_lines] {string map {"ac dec 10 1 100meg" "ac dec 10 1 1meg"} $line}]
+    set probe [lmap line [probe_lines] {string map {"ac dec 20 1 1g" "ac dec 20 1 1meg"} $line}]
     if {$flip} {
         set probe [lmap line $probe {string map {"let ti = -i(vinj)" "let ti = i(vinj)"} $line}]
     }
