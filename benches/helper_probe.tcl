@@ -127,7 +127,10 @@ proc helper_probe::deck {header prims schematic hold starts point} {
         lappend lines ".include $schematic"
         lappend copies x1 opamp_probe out
     }
-    lappend lines ".option rshunt=1e12 gmin=1e-15 itl1=1000" \
+    # The loop bench's gmin, but not its itl1=1000. Where Newton's method fails
+    # from the holds (tt, 125 C), the op of every analysis then reaches gmin
+    # stepping after 100 iterations instead of 1000, about five times sooner.
+    lappend lines ".option rshunt=1e12 gmin=1e-15" \
         "vdd VDD 0 {vdd}" "vinp INP 0 $point" "vtrim TRIM5 0 1.08" "vmid mid 0 1.65"
     foreach {copy cell out} $copies {
         lappend lines "[string toupper $copy] VDD 0 INP $out $out 0 0 0 0 0 TRIM5 $cell" \
@@ -287,9 +290,13 @@ proc helper_probe::point {work header prims schematic hold starts point} {
 proc helper_probe::main {arguments} {
     set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
     set root [pwd]
+    set view 0
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         switch -- $option {
+            -schematic {
+                set view 1
+            }
             -dir - -root {
                 if {![llength $arguments]} {
                     fail "$option needs a folder"
@@ -322,17 +329,18 @@ proc helper_probe::main {arguments} {
     file delete -force $work
     file mkdir $work
 
-    # The schematic copy comes from the cells signoff supplied. A netlist without
-    # the blocks (a layout's) has no helper to probe, so that copy is left out.
-    set cells [file join $folder cells.spice]
+    # The schematic copy (-schematic) comes from the cells signoff supplied. It
+    # triples the time of a point at tt, 125 C, so the sign-off runs without it.
     set schematic ""
-    if {[regexp -line {^\.subckt\s+folded_cascode\s} [slurp $cells]]} {
+    if {$view} {
+        set cells [file join $folder cells.spice]
+        if {![regexp -line {^\.subckt\s+folded_cascode\s} [slurp $cells]]} {
+            fail "$cells defines no folded_cascode, so there is no schematic to probe"
+        }
         set schematic [file join $work opamp_probe.spice]
         if {[catch {ondril::assemble::write $cells "" _probe 1 $schematic} message]} {
             fail "the schematic copy: $message"
         }
-    } else {
-        puts "helper: cells.spice defines no folded_cascode, so only the primitives are probed"
     }
 
     set least [dict create]

@@ -40,9 +40,9 @@ proc toy_run {name points {edit {}}} {
     return [list $run $project]
 }
 
-proc probe {run project} {
+proc probe {run project {view -schematic}} {
     set script [file join $::root benches helper_probe.tcl]
-    if {[catch {exec [info nameofexecutable] $script -dir $run -root $project 2>@1} out]} {
+    if {[catch {exec [info nameofexecutable] $script -dir $run -root $project {*}$view 2>@1} out]} {
         regsub {\n?child process exited abnormally$} $out {} out
         error $out
     }
@@ -76,6 +76,10 @@ foreach {name points} {up {0.3 1.65 3.0} down {3.0 1.65 0.3}} {
             [near [dict get $figures helper_pm_schematic_deg] $least 0.5]
     } -result {1 1 1}
 }
+
+test primitives-only {without -schematic only the primitives are probed} -body {
+    lsort [dict keys [probe {*}[toy_run primitives-only {0.3}] {}]]
+} -result {helper_pm_deg helper_ugf_mhz}
 
 test hold-missing {a point without its hold file fails} -body {
     lassign [toy_run missing {0.3 1.65}] run project

@@ -23,7 +23,7 @@ proc scan_lines {} {
     return [lrange $lines $first $last+1]
 }
 
-# The toy loop: an integrator crossing near f1, a pole at 100 MHz, a
+# The toy loop: an integrator of unity gain at f1, a pole at 100 MHz, a
 # resonance at 30 MHz that lifts the gain above 0 dB again, and a delay tau.
 # It crosses 0 dB three times, twice downward.
 proc toy_lines {f1 tau} {
