@@ -157,9 +157,9 @@ proc helper_probe::deck {header prims schematic hold starts point} {
     # the two injections at the same operating point, as in the loop bench
     set nets [lmap {copy cell out} $copies {set copy}]
     lappend lines ".control" "set num_threads=1" "optran 1 1 1 0 0 0" "op" \
-        "* a failed op leaves a plot without vectors, where if takes the expression as false" \
+        "* a failed op leaves a plot without vectors, where if takes the expression as false, and every ac would try the op again" \
         "if length(v(x2.$probe.ml)) = 1" "else" "echo \"helper: the operating point did not converge\"" \
-        "let helper_void = helper_run_is_void" "end" "set wr_vecnames" "set wr_singlescale" "wrdata op.data all"
+        "quit 1" "end" "set wr_vecnames" "set wr_singlescale" "wrdata op.data all"
     foreach copy $nets {
         lappend lines "alter v.$copy.$probe.vhinj acmag=1"
     }
