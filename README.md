@@ -52,10 +52,12 @@ Everything is written under `build/`. Only a last line of `SIGNOFF PASS` from `s
 | `check/vce.tcl` | the largest npn13G2 collector-emitter voltage of a bench run, read from the deck's netlist and the `vce_*.raw` files the supply, swing and step benches write, a post script of `signoff` |
 | `schematic/symbols.tcl` | one xschem symbol for every `opamp_` cell, typed from the `.subckt` line of its netlist in `build/cells` (`-check` only compares, and `make symbols-check` fails while they differ) |
 | `schematic/netlist.tcl` | netlists a schematic with the kit's xschemrc and `schematic/` on the library path, as a subcircuit (`-subckt`, for `schematic/*.sch`) or as a testbench deck (`benches/*.sch`), and fails on a missing symbol or schematic |
+| `schematic/assemble.tcl` | the amplifier assembled from the primitives' extracted netlists (`build/schematic/opamp_prims.spice`), every subcircuit suffixed, with a double-injection probe at the base-current helper's gate (`-probe`). With `-cells ""` each primitive keeps its own body, which gives a probe copy of the schematic |
 | `schematic/primitives/` | the symbols of `schematic/symbols.tcl` (generated, committed), each a type=primitive subcircuit call whose body is the generator's netlist |
 | `schematic/*.sch` | the amplifier (`opamp.sch`) and its four blocks, drawn on the primitive symbols, with their block symbols |
 | `benches/` | the amplifier's testbenches (loop, supply, swing, noise, psrr, cmrange, step) drawn in xschem around `opamp.sym`, which `make schematic` netlists to the decks in `build/benches/` that `signoff/opamp.toml` runs. `make schematic` also runs `nodeset.tcl`, which writes the starting voltages and the continuation fragments that every bench includes (`build/benches/nodeset.inc`, `settle_point.inc`, `settle_check.inc`) from the netlist as built |
 | `signoff/` | configurations, the locked limits files and `pending`. `crossings.toml` adds the corners run outside CI (doc/crossings.md) |
 | `tests/` | tcltest files, `cases/` (inputs we write), `faults/` (deliberate-bug patches), `misses` (failing cases that stay in) |
+| `benches/helper_probe.tcl` | the phase margin of the base-current helper's loop at every point that the loop bench held, on the primitives' extracted netlists (with `-schematic` also on the schematic), a post script of `signoff` |
 | `benches/operating_point.tcl`, `benches/loop_check.tcl` | the operating point of every transistor group for `doc/opamp.md`, and the loop bench's figures against an open-loop run with inductor feedback (`make bench-checks`) |
 | `doc/` | the amplifier (`opamp.md`), the sizing predictions, the plan changes and the design review table |

@@ -145,6 +145,23 @@ The clean-clone CI run of 8a81cea on two cores did not pass. Its sign-off stages
 
 The loop bench's probe is Middlebrook's double injection between OUT and INN, on one copy of the amplifier: an AC run with the voltage source injecting, then one with the current source injecting at the same operating point. Its sign convention was checked on a toy loop with a known gain (a 1000 V/V source behind 10 kOhm into 1 nF, with 10 kOhm and 1 pF on the probed input), where the formula agrees with the exact loop gain to 1e-13 in relative terms and a current probe of the wrong sign is off by a factor of about 1000 (`tests/loop_probe.test`). `make bench-checks` then runs `benches/loop_check.tcl`, which compares the probe at tt, 27 C and 1.65 V with an open-loop run in which 1 GH closes the loop at DC and 1 F drives INN, and a second amplifier held at the same point by a DC-only servo puts its INN on OUT as the follower's own INN would. At e4ef617 both give 108.41 dB at 10 Hz, a crossing of 2.72 MHz and -110.44 degrees there, the same as with the two-copy probe at 46ea63d. The servoed run needs `itl1=1000` to converge. Since the folding-node clamps the open-loop run needs INN, INP2 and SERVO started at 1.65 V as well (review K6). With them both runs give 108.48 dB, 2.719 MHz and -110.44 degrees (`make bench-checks` at 014b982).
 
+The loop bench sweeps from 1 Hz to 1 GHz at 20 points a decade and reads the margin at every downward 0 dB crossing, not only at the first, so a loop whose gain comes back above 0 dB at a resonance is judged at its later crossings too. Each crossing is interpolated in log frequency between the two points around it, the unwrapped phase is interpolated at the same place, and the margin is then wrapped into (-180, 180] degrees. `pm_deg` is the least margin over every crossing and point, and `ugf_mhz` the least first crossing. A point whose gain never falls through 0 dB voids the run. `tests/loop_crossings.test` runs the scan's lines from the reference deck on toy loops with a resonance at 30 MHz, which cross 0 dB three times, and checks each margin against the formula within 1 degree. With 16 ns of delay the second crossing's margin is -215 degrees before wrapping and 145 degrees after it, so the least margin is the first one (138 degrees), and with 5 ns the second one is least (-60 degrees).
+
+The base-current helper closes a second loop inside the amplifier, from ML through the helper's gate and its source QB to the 128 npn13G2 bases, and back through the mirror's collector FL and the NMOS cascode to ML. A deck cannot break that loop inside the `opamp` that signoff supplies, so the loop bench writes its operating point at each point (`hold_<cm>`, every vector by name) and `benches/helper_probe.tcl` runs after it as a post script. For each point it builds a deck from the run's own header (models, seed, temperature and vdd) with X2, the `opamp_prims` of `build/schematic/opamp_prims.spice`, as a follower loaded as in the bench. X2 starts from the held voltages of the nets it shares with the schematic and from `nodeset_prims.inc` inside the primitives. One operating point and the two AC runs of the double injection at the helper's gate follow, with the main probe's formula and sign (ML is the driven side, HG the input side), and the crossings are read as in the loop bench. The script prints every crossing, the block-level nets' largest distance from the bench's operating point, `helper_pm_deg` and `helper_ugf_mhz`. With `-schematic` it also probes X1, a copy of the schematic that `schematic/assemble.tcl -cells ""` makes from the run's `cells.spice`, started from every held net, and prints `helper_pm_schematic_deg`. That copy must land within 10 mV of the bench's point on every block-level net. The script fails when a hold file is missing or cannot be read, when an operating point fails, or when a loop never falls through 0 dB. `tests/helper_probe.test` runs it on a toy amplifier whose helper loop is (1.5 + cm)/(1 + s/p)^3.
+
+`signoff sim signoff/opamp.toml loop --corner tt --schematic` at 2e5d678 gave the figures below. Every point has exactly one downward crossing up to 1 GHz, in the main loop and in the helper's. At 125 C and 2.1 V the bench's own operating point failed (source stepping failed after the sweep had reached the point), which voided that run, so its post script did not run. The same deck cut to the 2.1 V point alone fails in the same way. The figures of the helper at 125 C are from the post script run by hand on the run's holds without the 2.1 V point. It gave 0.2 and 0.3 V, and then its own operating point failed at 1.65 V, with and without itl1=1000.
+
+| point | main loop, -40 C | main loop, 27 C | main loop, 125 C | helper, -40 C | helper, 27 C | helper, 125 C |
+|---|---|---|---|---|---|---|
+| 0.2 V | 5.19 MHz, 64.8 deg | 4.38 MHz, 70.5 deg | 3.20 MHz, 76.5 deg | 26.6 MHz, 64.3 deg | 26.8 MHz, 64.1 deg | 26.0 MHz, 63.6 deg |
+| 0.3 V | 5.41 MHz, 62.4 deg | 4.78 MHz, 66.2 deg | 3.86 MHz, 69.5 deg | 26.4 MHz, 64.6 deg | 26.6 MHz, 64.4 deg | 25.8 MHz, 64.1 deg |
+| 1.65 V | 3.20 MHz, 67.2 deg | 2.73 MHz, 68.9 deg | 2.49 MHz, 67.5 deg | 26.1 MHz, 60.7 deg | 27.2 MHz, 61.3 deg | op failed |
+| 2.1 V | 3.32 MHz, 78.2 deg | 3.26 MHz, 76.0 deg | op failed | 20.0 MHz, 55.5 deg | 20.2 MHz, 56.3 deg | |
+| 3.0 V | 4.48 MHz, 81.1 deg | 4.12 MHz, 80.2 deg | 3.43 MHz, 79.6 deg | 19.0 MHz, 54.8 deg | 19.4 MHz, 55.4 deg | |
+| 3.1 V | 4.04 MHz, 84.2 deg | 3.46 MHz, 84.9 deg | 2.57 MHz, 85.9 deg | 19.2 MHz, 54.8 deg | 19.7 MHz, 55.4 deg | |
+
+In an earlier run of the same bench, whose post script still probed the schematic copy by default and ran at itl1=1000, the helper's loop on the schematic crossed 3.5 to 5.3 MHz higher with 4.0 to 6.5 degrees more margin (60.8 degrees least at -40 C, 60.9 degrees at 27 C). At 27 C the schematic copy landed within 2.2e-8 V of the bench's operating point on every block-level net, and the primitives' copy within 1.8 mV. The helper's figures have no row in the specification yet and are printed only. The three decks ran side by side on cores 2 to 7 and took about 634 s (-40 C), 116 s (27 C) and 822 s (125 C, void). The post script took 18 s and 23 s, 3 to 4 s a point. At 125 C a point takes about 30 s for the primitives alone and 100 s with the schematic copy, because Newton's method fails from the holds there and the op of each of the three analyses goes through gmin stepping. With the loop bench's itl1=1000 the first operating point alone took 156 s with the schematic copy.
+
 The worst-value picks of the loop, supply and cmrange benches (the least gain, crossing and margin, the greatest supply current, the least and greatest crossing and the least rejection) are taken from their reference decks and run in ngspice with unequal values in both orders by `tests/worst_pick.test`, which also shows that a point whose figure is missing fails at the bench's echo of it: an ngspice `if` reads a missing vector as false without an error.
 
 The supply bench prints, at each common-mode point, the current into VDD, the current that OUT sources into the load and their difference, all from the last row of the continuation sweep. At tt, 27 C and 3.0 V in the run at e4ef617 it subtracts 67.50 uA, which is (3.0 - 1.65) V over 20 kOhm, from 174.19 uA, leaving 106.69 uA against 107.86 uA at 1.65 V. The 1.2 uA between them is the tail moving to the NMOS pair and the class-AB split moving with the load.
