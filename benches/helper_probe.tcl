@@ -127,10 +127,12 @@ proc helper_probe::deck {header prims schematic hold starts point} {
         lappend lines ".include $schematic"
         lappend copies x1 opamp_probe out
     }
-    # The loop bench's gmin, but not its itl1=1000. Where Newton's method fails
-    # from the holds (tt, 125 C), the op of every analysis then reaches gmin
-    # stepping after 100 iterations instead of 1000, about five times sooner.
-    lappend lines ".option rshunt=1e12 gmin=1e-15" \
+    # The loop bench's gmin, but not its itl1=1000, and 10 GOhm on every net in
+    # place of its 1 TOhm. At tt, 125 C, 1.65 V the op of the extracted copy
+    # did not converge from the holds with 1 TOhm, stuck at the internal node of
+    # one Miller cap_cmim unit, which hangs on 55 mOhm alone. The helper's loop
+    # crosses near 20 MHz, where 10 GOhm is nothing.
+    lappend lines ".option rshunt=1e11 gmin=1e-15" \
         "vdd VDD 0 {vdd}" "vinp INP 0 $point" "vtrim TRIM5 0 1.08" "vmid mid 0 1.65"
     foreach {copy cell out} $copies {
         lappend lines "[string toupper $copy] VDD 0 INP $out $out 0 0 0 0 0 TRIM5 $cell" \

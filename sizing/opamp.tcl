@@ -627,8 +627,11 @@ proc sizing::size {references} {
     # the primitives' wiring was extracted. Above that pole the capacitor carries
     # ML to QB itself. On the extracted primitives an ideal 0.3 pF left the loop
     # 40 degrees and 0.5 pF 50 degrees at ss, -40 C, 2.9 V, so four units
-    # (about 0.6 pF) are drawn.
-    dict set sizes helper_cap [sizing::cmim_entry $mim_unit_um {4}]
+    # (about 0.6 pF) are drawn. It is matched to nothing, so it has no dummy
+    # ring, and each cap_cmim's internal node hangs on 55 mOhm: with the ring's
+    # twelve more of them the loop bench's operating point at tt, 125 C, 2.1 V
+    # no longer converged.
+    dict set sizes helper_cap [dict create generator cmim size $mim_unit_um units {4} dummies 0]
     # Folding-node clamps, one a side, each in its own well on the folding node
     # with its gate on the emitter. Each sinks the tail once the npn13G2 Vce
     # passes about 1.3 V (ss, -40 C), as after a fast VDD ramp, when the pair's

@@ -10,7 +10,7 @@ set ondril_sizes {
         B {name QB collector CB base B emitter EB}} ratio {} substrate SUB ring_width 0.34}
     npn_degeneration   {generator rppd w 4 l 35.2 segments 2 resistors 2 dummies 1 ring_width 0.34}
     helper             {generator device type n w 9.0 l 1 units 1 dummies 1 ring psub ring_width 0.34}
-    helper_cap         {generator cmim size 10 units 4 dummies 1}
+    helper_cap         {generator cmim size 10 units 4 dummies 0}
     fold_clamp         {generator device type p w 4.0 l 1 units 1 dummies 1 ring nwell ring_width 0.34}
     output_p           {generator mirror type p split gate w 9.0 l 1 ratio 8 dummies 1 ring nwell ring_width 0.34}
     class_ab_p         {generator mirror type p split source w 14.87 l 1 ratio 4 dummies 1 ring nwell ring_width 0.34}
