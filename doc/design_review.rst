@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is our own table of the faults found in the plan and in its changes, with the fix for each and the test or run that covers it. The first ten rows are the findings of the review of the architecture. The rows headed S are the cases of the second review of the plan, which was made by reading the plan and the specification. The rows headed B were found while the primitives were built. The rows headed C and D are the findings of the two reviews of our changes to the plan (plan_changes.md). The rows headed E are the findings of the review of the sizing and the primitives as built. The rows headed G and H come from the reviews of the amplifier as drawn and of plan change D9, the rows headed J from the review of the schematic and its benches, and the rows headed K from the review of plan change D10 (the folding-node clamps).
+This is our own table of the faults found in the plan and in its changes, with the fix for each and the test or run that covers it. The first ten rows are the findings of the review of the architecture. The rows headed S are the cases of the second review of the plan, which was made by reading the plan and the specification. The rows headed B were found while the primitives were built. The rows headed C and D are the findings of the two reviews of our changes to the plan (plan_changes.md). The rows headed E are the findings of the review of the sizing and the primitives as built. The rows headed G and H come from the reviews of the amplifier as drawn and of plan change D9, the rows headed J from the review of the schematic and its benches, the rows headed K from the review of plan change D10 (the folding-node clamps), and the rows headed M from the review of plan change D11 (the helper capacitor).
 
 A part that is not built yet is named in the last column, and its test has not run yet. Those items stay on ``signoff/pending`` until the part lands.
 
@@ -629,3 +629,61 @@ A reviewer who had no part in the change was given the specification, the plan c
      - high
      - The open-loop deck also starts INN, INP2 and SERVO at 1.65 V, the nets around the two inductors that the benches' nodesets do not hold.
      - ``make bench-checks`` at the commit that adds the nodesets: 108.48 dB, 2.719 MHz and -110.44 degrees in both runs. Not yet run by a clean-clone CI.
+
+Review of plan change D11
+-------------------------
+
+A reviewer who had no part in the change was given the specification, the plan changes and commit 40855dc. It ran its own probe decks on the schematic and on the assembly of extracted primitives, reached by DC sweeps from 0.3 V, at tt, 27 C, ff, -40 C and ss with wcs passives at 3.0 V and -40 C, and hold transients of the follower on the assembly at tt, 27 C and at that crossing. It found that the probe breaks the whole local loop (ML is left only on the two cascode drains and the probe's source, and no extracted coupling of ML reaches QB), that the loop needs the capacitor (16.3 degrees without it on the schematic at ff, -40 C, 0.3 V), and that every hold settles within 10 uV with no ring. It did not run the step bench, mismatch samples or the fault builds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 7 22 17
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - M0
+     - The helper's loop rang once the primitives were extracted
+     - 1.7 degrees at 31.2 MHz at tt, 27 C, 1.65 V, and a 4.8 mV ring at 2.5 V.
+     - high
+     - Plan change D11.
+     - Own row ``stable`` and the loop bench's ``helper_pm_deg``.
+   * - M1
+     - At 40855dc no bench held the follower at a fixed input, so neither netlist was held to the new row
+     - ``signoff/opamp.toml`` had no bench that used ``opamp_prims.spice`` or ``nodeset_prims.inc``.
+     - high
+     - The stable bench (benches/stable.sch) holds both followers at the five levels, and our own row ``stable`` takes their greatest peak to peak.
+     - Row ``stable`` at the nine conditions in the clean-clone CI run named in doc/opamp.md, and 6.00 mV at tt, 27 C with the capacitor taken out (doc/opamp.md).
+   * - M2
+     - The helper loop's margin was quoted above its worst
+     - On the assembly at ss with wcs passives, 3.0 V, -40 C the loop keeps 55.2 degrees at 2.1 V, 54.6 at 2.5 V and 54.2 at 2.7 V (16.4 to 17.0 MHz), below the 55 to 66 degrees first quoted.
+     - low
+     - No row holds this loop. The loop bench prints its least margin at every condition, and doc/opamp.md quotes the worst of the run it names.
+     - ``loop.helper_pm_deg`` in the clean-clone CI run named in doc/opamp.md.
+   * - M3
+     - The capacitor costs the main loop some margin where it is least
+     - At ff, -40 C, 0.3 V the schematic's margin falls from 62.6 to 60.2 degrees and the crossing rises from 5.448 to 5.564 MHz. The assembly gives 59.9 degrees.
+     - low
+     - Accepted, 5 degrees above the row. The loop bench now reads the margin at every crossing.
+     - ``spec:pm`` on the schematic in the clean-clone CI run named in doc/opamp.md.
+   * - M4
+     - The documents did not describe the change
+     - doc/plan_changes.md had no D11, and doc/opamp.md listed no ``helper_cap``.
+     - low
+     - Both now do.
+     - Reading of the documents.
+   * - M5
+     - The capacitor's dummy ring stopped an operating point
+     - Found by the loop bench after the review. With twelve dummy units, whose cap_cmim internal nodes each hang on 55 mOhm, the loop bench's op at tt, 125 C, 2.1 V failed from the held nodesets. Without the ring, or with the capacitor's body emptied, it converged.
+     - high
+     - The helper capacitor, matched to nothing, has no dummy ring.
+     - Loop bench at tt, 125 C in the clean-clone CI run named in doc/opamp.md.
+   * - M6
+     - The helper probe's operating point of the assembly failed at tt, 125 C
+     - At 1.65 V the op of the extracted copy stopped at the internal node of a Miller cap_cmim unit, with rshunt at 1 TOhm, gmin at 1e-15 S or the default, and with or without itl1=1000.
+     - medium
+     - The probe's deck puts 10 GOhm on every net. The loop bench itself keeps 1 TOhm, which lowered the gain at tt, 125 C, 2.1 V by 0.44 dB when tried there.
+     - ``loop.helper_pm_deg`` at tt, 125 C in the clean-clone CI run named in doc/opamp.md.

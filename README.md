@@ -7,7 +7,7 @@ Ondril is a library of matched-layout primitives drawn by Magic Tcl procedures o
 | command | what it does |
 |---|---|
 | `make` | draws every primitive sample cell and one cell for every sizes entry, with their netlists, flattens and extracts them, netlists the amplifier's schematic and testbenches, and runs `signoff run` on every configuration (`signoff/primitives.toml`, then `signoff/opamp.toml`) |
-| `make test` | runs our tcltest suite, regenerates the gm/ID tables and the sizes and fails where they differ from the committed ones, then runs the same build and sign-off, compares the committed symbols, runs the loop bench's second simulation and prints `signoff/pending` |
+| `make test` | runs our tcltest suite, regenerates the gm/ID tables and the sizes and fails where they differ from the committed ones, then runs the same build and sign-off, compares the committed symbols, runs the second simulations of the loop bench and of the helper loop, and prints `signoff/pending` |
 
 Everything is written under `build/`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every item that failed is on `signoff/pending`, the list of what is not met yet.
 
@@ -55,9 +55,10 @@ Everything is written under `build/`. Only a last line of `SIGNOFF PASS` from `s
 | `schematic/assemble.tcl` | the amplifier assembled from the primitives' extracted netlists (`build/schematic/opamp_prims.spice`, every subcircuit suffixed `_prims`), with a double-injection probe at the base-current helper's gate (`-probe`). The stable bench holds it beside the schematic through `benches/opamp_prims.sym`. With `-cells ""` each primitive keeps its own body, which gives a probe copy of the schematic |
 | `schematic/primitives/` | the symbols of `schematic/symbols.tcl` (generated, committed), each a type=primitive subcircuit call whose body is the generator's netlist |
 | `schematic/*.sch` | the amplifier (`opamp.sch`) and its four blocks, drawn on the primitive symbols, with their block symbols |
-| `benches/` | the amplifier's testbenches (loop, supply, swing, noise, psrr, cmrange, step, stable) drawn in xschem around `opamp.sym`, which `make schematic` netlists to the decks in `build/benches/` that `signoff/opamp.toml` runs. `make schematic` also runs `nodeset.tcl`, which writes the starting voltages and the continuation fragments that every bench includes (`build/benches/nodeset.inc`, `settle_point.inc`, `settle_check.inc`) from the netlist as built |
+| `benches/` | the amplifier's testbenches (loop, supply, swing, noise, psrr, cmrange, step, stable) drawn in xschem around `opamp.sym`, which `make schematic` netlists to the decks in `build/benches/` that `signoff/opamp.toml` runs. `make schematic` also runs `nodeset.tcl`, which writes the starting voltages and the continuation fragments that every bench includes (`build/benches/nodeset.inc`, `settle_point.inc`, `settle_check.inc`) from the netlist as built, and the starting voltages of the extracted copy (`nodeset_prims.inc`) |
 | `signoff/` | configurations, the locked limits files and `pending`. `crossings.toml` adds the corners run outside CI (doc/crossings.md) |
 | `tests/` | tcltest files, `cases/` (inputs we write), `faults/` (deliberate-bug patches), `misses` (failing cases that stay in) |
 | `benches/helper_probe.tcl` | the phase margin of the base-current helper's loop at every point that the loop bench held, on the primitives' extracted netlists (with `-schematic` also on the schematic), a post script of `signoff` |
 | `benches/operating_point.tcl`, `benches/loop_check.tcl` | the operating point of every transistor group for `doc/opamp.md`, and the loop bench's figures against an open-loop run with inductor feedback (`make bench-checks`) |
+| `benches/helper_check.tcl` | the helper loop's margin at tt, 27 C and 1.65 V on the extracted primitives, probed at the helper's gate and again with the loop broken at the mirror's base node (`make bench-checks`) |
 | `doc/` | the amplifier (`opamp.md`), the sizing predictions, the plan changes and the design review table |

@@ -135,6 +135,10 @@ The two stretch misses are the ones already seen at the locked conditions (24.9 
 
 ## Run times
 
+### Stable
+
+The stable bench came after the runs above. It was run once, at slow_cold_3v0, with `signoff sim signoff/crossings.toml stable --schematic --corner slow_cold_3v0 --at temp=-40` at commit 43ca79e in the development tree, in 153 s. The row `stable` (max 0.1 mV) is met: 1.0e-5 mV on the schematic and 3.0e-5 mV on the amplifier assembled from the extracted primitives, both greatest at VDD/2 (1.5 V). The other three crossings were not run with it.
+
 Wall time of each `signoff sim`, in seconds, with one run on the machine at a time while other simulations shared it.
 
 | bench | slow_cold_3v0 | fast_hot_3v0 | ss_bcs | ff_wcs |
