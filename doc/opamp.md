@@ -137,13 +137,13 @@ The loop and supply benches take the worst of 0.2, 0.3, 1.65, 2.1, 3.0 and 3.1 V
 
 The Vce at rest and at the rails is set by the PTAT core's diode-connected q1, whose Vce is its Vbe. The folding mirror sits at 0.44 to 0.45 V at tt, 27 C and 1.65 V. Over the transients the folding mirror is worst, at 1.10 to 1.18 V in the full-range steps and on the 10 us ramp, and both are held by the clamps. The 1 V steps slew at 1.10 to 2.72 V/us, slowest rising at ss, -40 C. The follower ends the slow ramp within 9 uV of 1.65 V at every condition, with the core's current within 0.01 % of its current at the end of the fast run.
 
-The run's fault check plants three deliberate bugs and each must fail its row: `miller_cap_third` (the Miller capacitor array cut to a third) on `spec:pm/schematic`, `npn_vce_over` (the PTAT core's NMOS cascode gate tied to the top-source gate) on `spec:vce_rest/schematic`, and `ptat_startup_removed` (the start-up branch taken out) on `spec:startup/schematic`.
+The run's fault check plants three deliberate bugs and each fails its row: `miller_cap_third` (the Miller capacitor array cut to a third) on `spec:pm/schematic` at 13.5 to 26.0 degrees, `npn_vce_over` (the PTAT core's NMOS cascode gate tied to the top-source gate) on `spec:vce_rest/schematic` at up to 1.92 V, and `ptat_startup_removed` (the start-up branch taken out) on `spec:startup/schematic`, with the follower 167 to 315 mV off at eight conditions (at the ninth the core starts by itself, 7.4 mV off). The fault stage took 1937 s and the spec stage 1548 s, on eight cores shared with other simulations, and the whole `.ci/run` 67 min.
 
 The cmrange bench gives no figure at tt, 125 C, because an operating point on its way fails, and it runs at ngspice's defaults (review J1). The gm step is still taken from the loop crossing, which follows the split Miller capacitance and the output stage rather than gm1 (review G4).
 
 ## Checks of the benches
 
-The loop bench's probe is Middlebrook's double injection between OUT and INN, on one copy of the amplifier: an AC run with the voltage source injecting, then one with the current source injecting at the same operating point. Its sign convention was checked on a toy loop with a known gain (a 1000 V/V source behind 10 kOhm into 1 nF, with 10 kOhm and 1 pF on the probed input), where the formula agrees with the exact loop gain to 1e-13 in relative terms and a current probe of the wrong sign is off by a factor of about 1000 (`tests/loop_probe.test`). `make bench-checks` then runs `benches/loop_check.tcl`, which compares the probe at tt, 27 C and 1.65 V with an open-loop run in which 1 GH closes the loop at DC and 1 F drives INN, and a second amplifier held at the same point by a DC-only servo puts its INN on OUT as the follower's own INN would. At e4ef617 both give 108.41 dB at 10 Hz, a crossing of 2.72 MHz and -110.44 degrees there, the same as with the two-copy probe at 46ea63d. The servoed run needs `itl1=1000` to converge. Since the folding-node clamps the open-loop run needs INN, INP2 and SERVO started at 1.65 V as well (review K6). With them both runs give 108.48 dB, 2.719 MHz and -110.44 degrees (`make bench-checks` at 014b982).
+The loop bench's probe is Middlebrook's double injection between OUT and INN, on one copy of the amplifier: an AC run with the voltage source injecting, then one with the current source injecting at the same operating point. Its sign convention was checked on a toy loop with a known gain (a 1000 V/V source behind 10 kOhm into 1 nF, with 10 kOhm and 1 pF on the probed input), where the formula agrees with the exact loop gain to 1e-13 in relative terms and a current probe of the wrong sign is off by a factor of about 1000 (`tests/loop_probe.test`). `make bench-checks` then runs `benches/loop_check.tcl`, which compares the probe at tt, 27 C and 1.65 V with an open-loop run in which 1 GH closes the loop at DC and 1 F drives INN, and a second amplifier held at the same point by a DC-only servo puts its INN on OUT as the follower's own INN would. At e4ef617 both give 108.41 dB at 10 Hz, a crossing of 2.72 MHz and -110.44 degrees there, the same as with the two-copy probe at 46ea63d. The servoed run needs `itl1=1000` to converge. Since the folding-node clamps the open-loop run needs INN, INP2 and SERVO started at 1.65 V as well (review K6). With them both runs give 108.48 dB, 2.719 MHz and -110.44 degrees (`make bench-checks` at 014b982), and with the helper capacitor 108.48 dB, 2.733 MHz and -111.12 degrees (the run at 43ca79e).
 
 The loop bench sweeps from 1 Hz to 1 GHz at 20 points a decade and reads the margin at every downward 0 dB crossing, not only at the first, so a loop whose gain comes back above 0 dB at a resonance is judged at its later crossings too. Each crossing is interpolated in log frequency between the two points around it, the unwrapped phase is interpolated at the same place, and the margin is then wrapped into (-180, 180] degrees. `pm_deg` is the least margin over every crossing and point, and `ugf_mhz` the least first crossing. A point whose gain never falls through 0 dB voids the run. `tests/loop_crossings.test` runs the scan's lines from the reference deck on toy loops with a resonance at 30 MHz, which cross 0 dB three times, and checks each margin against the formula within 1 degree. With 16 ns of delay the second crossing's margin is -215 degrees before wrapping and 145 degrees after it, so the least margin is the first one (138 degrees), and with 5 ns the second one is least (-60 degrees).
 
@@ -163,7 +163,7 @@ In the run at 43ca79e the helper's loop on the extracted primitives crosses once
 | ff, 27 C | 55.6 deg | 3.1 V | 23.9 MHz |
 | ff, 125 C | 56.1 deg | 3.1 V | 23.7 MHz |
 
-`make bench-checks` compares the probe at the helper's gate with the same loop broken at the mirror's base node instead, between the helper's source (with the capacitor's bottom plate) and QB, on the extracted primitives at tt, 27 C and 1.65 V (`benches/helper_check.tcl`). A loop's return ratio does not depend on where it is broken, and the two agree within 3 % of crossing and 2 degrees. At 43ca79e they give 27.22 MHz and 61.36 degrees at the gate and 27.44 MHz and 61.52 degrees at the base node. `tests/helper_check.test` holds the tolerances and the edit of the netlist.
+`make bench-checks` compares the probe at the helper's gate with the same loop broken at the mirror's base node instead, between the helper's source (with the capacitor's bottom plate) and QB, on the extracted primitives at tt, 27 C and 1.65 V (`benches/helper_check.tcl`). A loop's return ratio does not depend on where it is broken, and the two agree within 3 % of crossing and 2 degrees. In the run at 43ca79e they give 27.93 MHz and 61.32 degrees at the gate and 28.16 MHz and 61.45 degrees at the base node. `tests/helper_check.test` holds the tolerances and the edit of the netlist.
 
 The worst-value picks of the loop, supply and cmrange benches (the least gain, crossing and margin, the greatest supply current, the least and greatest crossing and the least rejection) are taken from their reference decks and run in ngspice with unequal values in both orders by `tests/worst_pick.test`, which also shows that a point whose figure is missing fails at the bench's echo of it: an ngspice `if` reads a missing vector as false without an error.
 

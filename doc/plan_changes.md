@@ -55,4 +55,4 @@ These changes came from bringing up the amplifier at transistor level, on the sc
 | D8 | The flat reference is a Vbe over rppd current through a follower gated by the PTAT core's NMOS gate, plus a PTAT part from the NMOS reference, summed in a PMOS diode. | The follower's source sits near the npn13G2 base, so no amplifier is needed. It runs at a quarter of the core device's current, so its source sits about 40 mV above Vbe, which the PTAT part absorbs. |
 | D9 | The NMOS output device and its cascode-gate replica (`ncas_replica`) go from L = 4 um to L = 2 um, and the sizing's floor on the folding npn13G2 Vce at rest goes from 0.3 V to 0.25 V. The nulling resistors follow from the sizing's own rule, which still puts the zero on the output pole at rest, and come out 20 % smaller (43.37 um segments instead of 53.76 um), because gm2 at rest rises from 0.742 to 0.920 mS. | Review G2. At 0.3 V common mode the NMOS output device carries the load current, gm2 rises, the output pole moves above the nulling zero, and the loop crosses at 4 to 4.6 MHz. There the pole of the nulling resistor with the large L = 4 um output gate took the margin down to 47.8 degrees (ff, -40 C). A study on the signoff loop decks with edited cell netlists gave 62.9 degrees at worst with this change, with the crossing at 1.65 V unchanged (2.54 MHz at ss, 27 C). The folding nodes sit about 80 mV lower, so the simulated npn13G2 Vce at rest falls from 0.306 V to 0.277 V at ff, 125 C, and the hand model gives 0.255 V. Its Vbc stays under 0.25 V forward, where the base-collector junction carries nothing that matters. Less degeneration or an L between 2 and 4 um did not close the margin (the tables hold only 2 and 4 um). |
 | D10 | Each folding node gets a clamp: an sg13_hv_pmos of 4/1 um (`fold_clamp`) with its source and n-well on the folding node, its gate on that side's npn13G2 emitter and its drain on VSS. Its Vsg is the npn13G2 Vce, and it sinks 20 uA at a Vce of 1.14 V (ff, 125 C) to 1.28 V (ss, -40 C). At rest that is 0.27 to 0.63 V over the common-mode points, below its threshold. It leaks about 12 nA a side at ff, 125 C and 1.65 V and up to 66 nA at 3.1 V, where the NMOS pair has the tail and the npn13G2 current halves. That leakage costs 1.2 to 1.9 dB of gain at 3.0 and 3.1 V when hot, and its mismatch shifts the offset by about 5 uV a sigma at ff, 125 C and 1.65 V, which the trim at 27 C does not see (review of D10, K1 and K3). | On a 10 us VDD ramp the pair's tail comes up several microseconds before the top sources, whose 3,200 um2 of gate the 1 uA top reference must pull down against the ramp. The NMOS pair takes the tail through the handover switch and pulls TA and TB to ground, the cascodes and the base-current helper lose their current, the npn13G2 mirror has no base drive, and the PMOS pair charges both folding nodes to the common source. Without clamps an npn13G2 reached 2.2 to 2.8 V of Vce for about 4 us at all nine conditions, and 3.0 V on a 1 us ramp at 125 C (hand decks of the step bench on the schematic, and the review of D10). With them the step bench gives 1.16 V at worst over both ramps and all its steps (ss, 125 C, in the run at 533922f). |
-| D11 | A capacitor of four 10 um cap_cmim units (`helper_cap`, about 0.6 pF) is placed across the base-current helper, with its top plate on the helper's gate ML and its bottom plate on the helper's source QB. It is matched to nothing and has no dummy ring. | The helper loop runs from ML through the helper follower into the 128 npn13G2 bases at QB, through QA's collector FL and back up the NMOS cascode to ML. It crossed near 30 MHz with 11 degrees of margin on the schematic and with 2 to 5 degrees, below zero at some points, on the primitives' extracted netlists, where the follower rang by a few millivolts at 10 to 30 MHz above the handover. The pole at QB, the bases' capacitance on a 1 uA follower, sat just under that crossing. Above the pole the capacitor carries ML to QB itself. More helper current would have moved the pole up, but the supply current has 1.3 uA left at ff, 125 C. With an ideal capacitor from the helper's gate to QB, 0.3 pF gave 40 degrees and 0.5 pF 50 degrees at ss, -40 C, 2.9 V on the extracted primitives, so four units were drawn. A ring of twelve dummy units stopped the loop bench's operating point at tt, 125 C, 2.1 V (review M5). |
+| D11 | A capacitor of four 10 um cap_cmim units (`helper_cap`, about 0.6 pF) is placed across the base-current helper, with its top plate on the helper's gate ML and its bottom plate on the helper's source QB. It is matched to nothing and has no dummy ring. | The helper loop runs from ML through the helper follower into the 128 npn13G2 bases at QB, through QA's collector FL and back up the NMOS cascode to ML. It crossed near 30 MHz with 11 degrees of margin on the schematic and with 2 to 5 degrees, below zero at some points, on the primitives' extracted netlists, where the follower rang by a few millivolts at 10 to 30 MHz above the handover. The pole at QB, the bases' capacitance on a 1 uA follower, sat just under that crossing. Above the pole the capacitor carries ML to QB itself. More helper current would have moved the pole up, but the supply current has 1.3 uA left at ff, 125 C. With an ideal capacitor from the helper's gate to QB, 0.3 pF gave 40 degrees and 0.5 pF 50 degrees at ss, -40 C, 2.9 V on the extracted primitives, so four units were drawn. A ring of twelve dummy units stopped the loop bench's operating point at tt, 125 C, 2.1 V (review M5). In the clean-clone run of 43ca79e the helper's loop on the extracted primitives keeps 54.0 degrees at worst (ss, -40 C, 3.0 V), the main loop 60.2 degrees at its worst crossing (ff, -40 C, 0.3 V, against 62.5 degrees before), and the follower holds every level within 0.2 uV peak to peak on both netlists. |
