@@ -38,6 +38,19 @@ test nets-block {block nets leave out the nets inside a primitive} -body {
     list [expr {"x1.xbias.nb" in $nets}] [expr {"x1.xbias.xflat_resistor.r1_1" in $nets}]
 } -result {1 0}
 
+test nets-second-instance {the nets of x2 are kept and those of x1 left out} -body {
+    set columns [dict create x1.bp 2.5 x2.bp 2.5 x2.xbias.nb 0.6 x2.xbias.xflat_resistor.r1_1 0.7]
+    foreach k [lsearch -all [lrepeat 20 x] x] { dict set columns x2.n$k 1.0 }
+    set held [nodeset::nets $columns held x2]
+    set block [nodeset::nets $columns block x2]
+    list [expr {"x1.bp" in $held}] [expr {"x2.bp" in $held}] [expr {"x2.xbias.xflat_resistor.r1_1" in $held}] \
+        [expr {"x2.xbias.nb" in $block}] [expr {"x2.xbias.xflat_resistor.r1_1" in $block}]
+} -result {0 1 1 1 0}
+
+test prims-missing {a missing netlist of the extracted copy fails before any run} -body {
+    nodeset::run [makeFile "* netlist" present.spice] [file join [temporaryDirectory] out nodeset.inc] [file join [temporaryDirectory] work] [file join [temporaryDirectory] absent.spice]
+} -returnCodes error -match glob -result {*no netlist *absent.spice}
+
 test nets-unknown-kind {an unknown kind of net fails} -body {
     nodeset::nets [dict create x1.bp 2.5] every
 } -returnCodes error -match glob -result {*unknown kind of net every*}
